@@ -1,0 +1,138 @@
+"""Drawing in um on the kit's layers, with every coordinate held to the 5 nm grid."""
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from . import pdk
+
+# VIA STACKS
+# Each entry: cut layer, lower metal, upper metal, cut size, cut space,
+# lower side and endcap enclosure, upper side and endcap enclosure.
+VIAS = {
+    "Via1": ("Via1", "Metal1", "Metal2", 0.19, 0.22, (0.01, 0.05), (0.005, 0.05)),  # V1.a V1.b V1.c V1.c1 Mn.c Mn.c1
+    "Via2": ("Via2", "Metal2", "Metal3", 0.19, 0.22, (0.005, 0.05), (0.005, 0.05)),  # Vn.a Vn.b Vn.c Vn.c1 Mn.c Mn.c1
+    "Via3": ("Via3", "Metal3", "Metal4", 0.19, 0.22, (0.005, 0.05), (0.005, 0.05)),
+}
+
+METAL_MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20}  # M1.a Mn.a
+
+
+class GridError(ValueError):
+    pass
+
+
+def to_dbu(value_um):
+    if not math.isfinite(value_um):
+        raise GridError(f"coordinate {value_um} is not a number")
+    if not pdk.on_grid(value_um):
+        raise GridError(f"coordinate {value_um} um is off the {pdk.GRID_UM * 1000:.0f} nm grid")
+    return int(round(value_um / pdk.DBU_UM))
+
+
+@dataclass
+class Box:
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    @property
+    def width(self):
+        return round(self.x2 - self.x1, 6)
+
+    @property
+    def height(self):
+        return round(self.y2 - self.y1, 6)
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) / 2
+
+    @property
+    def cy(self):
+        return (self.y1 + self.y2) / 2
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(round(self.x1 - dx, 6), round(self.y1 - dy, 6), round(self.x2 + dx, 6), round(self.y2 + dy, 6))
+
+    def moved(self, dx, dy):
+        return Box(round(self.x1 + dx, 6), round(self.y1 + dy, 6), round(self.x2 + dx, 6), round(self.y2 + dy, 6))
+
+    def union(self, other):
+        return Box(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
+
+
+@dataclass
+class Canvas:
+    """A cell of a layout with shape drawing in um on named kit layers."""
+
+    layout: kdb.Layout
+    cell: kdb.Cell
+    kit: str = pdk.DEFAULT_KIT
+    pins: dict = field(default_factory=dict)
+
+    @classmethod
+    def new(cls, name, layout=None, kit=pdk.DEFAULT_KIT):
+        pdk.check_kit(kit)
+        if layout is None:
+            layout = kdb.Layout()
+            layout.dbu = pdk.DBU_UM
+        return cls(layout, layout.create_cell(name), kit)
+
+    def layer_index(self, key):
+        number, datatype = pdk.layer(key, self.kit)
+        return self.layout.layer(number, datatype)
+
+    def box(self, key, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        box = kdb.Box(to_dbu(round(x1, 6)), to_dbu(round(y1, 6)), to_dbu(round(x2, 6)), to_dbu(round(y2, 6)))
+        if box.width() <= 0 or box.height() <= 0:
+            raise GridError(f"empty box on {key}: {x1} {y1} {x2} {y2}")
+        self.cell.shapes(self.layer_index(key)).insert(box)
+        return Box(round(x1, 6), round(y1, 6), round(x2, 6), round(y2, 6))
+
+    def rect(self, key, box):
+        return self.box(key, box.x1, box.y1, box.x2, box.y2)
+
+    def pin(self, metal, name, box):
+        """A port: pin shape and label on the metal's pin purpose, over drawn metal."""
+        self.rect(metal, box)
+        self.rect(f"{metal}.pin", box)
+        text = kdb.Text(name, kdb.Trans(to_dbu(pdk.snap(box.cx)), to_dbu(pdk.snap(box.cy))))
+        self.cell.shapes(self.layer_index(f"{metal}.pin")).insert(text)
+        self.pins.setdefault(name, []).append((metal, box))
+
+    def cuts(self, cut, size, space, box):
+        """Fill a box with square cuts, centred, as many as fit; returns the count."""
+        pitch = size + space
+        nx = max(0, int(math.floor((box.width - size) / pitch + 1e-9)) + 1) if box.width >= size - 1e-9 else 0
+        ny = max(0, int(math.floor((box.height - size) / pitch + 1e-9)) + 1) if box.height >= size - 1e-9 else 0
+        if nx == 0 or ny == 0:
+            raise GridError(f"no {cut} fits in {box.width} x {box.height} um")
+        span_x = nx * size + (nx - 1) * space
+        span_y = ny * size + (ny - 1) * space
+        x0 = pdk.snap(box.cx - span_x / 2)
+        y0 = pdk.snap(box.cy - span_y / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x = round(x0 + i * pitch, 6)
+                y = round(y0 + j * pitch, 6)
+                self.box(cut, x, y, x + size, y + size)
+        return nx * ny
+
+    def via(self, name, box):
+        """A via array filling box, with both metals enclosing it to the kit's rules."""
+        cut, lower, upper, size, space, (lo_side, lo_end), (up_side, up_end) = VIAS[name]
+        count = self.cuts(cut, size, space, box)
+        self.rect(lower, box.grown(max(lo_side, lo_end)))
+        self.rect(upper, box.grown(max(up_side, up_end)))
+        return count
+
+    def bbox(self):
+        b = self.cell.bbox()
+        d = pdk.DBU_UM
+        return Box(b.left * d, b.bottom * d, b.right * d, b.top * d)

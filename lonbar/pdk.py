@@ -1,0 +1,80 @@
+"""Process kit selection and the kit's own layer table."""
+
+import math
+import os
+import re
+from functools import lru_cache
+from pathlib import Path
+
+KNOWN_KITS = ("ihp-sg13g2",)
+DEFAULT_KIT = "ihp-sg13g2"
+
+GRID_UM = 0.005
+DBU_UM = 0.001
+
+
+class KitError(ValueError):
+    pass
+
+
+def check_kit(name):
+    if not isinstance(name, str) or name not in KNOWN_KITS:
+        raise KitError(f"unknown process kit {name!r}: the only known kit is {KNOWN_KITS[0]}")
+    return name
+
+
+def kit_root(name=DEFAULT_KIT):
+    check_kit(name)
+    base = os.environ.get("PDK_ROOT")
+    if not base:
+        raise KitError("PDK_ROOT is not set, so the kit's layer table cannot be read")
+    root = Path(base) / name
+    if not root.is_dir():
+        raise KitError(f"kit {name} not found under PDK_ROOT ({root})")
+    return root
+
+
+def layer_table_path(name=DEFAULT_KIT):
+    return kit_root(name) / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+
+
+@lru_cache(maxsize=None)
+def layer_table(name=DEFAULT_KIT):
+    """Map 'Layer.purpose' to (layer, datatype) from the kit's KLayout layer properties."""
+    path = layer_table_path(name)
+    if not path.is_file():
+        raise KitError(f"layer table {path} is missing")
+    text = path.read_text()
+    table = {}
+    for block in re.findall(r"<properties>(.*?)</properties>", text, re.S):
+        label = re.search(r"<name>\s*([^<]+?)\s*</name>", block)
+        source = re.search(r"<source>\s*(\d+)/(\d+)", block)
+        if label and source:
+            table[label.group(1)] = (int(source.group(1)), int(source.group(2)))
+    if "Activ.drawing" not in table or "Metal1.drawing" not in table:
+        raise KitError(f"layer table {path} has no Activ or Metal1 entry")
+    return table
+
+
+def layer(key, name=DEFAULT_KIT):
+    """(layer, datatype) of a 'Layer.purpose' key; the purpose defaults to drawing."""
+    if "." not in key:
+        key += ".drawing"
+    table = layer_table(name)
+    if key not in table:
+        raise KitError(f"layer {key} is not in the layer table of {name}")
+    return table[key]
+
+
+def on_grid(value_um):
+    """True when a coordinate in um lies on the 5 nm grid."""
+    steps = value_um / GRID_UM
+    return math.isclose(steps, round(steps), abs_tol=1e-6)
+
+
+def snap(value_um):
+    return round(round(value_um / GRID_UM) * GRID_UM, 6)
+
+
+def snap_up(value_um):
+    return round(math.ceil(value_um / GRID_UM - 1e-9) * GRID_UM, 6)
