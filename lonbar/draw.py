@@ -132,6 +132,16 @@ class Canvas:
         self.rect(upper, box.grown(max(up_side, up_end)))
         return count
 
+    def normalise(self):
+        """Move the cell so that its bounding box starts at the origin."""
+        b = self.cell.bbox()
+        self.cell.transform(kdb.Trans(-b.left, -b.bottom))
+        moved = {}
+        d = pdk.DBU_UM
+        for name, shapes in self.pins.items():
+            moved[name] = [(metal, box.moved(round(-b.left * d, 6), round(-b.bottom * d, 6))) for metal, box in shapes]
+        self.pins = moved
+
     def bbox(self):
         b = self.cell.bbox()
         d = pdk.DBU_UM

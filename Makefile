@@ -1,0 +1,69 @@
+# lonbar-cells build and sign-off
+
+KNOWN_PDKS := ihp-sg13g2
+# The shell's PDK often names the kit that other tools default to, so only the command line sets it.
+ifneq ($(origin PDK),command line)
+PDK := ihp-sg13g2
+endif
+ifeq ($(filter $(PDK),$(KNOWN_PDKS)),)
+$(error unknown PDK '$(PDK)': the only known kit is $(KNOWN_PDKS))
+endif
+export PDK
+
+BUILD := build
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+SOURCES := $(wildcard lonbar/*.py lonbar/prims/*.py lonbar/blocks/*.py)
+
+AMUX4_CELLS := tgate
+PRIMS_CELLS :=
+CONFIGS := signoff/amux4.toml
+
+.PHONY: all venv amux4 prims tgate test pytest signoff clean
+.DELETE_ON_ERROR:
+
+all: amux4
+
+# ENVIRONMENT
+venv: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+# CELLS
+define cell_views
+$(1): $(BUILD)/gds/$(1).gds $(BUILD)/xschem/$(1).spice $(BUILD)/lef/$(1).lef
+endef
+$(foreach c,$(AMUX4_CELLS) $(PRIMS_CELLS),$(eval $(call cell_views,$(c))))
+
+amux4: $(AMUX4_CELLS)
+prims: $(PRIMS_CELLS)
+
+$(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: $(SOURCES) | venv
+	$(PYTHON) -m lonbar.build --pdk $(PDK) --out $(BUILD) $*
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
+	bash xschem/netlist.sh $* $(BUILD)/xschem
+
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds lonbar/magic/lef.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) lonbar/magic/lef.tcl $< $* $@ > $(BUILD)/lef/$*.magic.log 2>&1
+	@grep -q "^MACRO $*$$" $@ || { echo "no LEF macro for $* (see $(BUILD)/lef/$*.magic.log)"; exit 1; }
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest: amux4 | venv
+	@start=$$(date +%s); status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
+	echo "pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff: amux4
+	@status=0; for config in $(CONFIGS); do \
+	    start=$$(date +%s); signoff run $$config || status=1; \
+	    echo "signoff $$config: $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,41 @@
+"""Write the GDS and the generator's SPICE of the signed-off cells."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import pdk, prims
+
+CELLS = {
+    "tgate": lambda kit: prims.tgate(kit=kit),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lonbar.build")
+    parser.add_argument("--pdk", default=pdk.DEFAULT_KIT)
+    parser.add_argument("--out", default="build")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        pdk.check_kit(args.pdk)
+        pdk.kit_root(args.pdk)
+    except pdk.KitError as error:
+        print(f"lonbar.build: {error}", file=sys.stderr)
+        return 2
+    unknown = [c for c in args.cells if c not in CELLS]
+    if unknown:
+        print(f"lonbar.build: no generator for {', '.join(unknown)}; known cells: {', '.join(CELLS)}", file=sys.stderr)
+        return 2
+
+    out = Path(args.out)
+    for name in args.cells:
+        drawn = CELLS[name](args.pdk)
+        drawn.write_gds(out / "gds" / f"{name}.gds")
+        drawn.write_spice(out / "spice" / f"{name}.spice")
+        print(f"{name}: {out / 'gds' / (name + '.gds')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,145 @@
+"""sg13_lv_nmos and sg13_lv_pmos devices and well ties, drawn flat into a canvas."""
+
+import math
+from dataclasses import dataclass
+
+from . import pdk
+from .draw import Box, GridError
+
+# SG13G2 LAYOUT RULES
+ACT_MIN_WIDTH = 0.15      # Act.a
+ACT_SD_EXT = 0.23         # Act.c
+GAT_MIN_L = 0.13          # Gat.a1, Gat.a2
+GAT_SPACE = 0.18          # Gat.b
+GAT_ENDCAP = 0.18         # Gat.c
+CNT = 0.16                # Cnt.a
+CNT_SPACE = 0.18          # Cnt.b
+CNT_ACT_ENC = 0.07        # Cnt.c
+CNT_GAT_ENC = 0.07        # Cnt.d
+CNT_GAT_TO_ACT = 0.14     # Cnt.e
+CNT_ACT_TO_GAT = 0.11     # Cnt.f
+M1_ENDCAP = 0.05          # M1.c1
+M1_MIN_AREA = 0.09        # M1.d
+PSD_GATE_ENC = 0.30       # pSD.i
+PSD_TIE_ENC = 0.10        # pSD.c1 is 0.03, widened for pSD.a (0.31)
+NW_PACT_ENC = 0.31        # NW.c
+NW_TIE_ENC = 0.24         # NW.e
+
+# DERIVED PITCHES
+SD_END = CNT_ACT_ENC + CNT + CNT_ACT_TO_GAT        # contacted end of the diffusion
+SD_MID = 2 * CNT_ACT_TO_GAT + CNT                   # contacted strip between two gates
+STRIP_M1 = CNT + 2 * M1_ENDCAP                      # metal over a contact column
+BAR_POLY = CNT + 2 * CNT_GAT_ENC                    # contacted poly bar
+BAR_GAP = GAT_ENDCAP                                # diffusion edge to the poly bar
+TIE_HEIGHT = CNT + 2 * CNT_ACT_ENC
+MIN_FINGER = CNT + 2 * CNT_ACT_ENC                  # a finger must hold a contact
+
+MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
+
+
+@dataclass
+class Mos:
+    kind: str
+    w: float
+    l: float
+    nf: int
+    active: Box
+    strips: list       # Metal1 over each source/drain column, left to right
+    gates: list        # poly fingers
+    bar: Box           # Metal1 over the contacted poly bar
+
+    @property
+    def finger(self):
+        return round(self.w / self.nf, 6)
+
+
+def mos_length(l, nf):
+    """Drawn diffusion length of a device along x."""
+    return round(2 * SD_END + nf * l + (nf - 1) * SD_MID, 6)
+
+
+def check_size(kind, w, l, nf):
+    if kind not in MODELS:
+        raise ValueError(f"device kind {kind!r} is not 'n' or 'p'")
+    for name, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} = {value!r} is not a finite number of um")
+    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+        raise ValueError(f"finger count {nf!r} must be a whole number of at least 1")
+    if l < GAT_MIN_L - 1e-9 or not pdk.on_grid(l):
+        raise GridError(f"l = {l} um must be at least {GAT_MIN_L} um (Gat.a1) and on the 5 nm grid")
+    finger = w / nf
+    if finger < MIN_FINGER - 1e-9:
+        raise GridError(f"finger width {finger:.3f} um is below {MIN_FINGER} um, which a contact needs")
+    if not pdk.on_grid(finger):
+        raise GridError(f"finger width {w}/{nf} um is off the 5 nm grid")
+    return round(finger, 6)
+
+
+def draw_mos(canvas, kind, w, l, nf, x, y, gate_side="bottom"):
+    """Draw a device with its lower left diffusion corner at (x, y); fingers run along y."""
+    finger = check_size(kind, w, l, nf)
+    length = mos_length(l, nf)
+    active = canvas.box("Activ", x, y, x + length, y + finger)
+
+    # GATES
+    gates = []
+    for i in range(nf):
+        gx = round(x + SD_END + i * (l + SD_MID), 6)
+        gates.append(Box(gx, round(y - GAT_ENDCAP, 6), round(gx + l, 6), round(y + finger + GAT_ENDCAP, 6)))
+
+    bar_x1, bar_x2 = gates[0].x1, gates[-1].x2
+    if bar_x2 - bar_x1 < BAR_POLY:
+        pad = pdk.snap_up((BAR_POLY - (bar_x2 - bar_x1)) / 2)
+        bar_x1, bar_x2 = round(bar_x1 - pad, 6), round(bar_x2 + pad, 6)
+    if gate_side == "bottom":
+        bar_poly = Box(bar_x1, round(y - BAR_GAP - BAR_POLY, 6), bar_x2, round(y - BAR_GAP, 6))
+    elif gate_side == "top":
+        bar_poly = Box(bar_x1, round(y + finger + BAR_GAP, 6), bar_x2, round(y + finger + BAR_GAP + BAR_POLY, 6))
+    else:
+        raise ValueError(f"gate side {gate_side!r} is not 'bottom' or 'top'")
+    for gate in gates:
+        canvas.rect("GatPoly", gate.union(Box(gate.x1, bar_poly.y1, gate.x2, bar_poly.y2)))
+    canvas.rect("GatPoly", bar_poly)
+    canvas.cuts("Cont", CNT, CNT_SPACE, bar_poly.grown(-CNT_GAT_ENC))
+    metal_x1, metal_x2 = bar_x1, bar_x2
+    if (metal_x2 - metal_x1) * STRIP_M1 < M1_MIN_AREA:
+        pad = pdk.snap_up((M1_MIN_AREA / STRIP_M1 - (metal_x2 - metal_x1)) / 2)
+        metal_x1, metal_x2 = round(metal_x1 - pad, 6), round(metal_x2 + pad, 6)
+    bar = canvas.rect("Metal1", Box(metal_x1, round(bar_poly.cy - STRIP_M1 / 2, 6),
+                                    metal_x2, round(bar_poly.cy + STRIP_M1 / 2, 6)))
+
+    # SOURCE AND DRAIN COLUMNS
+    centres = [round(x + CNT_ACT_ENC + CNT / 2, 6)]
+    centres += [round(g.x2 + CNT_ACT_TO_GAT + CNT / 2, 6) for g in gates]
+    strips = []
+    column_y1, column_y2 = round(y + CNT_ACT_ENC, 6), round(y + finger - CNT_ACT_ENC, 6)
+    for cx in centres:
+        column = Box(round(cx - CNT / 2, 6), column_y1, round(cx + CNT / 2, 6), column_y2)
+        canvas.cuts("Cont", CNT, CNT_SPACE, column)
+        strips.append(canvas.rect("Metal1", Box(round(cx - STRIP_M1 / 2, 6), round(y + CNT_ACT_ENC - M1_ENDCAP, 6),
+                                                round(cx + STRIP_M1 / 2, 6), round(y + finger - CNT_ACT_ENC + M1_ENDCAP, 6))))
+
+    # IMPLANT
+    if kind == "p":
+        canvas.rect("pSD", active.grown(PSD_GATE_ENC).union(bar_poly.grown(PSD_GATE_ENC)))
+    return Mos(kind, round(w, 6), l, nf, active, strips, gates, bar)
+
+
+def draw_tie(canvas, kind, x1, x2, y):
+    """A contacted tie strip along x from x1 to x2 with its lower edge at y.
+
+    kind 'p' is a substrate tie (P+ in the substrate), kind 'n' an N-well tie; the
+    caller draws the N-well around an 'n' tie."""
+    active = canvas.box("Activ", x1, y, x2, round(y + TIE_HEIGHT, 6))
+    canvas.cuts("Cont", CNT, CNT_SPACE, active.grown(-CNT_ACT_ENC))
+    metal = canvas.rect("Metal1", Box(x1, round(active.cy - STRIP_M1 / 2, 6), x2, round(active.cy + STRIP_M1 / 2, 6)))
+    if kind == "p":
+        canvas.rect("pSD", active.grown(PSD_TIE_ENC))
+    elif kind != "n":
+        raise ValueError(f"tie kind {kind!r} is not 'n' or 'p'")
+    return active, metal
+
+
+def spice_line(name, kind, d, g, s, b, w, l, nf):
+    return f"X{name} {d} {g} {s} {b} {MODELS[kind]} w={w:g}u l={l:g}u ng={nf}"

@@ -1,0 +1,2 @@
+from .ratio import RatioError, RatioPlan, ratio_plan
+from .tgate import tgate

@@ -1,0 +1,52 @@
+# lonbar-cells
+
+lonbar is a Python library of layout primitives for the IHP SG13G2 process (1.2 V CMOS, sg13_lv devices) and of the analog input-path blocks built from them. Every layout is drawn by our own device generators with klayout.db, and every schematic, symbol and testbench is drawn in xschem. The central block is amux4, a clocked 4:1 sampling multiplexer with its own pads, transmission gates with charge-injection dummies, a cross-coupled NOR two-phase generator and cmim ratio arrays.
+
+```python
+from lonbar import prims, blocks
+
+tg = prims.tgate(wn=20.0, wp=40.0, l=0.35)   # layout cell and SPICE subcircuit
+tg.write_gds("tgate.gds")
+print(tg.spice)
+```
+
+## Set-up
+
+Two commands build every listed cell and run the tests and sign-off:
+
+```sh
+make PDK=ihp-sg13g2 amux4    # xschem netlists, GDS and LEF into build/
+make test                    # own tests, then signoff on every configuration
+```
+
+The Makefile makes a virtual environment in `.venv` with the package and its test dependencies. The kit is found under `$PDK_ROOT`, and `ihp-sg13g2` is the only kit known. Any other name given as `PDK=` or to the Python API is refused. Note that the shell's `PDK` variable is not read, because it often names the default kit of other tools.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, the specification rows at every corner, mismatch, faults and the lock |
+| KLayout (Python module `klayout`) | layout generation |
+| xschem | schematics, symbols and testbenches, netlisted headless |
+| Magic | LEF abstracts |
+| ngspice | simulation, run by `signoff` |
+
+`signoff` is a tool that the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which CI prints on every run. A release is cut only when that list is empty.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `lonbar/` | kit access (`pdk.py`), drawing helpers, the MOS generator, `prims/` and `blocks/` |
+| `xschem/` | schematics, symbols and testbenches |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design notes and the design review |
+| `tests/` | own tests, `cases/` (own inputs), `fixtures/` (from elsewhere), `faults/` (planted faults) |
+
+## Cells
+
+| cell | generator | state |
+|---|---|---|
+| tgate | `prims.tgate` | clean in DRC, LVS, extraction and LEF |
+
+The other cells of amux4 and of the primitive set are on the pending list until they are drawn.
