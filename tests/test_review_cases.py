@@ -1,0 +1,59 @@
+"""Cases from the second reading of the plan, written before their parts exist."""
+
+import tomllib
+
+import pytest
+
+from lonbar import blocks, prims
+
+
+def config(root):
+    top = tomllib.loads((root / "signoff" / "amux4.toml").read_text())
+    limits = tomllib.loads((root / "signoff" / "amux4.limits.toml").read_text())
+    return top, limits
+
+
+def pending_reason(root, key):
+    for line in (root / "signoff" / "pending").read_text().splitlines():
+        if line.split() and line.split()[0] == key:
+            return line.split(None, 1)[1]
+    raise AssertionError(f"{key} is not on the pending list")
+
+
+@pytest.mark.xfail(strict=False, reason="lonbar:miss:vdd_above_corner: no bench runs gap, injection, "
+                   "isolation or leakage at VDD 1.32 V; corners are all 1.08 V")
+def test_high_supply_runs(root):
+    pending_reason(root, "lonbar:miss:vdd_above_corner")
+    top, limits = config(root)
+    figures = {"gap.gap_min_ns", "inj.step_max_mv", "iso.isolation_db", "leak.leak_max_na"}
+    covered = set()
+    for entry in top.get("goal", []) + limits.get("spec", []):
+        at = entry.get("at", {})
+        if entry.get("figure") in figures and at.get("vdd") == 1.32:
+            covered.add(entry["figure"])
+    assert covered == figures
+
+
+@pytest.mark.xfail(strict=False, reason="lonbar:miss:en_low_in_phase1: EN low with CLK stopped in phase 1 "
+                   "must end phase 1 through the divider; nonoverlap not built")
+def test_en_low_with_clock_stopped(root):
+    pending_reason(root, "lonbar:miss:en_low_in_phase1")
+    top, _ = config(root)
+    assert "en_stop" in {bench["name"] for bench in top.get("bench", [])}
+    assert callable(blocks.nonoverlap)
+
+
+@pytest.mark.xfail(strict=False, reason="lonbar:miss:sc_c1_budget: C1 of 20 to 26 um units is 1.2 to 3.4 "
+                   "times OUT's other capacitance, not five; array not built")
+def test_c1_five_times_out_capacitance(root):
+    pending_reason(root, "lonbar:miss:sc_c1_budget")
+    unit = prims.CAP_RATIO45_UNIT_UM
+    c1_pf = (1.5 * unit ** 2 + 0.04 * 4 * unit) / 1000
+    assert c1_pf >= 5 * 0.5
+
+
+@pytest.mark.xfail(strict=False, reason="lonbar:miss:phase_output_load: no maximum load on PH1, PH1B, PH2, "
+                   "PH2B and no PH1 against PH2 gap; nonoverlap not built")
+def test_phase_outputs_loaded(root):
+    pending_reason(root, "lonbar:miss:phase_output_load")
+    assert blocks.nonoverlap.MAX_PHASE_LOAD_FF > 0
