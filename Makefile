@@ -17,6 +17,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SOURCES := $(wildcard lonbar/*.py lonbar/prims/*.py lonbar/blocks/*.py)
 
 AMUX4_CELLS := tgate
+AMUX4_BENCHES := tb_tgate_ron
 PRIMS_CELLS :=
 CONFIGS := signoff/amux4.toml
 
@@ -38,7 +39,7 @@ $(1): $(BUILD)/gds/$(1).gds $(BUILD)/xschem/$(1).spice $(BUILD)/lef/$(1).lef
 endef
 $(foreach c,$(AMUX4_CELLS) $(PRIMS_CELLS),$(eval $(call cell_views,$(c))))
 
-amux4: $(AMUX4_CELLS)
+amux4: $(AMUX4_CELLS) $(AMUX4_BENCHES:%=$(BUILD)/xschem/%.spice)
 prims: $(PRIMS_CELLS)
 
 $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: $(SOURCES) | venv
@@ -46,6 +47,9 @@ $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: $(SOURCES) | venv
 
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	bash xschem/netlist.sh $* $(BUILD)/xschem
+
+$(BUILD)/xschem/tb_%.spice: xschem/tb_%.sch xschem/*.sym
+	bash xschem/netlist.sh tb_$* $(BUILD)/xschem
 
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds lonbar/magic/lef.tcl
 	@mkdir -p $(@D)

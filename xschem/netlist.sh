@@ -18,17 +18,32 @@ rm -f "$netlist"
 
 export PDK=ihp-sg13g2
 
+# Testbenches are netlisted as top-level decks, cells as subcircuits.
+if [[ $cell == tb_* ]]; then
+    top_is_subckt=0
+else
+    top_is_subckt=1
+fi
+
 # Some xschem runs exit 1 without writing a netlist when ~/.xschem is missing.
 mkdir -p "${HOME:?}/.xschem"
 
 # NETLIST
 # lvs_netlist stays off because the kit's lvs_format writes M-prefixed devices.
 xschem -n -s -q -x -r --rcfile "$here/xschemrc" \
-    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 0' \
+    --tcl "set undo_type memory; set top_is_subckt $top_is_subckt; set lvs_netlist 0" \
     -o "$outdir" -N "$cell.spice" "$schematic" </dev/null
 
 # CHECK OUTPUT
-if [[ ! -s $netlist ]] || ! grep -qi '^\.subckt ' "$netlist"; then
+[[ -s $netlist ]] || { echo "netlist.sh: nothing written to $netlist" >&2; exit 1; }
+if [[ $top_is_subckt == 0 ]]; then
+    # ngspice drops the first line as the title, so it must be xschem's comment line and not a device.
+    read -r title <"$netlist"
+    if [[ $title != \** ]] || ! grep -qi '^\.end[[:space:]]*$' "$netlist"; then
+        echo "netlist.sh: no title line or .end in $netlist" >&2
+        exit 1
+    fi
+elif ! grep -qi '^\.subckt ' "$netlist"; then
     echo "netlist.sh: no subcircuit written to $netlist" >&2
     exit 1
 fi
