@@ -17,11 +17,11 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SOURCES := $(wildcard lonbar/*.py lonbar/prims/*.py lonbar/blocks/*.py)
 
 AMUX4_CELLS := tgate
-AMUX4_BENCHES := tb_tgate_ron
+AMUX4_BENCHES := tb_tgate_ron tb_tgate_inj
 PRIMS_CELLS :=
 CONFIGS := signoff/amux4.toml
 
-.PHONY: all venv amux4 prims tgate test pytest signoff clean
+.PHONY: all venv amux4 prims tgate test pytest signoff sizes clean
 .DELETE_ON_ERROR:
 
 all: amux4
@@ -57,7 +57,7 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds lonbar/magic/lef.tcl
 	@grep -q "^MACRO $*$$" $@ || { echo "no LEF macro for $* (see $(BUILD)/lef/$*.magic.log)"; exit 1; }
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: pytest signoff sizes
 
 pytest: amux4 | venv
 	@start=$$(date +%s); status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
@@ -68,6 +68,12 @@ signoff: amux4
 	    start=$$(date +%s); signoff run $$config || status=1; \
 	    echo "signoff $$config: $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
+
+# Other tgate sizes through DRC and LVS, so that a resized default is drawn clean too.
+sizes: | venv
+	$(PYTHON) tests/cases/tgate_sizes.py $(BUILD)/sizes
+	@start=$$(date +%s); status=0; signoff run tests/cases/tgate_sizes.toml --only drc,lvs || status=$$?; \
+	echo "signoff tests/cases/tgate_sizes.toml: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf $(BUILD)
