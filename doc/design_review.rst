@@ -69,7 +69,7 @@ The first table carries the eight findings of *Design review of the architecture
      - No run uses VDD above 1.08 V, although the supply port allows 1.08 V to 1.32 V. At ff_cold and 1.32 V the delay chain is about a fifth faster, so a 0.30 ns gap falls to 0.24 ns (0.25 ns if the chain is 1.2 times as fast). At a 0.1 V input with Vt near 0.4 V the nmos channel charge follows VDD - Vin - Vt, which rises from 0.58 V to 0.82 V (41 %), so a 1.5 mV injection residue becomes 2.1 mV, above the 2 mV limit. The arithmetic is right and the case holds, because every corner is locked at 1.08 V.
      - major
      - The corners stay at 1.08 V and no limit changes. Gap, injection, isolation and leakage get project goals (or own benches) at 1.32 V, at least at ff_cold and ff_hot, with the same limits. The delay chain and the dummies are sized at both supply ends.
-     - open, amux4 assembly (not filed yet)
+     - tgate alone in ``tgate_inj`` at commit a272394 (tgate notes, section Injection): the step at 0.1 V grows from -4.04 mV to -5.17 mV at typ and from -4.92 mV to -5.74 mV at ff_cold between 1.08 V and 1.32 V. Gap, isolation and leakage are open, amux4 assembly (not filed yet).
      - not built yet, listed as lonbar:miss:vdd_above_corner
    * - 2
      - EN low cannot both open every switch at once and wait for phase 2. With CLK stopped in phase 1 and channel 0 closed, as in the Ron bench, a reset from the latched EN never arrives because phase 2 never comes, and IN0 stays on OUT. The same can happen at power-up before CLK runs. A reset from the raw EN cuts phase 1 short, which the plan's text forbids. The case holds, because the plan both latches EN in phase 2 and holds the phases while CLK is stopped.
@@ -90,9 +90,9 @@ The first table carries the eight findings of *Design review of the architecture
      - open, nonoverlap (not filed yet)
      - not built yet, listed as lonbar:miss:phase_output_load
 
-Nothing in this second table was simulated. Each case stays on the pending list until its part is built and the case runs as a bench or a row.
+Only case 1 was simulated, and only on the tgate. Each case stays on the pending list until its part is built and the case runs as a bench or a row.
 
 Tgate
 -----
 
-The tgate is drawn at wn 20 um, wp 40 um, l 0.35 um with 5 um fingers and half-size dummies, clean in DRC, LVS, extraction and LEF in ``signoff run signoff/amux4.toml``. No testbench measures it yet.
+The tgate is drawn at wn 20 um, wp 40 um, l 0.35 um with 5 um fingers and half-size dummies. ``signoff run signoff/amux4.toml`` at commit c44a3d6 passed drc, lvs, pex and lef for it. Its extracted Ron at ss_cold is 687.6 Ohm, 13 % above the 607 Ohm of the plan, which shrinks the T channel's Ron margin from 0.36 kOhm to about 0.17 kOhm (tgate notes, section On-resistance). The switch and channel study (issue #4) takes that figure.

@@ -112,6 +112,34 @@ The testbench ``xschem/tb_tgate_ron.sch`` closes the switch (G at VDD, GB at 0),
      - 159.1
      - 683.9 (0.60 V)
 
-The wiring adds 4 Ohm to 8 Ohm. Most of it is in the A and B paths at low input, where the channel is strong.
+The wiring adds 4 Ohm to 8 Ohm, most at low input, where the nmos carries the current.
 
-The plan gives 607 Ohm at ss_cold before layout for the same sizes. The extracted figure is 687.6 Ohm, 13 % higher, which is inside the 20 % that needs no further account. We could not reproduce 607 Ohm with the kit's models at 1.08 V, ss and -40 C. A direct ngspice sweep of the bare nmos and pmos pair in 0.01 V steps gave 702 Ohm with 5 um fingers and 736 Ohm with a single finger per device, so the 0.05 V sweep misses about 2.6 % of the peak between 0.55 V and 0.65 V. Note that at 690 Ohm to 700 Ohm per tgate the T channel's Ron budget (two tgates, 0.38 kOhm of rppd and 0.05 kOhm of wiring) comes to about 1.83 kOhm, which leaves 0.17 kOhm of margin against 2 kOhm instead of 0.36 kOhm. The switch and channel study must size the series pair with that figure.
+The plan gives 607 Ohm at ss_cold before layout for the same sizes. The extracted figure is 687.6 Ohm, 13 % higher, which is inside the 20 % that needs no further account. We could not reproduce 607 Ohm with the kit's models at 1.08 V, ss and -40 C. The deck ``tests/cases/ron_pair_step.sp`` sweeps the bare nmos and pmos pair in 0.01 V steps in ngspice 45 and gives 702 Ohm with the drawn fingers, so the 0.05 V sweep misses about 2.6 % of the peak between 0.55 V and 0.65 V. With one finger per device the same deck gives 4.3 kOhm, because the kit's pmos model loses most of its drive in a single 40 um finger (323 Ohm against 159 Ohm at 1.0 V input). The finger width therefore stays part of the switch study.
+
+At 690 Ohm to 700 Ohm per tgate the T channel's Ron budget (two tgates, 0.38 kOhm of rppd and 0.05 kOhm of wiring) comes to about 1.83 kOhm. That leaves 0.17 kOhm of margin against 2 kOhm instead of the planned 0.36 kOhm, and the switch and channel study must size the series pair with that figure.
+
+Injection
+---------
+
+The testbench ``xschem/tb_tgate_inj.sch`` holds 1 pF on B, drives A from an ideal source at ``vin`` through 350 Ohm (the pad's rppd as an ideal resistor), and opens the switch with 100 ps edges at 10 ns. The step is v(B) at 15.1 ns minus the input. The runs are ``signoff sim signoff/amux4.toml tgate_inj --corner C --at vdd=1.08,1.32`` at commit a272394, at vin = 0.1 V.
+
+.. list-table:: Injection step in mV at vin = 0.1 V
+   :header-rows: 1
+
+   * - corner, netlist
+     - VDD 1.08 V
+     - VDD 1.32 V
+   * - typ, extracted
+     - -4.04
+     - -5.17
+   * - typ, schematic
+     - -4.99
+     - -6.08
+   * - ff_cold, extracted
+     - -4.92
+     - -5.74
+   * - ff_cold, schematic
+     - -5.86
+     - -6.55
+
+A single tgate with half-size dummies behind the rppd misses the 2 mV limit by a factor of two, as the design review found for the 10/20 um switch. The channel therefore does not rely on the dummies alone. The step also grows by 17 % to 28 % from 1.08 V to 1.32 V, so the injection limit must be held at the top of the supply range too. The extracted cell gives about 1 mV less than the schematic. The extra overlap and junction capacitance on A and B in the extracted netlist is a likely cause, which we have not isolated yet.

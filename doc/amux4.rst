@@ -1,0 +1,24 @@
+amux4
+=====
+
+amux4 is a clocked 4:1 sampling multiplexer. During phase 1 the selected channel connects its pad to OUT, and during phase 2 every channel is open and OUT holds its sample. Only the tgate is drawn so far. The rules below bind the parts that are not drawn yet, and each stays on the pending list as a ``lonbar:miss`` row until a bench or row runs it.
+
+Supply range
+------------
+
+The corners of the specification are all at VDD 1.08 V, while the supply port allows 1.08 V to 1.32 V. The gap, injection, isolation and leakage benches must also run at 1.32 V, at least at ff_cold and ff_hot, against the same limits. The delay chain and the dummies are sized at both ends of the range. On the tgate alone the injection step at 0.1 V grows by 17 % to 28 % from 1.08 V to 1.32 V (tgate notes, section Injection). Pending row: ``lonbar:miss:vdd_above_corner``.
+
+EN
+--
+
+Raw EN low sets the clock divider to its phase 2 state at once. The NOR generator then ends phase 1 with its normal gap, every series switch opens, and the select latch takes EN low in the phase 2 that follows. Only EN rising waits for phase 2, so a new channel never closes inside a phase 1. With CLK stopped in phase 1 (as in the Ron testbench) or at power-up before CLK runs, EN low must still open every channel. The nonoverlap bench takes EN low with CLK stopped. Pending row: ``lonbar:miss:en_low_in_phase1``.
+
+Phase outputs
+-------------
+
+PH1, PH1B, PH2 and PH2B get a stated maximum load, large enough for the switches of a usual switched-capacitor stage. The gap bench puts that load on all four outputs, and the smallest gap includes PH1 and PH1B against PH2 and PH2B as well as the channel gates. Pending row: ``lonbar:miss:phase_output_load``.
+
+Switched-capacitor reference
+----------------------------
+
+The reference of the sc_resistor row must be T(1/C1 + 1/C2) with C1 and C2 extracted from cap_ratio45 alone, not the capacitance measured at OUT and N2, which absorbs OUT's parasitics. C1 of five times OUT's other 0.3 pF to 0.5 pF needs units of about 32 um to 41 um, not 20 um to 26 um. Note that with this reference the 2 % limit allows other capacitance on OUT of only about 2.5 % of C1, so the array and OUT's switches are sized together before the unit is fixed. Pending row: ``lonbar:miss:sc_c1_budget``.
