@@ -76,8 +76,10 @@ def check_size(kind, w, l, nf):
     return round(finger, 6)
 
 
-def draw_mos(canvas, kind, w, l, nf, x, y, gate_side="bottom"):
-    """Draw a device with its lower left diffusion corner at (x, y); fingers run along y."""
+def draw_mos(canvas, kind, w, l, nf, x, y, gate_side="bottom", well=True):
+    """Draw a device with its lower left diffusion corner at (x, y); fingers run along y.
+
+    A pmos gets its own N-well unless well is False, for a row that shares one."""
     finger = check_size(kind, w, l, nf)
     length = mos_length(l, nf)
     active = canvas.box("Activ", x, y, x + length, y + finger)
@@ -123,6 +125,8 @@ def draw_mos(canvas, kind, w, l, nf, x, y, gate_side="bottom"):
     # IMPLANT
     if kind == "p":
         canvas.rect("pSD", active.grown(PSD_GATE_ENC).union(bar_poly.grown(PSD_GATE_ENC)))
+        if well:
+            canvas.rect("NWell", active.grown(NW_PACT_ENC))
     return Mos(kind, round(w, 6), l, nf, active, strips, gates, bar)
 
 

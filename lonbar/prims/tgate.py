@@ -101,7 +101,8 @@ def tgate(wn=20.0, wp=40.0, l=0.35, finger=5.0, dummies=True, name="tgate", layo
             dev_name, _, d, g, s, width, nf = dev
             finger_w = pdk.snap(width / nf)
             y_dev = y if top is None else round(top - finger_w, 6)
-            placed[dev_name] = (dev, draw_mos(canvas, kind, round(finger_w * nf, 6), l, nf, x, y_dev, side))
+            placed[dev_name] = (dev, draw_mos(canvas, kind, round(finger_w * nf, 6), l, nf, x, y_dev, side,
+                                                     well=False))
             x = round(x + mos_length(l, nf) + DEVICE_GAP, 6)
 
     # TERMINAL BUSES

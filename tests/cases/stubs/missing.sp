@@ -1,0 +1,1 @@
+* no tgate at all
