@@ -3,7 +3,6 @@ import math
 import klayout.db as kdb
 import pytest
 
-from lonbar import pdk
 from lonbar.draw import Canvas, GridError
 from lonbar.mos import (CNT, CNT_ACT_ENC, NW_PACT_ENC, SD_END, SD_MID, check_size, draw_mos, mos_length,
                         spice_line)

@@ -1,7 +1,6 @@
 import math
 import re
 
-import klayout.db as kdb
 import pytest
 
 from lonbar import pdk, prims

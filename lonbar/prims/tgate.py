@@ -5,8 +5,8 @@ import math
 from .. import pdk
 from ..cell import Drawn
 from ..draw import Box, Canvas, GridError
-from ..mos import (SD_END, STRIP_M1, TIE_HEIGHT, NW_PACT_ENC, NW_TIE_ENC, draw_mos, draw_tie,
-                   mos_length, spice_line, check_size)
+from ..mos import (STRIP_M1, TIE_HEIGHT, NW_PACT_ENC, NW_TIE_ENC, check_size, draw_mos, draw_tie,
+                   mos_length, spice_line)
 
 PORTS = ("A", "B", "G", "GB", "VDD", "VSS")
 
@@ -33,7 +33,7 @@ def _check(name, value):
 
 
 def devices(wn, wp, l, finger, dummies):
-    """Device list: name, kind, drain, gate, source, width, fingers, row, strip nets."""
+    """Devices of each row as (name, kind, drain, gate, source, width, fingers)."""
     for name, value in (("wn", wn), ("wp", wp), ("l", l), ("finger", finger)):
         _check(name, value)
     nn, npf = _fingers(wn, finger), _fingers(wp, finger)
@@ -89,8 +89,7 @@ def tgate(wn=20.0, wp=40.0, l=0.35, finger=5.0, dummies=True, name="tgate", layo
     fn = round(max(d[5] / d[6] for d in rows["n"]), 6)
     fp = round(max(d[5] / d[6] for d in rows["p"]), 6)
     line_pitch = LINE + LINE_SPACE
-    y_tie_n = 0.0
-    y_n = round(y_tie_n + TIE_HEIGHT + 0.30 + 2 * line_pitch + 0.25, 6)
+    y_n = 0.0
     y_p = round(y_n + fn + ROW_GAP, 6)
 
     placed = {}
@@ -124,16 +123,12 @@ def tgate(wn=20.0, wp=40.0, l=0.35, finger=5.0, dummies=True, name="tgate", layo
                 canvas.rect("Metal1", Box(strip.x1, min(strip.y1, bus.y1), strip.x2, max(strip.y2, bus.y2)))
 
     # GATE LINES
-    # The switch bar takes its line straight above it; dummy bars reach the outer line with a stub.
+    # The switch bar meets its line directly over it. Dummy bars reach the outer line with a stub.
     lines = {}
     for kind in ("n", "p"):
         first = placed[rows[kind][0][0]][1]
-        if kind == "n":
-            inner = Box(0, round(first.bar.cy - LINE / 2, 6), 0, round(first.bar.cy + LINE / 2, 6))
-            outer = inner.moved(0, -line_pitch)
-        else:
-            inner = Box(0, round(first.bar.cy - LINE / 2, 6), 0, round(first.bar.cy + LINE / 2, 6))
-            outer = inner.moved(0, line_pitch)
+        inner = Box(0, round(first.bar.cy - LINE / 2, 6), 0, round(first.bar.cy + LINE / 2, 6))
+        outer = inner.moved(0, -line_pitch if kind == "n" else line_pitch)
         switch = placed["MN" if kind == "n" else "MP"][1]
         switch_net = "G" if kind == "n" else "GB"
         dummy_net = "GB" if kind == "n" else "G"
@@ -144,7 +139,7 @@ def tgate(wn=20.0, wp=40.0, l=0.35, finger=5.0, dummies=True, name="tgate", layo
         hi = max([switch.bar.x2, x_switch_rail + RAIL])
         lines[kind, switch_net] = canvas.box("Metal2", lo, inner.y1, hi, inner.y2)
         canvas.via("Via1", Box(round(switch.bar.cx - CUT / 2, 6), round(inner.cy - CUT / 2, 6),
-                               round(switch.bar.cx + CUT / 2, 6), round(inner.cy + CUT / 2, 6)).moved(0, 0))
+                               round(switch.bar.cx + CUT / 2, 6), round(inner.cy + CUT / 2, 6)))
         if dummy_bars:
             lo = min([b.x1 for b in dummy_bars] + [x_dummy_rail])
             hi = max([b.x2 for b in dummy_bars] + [x_dummy_rail + RAIL])
