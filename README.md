@@ -50,3 +50,5 @@ The Makefile makes a virtual environment in `.venv` with the package and its tes
 | tgate | `prims.tgate` | clean in DRC, LVS, extraction and LEF |
 
 The other cells of amux4 and of the primitive set are on the pending list until they are drawn.
+
+`make test` also draws six other tgate sizes and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches `tgate_ron` and `tgate_inj` are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`, and their figures are in `doc/tgate.rst`.
