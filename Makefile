@@ -48,7 +48,7 @@ $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: $(SOURCES) | venv
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	bash xschem/netlist.sh $* $(BUILD)/xschem
 
-$(BUILD)/xschem/tb_%.spice: xschem/tb_%.sch xschem/*.sym
+$(BUILD)/xschem/tb_%.spice: xschem/tb_%.sch $(wildcard xschem/*.sym) $(filter-out xschem/tb_%,$(wildcard xschem/*.sch))
 	bash xschem/netlist.sh tb_$* $(BUILD)/xschem
 
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds lonbar/magic/lef.tcl

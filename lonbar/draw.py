@@ -99,8 +99,7 @@ class Canvas:
         return self.box(key, box.x1, box.y1, box.x2, box.y2)
 
     def pin(self, metal, name, box):
-        """A port: pin shape and label on the metal's pin purpose, over drawn metal."""
-        self.rect(metal, box)
+        """A port: pin shape and label on the metal's pin purpose, over metal the caller has drawn."""
         self.rect(f"{metal}.pin", box)
         text = kdb.Text(name, kdb.Trans(to_dbu(pdk.snap(box.cx)), to_dbu(pdk.snap(box.cy))))
         self.cell.shapes(self.layer_index(f"{metal}.pin")).insert(text)

@@ -176,6 +176,7 @@ def tgate(wn=20.0, wp=40.0, l=0.35, finger=5.0, dummies=True, name="tgate", layo
         for target in targets:
             canvas.via("Via2", Box(round(x + 0.05, 6), round(target.y1 + 0.05, 6),
                                    round(x + RAIL - 0.05, 6), round(target.y2 - 0.05, 6)))
+        canvas.rect("Metal3", rail)
         canvas.pin("Metal3", net, rail)
     canvas.pin("Metal1", "VSS", vss)
     canvas.pin("Metal1", "VDD", vdd)
