@@ -6,7 +6,7 @@ amux4 is a clocked 4:1 sampling multiplexer. During phase 1 the selected channel
 Supply range
 ------------
 
-The corners of the specification are all at VDD 1.08 V, while the supply port allows 1.08 V to 1.32 V. The gap, injection, isolation and leakage benches must also run at 1.32 V, at least at ff_cold and ff_hot, against the same limits. The delay chain and the dummies are sized at both ends of the range. On the tgate alone the injection step at 0.1 V grows by 17 % to 28 % from 1.08 V to 1.32 V (tgate notes, section Injection). Pending row: ``lonbar:miss:vdd_above_corner``.
+The corners of the specification are at VDD 1.08 V, while the supply port allows 1.08 V to 1.32 V. The locked gap, phase_gap and injection rows also run at 1.32 V at every corner, against the same limits, so the delay chain and the dummies are sized at both ends of the range. On the tgate alone the injection step at 0.1 V grows by 17 % to 28 % from 1.08 V to 1.32 V (tgate notes, section Injection). The isolation and leakage rows run at 1.08 V only, and no bench of ours runs them at 1.32 V yet. Pending row: ``lonbar:miss:vdd_above_corner``.
 
 EN
 --

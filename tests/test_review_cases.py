@@ -20,16 +20,18 @@ def pending_reason(root, key):
     raise AssertionError(f"{key} is not on the pending list")
 
 
-@pytest.mark.xfail(strict=False, reason="lonbar:miss:vdd_above_corner: no bench runs gap, injection, "
-                   "isolation or leakage at VDD 1.32 V; corners are all 1.08 V")
+@pytest.mark.xfail(strict=False, reason="lonbar:miss:vdd_above_corner: gap and injection rows run at 1.32 V; "
+                   "no bench runs isolation or leakage at 1.32 V yet")
 def test_high_supply_runs(root):
     pending_reason(root, "lonbar:miss:vdd_above_corner")
     top, limits = config(root)
     figures = {"gap.gap_min_ns", "inj.step_max_mv", "iso.isolation_db", "leak.leak_max_na"}
     covered = set()
     for entry in top.get("goal", []) + limits.get("spec", []):
-        at = entry.get("at", {})
-        if entry.get("figure") in figures and at.get("vdd") == 1.32:
+        supplies = entry.get("at", {}).get("vdd", [])
+        if not isinstance(supplies, list):
+            supplies = [supplies]
+        if entry.get("figure") in figures and 1.32 in supplies:
             covered.add(entry["figure"])
     assert covered == figures
 
