@@ -16,15 +16,16 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SOURCES := $(wildcard lonbar/*.py lonbar/prims/*.py lonbar/blocks/*.py)
 
-AMUX4_CELLS := tgate
-AMUX4_BENCHES := tb_tgate_ron tb_tgate_inj
-PRIMS_CELLS :=
-CONFIGS := signoff/amux4.toml
+AMUX4_CELLS := tgate cap_ratio45
+AMUX4_BENCHES := tb_tgate_ron tb_tgate_inj tb_cap_ratio45
+PRIMS_CELLS := cap_ratio3
+PRIMS_BENCHES := tb_cap_ratio3
+CONFIGS := signoff/amux4.toml signoff/prims.toml
 
-.PHONY: all venv amux4 prims tgate test pytest signoff sizes clean
+.PHONY: all venv amux4 prims $(AMUX4_CELLS) $(PRIMS_CELLS) test pytest signoff sizes clean
 .DELETE_ON_ERROR:
 
-all: amux4
+all: amux4 prims
 
 # ENVIRONMENT
 venv: $(VENV)/.installed
@@ -40,7 +41,7 @@ endef
 $(foreach c,$(AMUX4_CELLS) $(PRIMS_CELLS),$(eval $(call cell_views,$(c))))
 
 amux4: $(AMUX4_CELLS) $(AMUX4_BENCHES:%=$(BUILD)/xschem/%.spice)
-prims: $(PRIMS_CELLS)
+prims: $(PRIMS_CELLS) $(PRIMS_BENCHES:%=$(BUILD)/xschem/%.spice)
 
 $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: $(SOURCES) | venv
 	$(PYTHON) -m lonbar.build --pdk $(PDK) --out $(BUILD) $*
@@ -59,21 +60,21 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds lonbar/magic/lef.tcl
 # TESTS AND SIGN-OFF
 test: pytest signoff sizes
 
-pytest: amux4 | venv
+pytest: all | venv
 	@start=$$(date +%s); status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
 	echo "pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: amux4
+signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	    start=$$(date +%s); signoff run $$config || status=1; \
 	    echo "signoff $$config: $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
-# Other tgate sizes through DRC and LVS, so that a resized default is drawn clean too.
+# Other tgate and array sizes through DRC and LVS, so that a resized default is drawn clean too.
 sizes: | venv
-	$(PYTHON) tests/cases/tgate_sizes.py $(BUILD)/sizes
-	@start=$$(date +%s); status=0; signoff run tests/cases/tgate_sizes.toml --only drc,lvs || status=$$?; \
-	echo "signoff tests/cases/tgate_sizes.toml: $$(( $$(date +%s) - start )) s"; exit $$status
+	$(PYTHON) tests/cases/sizes.py $(BUILD)/sizes
+	@start=$$(date +%s); status=0; signoff run tests/cases/sizes.toml --only drc,lvs || status=$$?; \
+	echo "signoff tests/cases/sizes.toml: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -98,6 +98,21 @@ class Canvas:
     def rect(self, key, box):
         return self.box(key, box.x1, box.y1, box.x2, box.y2)
 
+    def shape(self, key, box):
+        """Insert a klayout.db Box given in database units."""
+        if box.empty() or box.width() <= 0 or box.height() <= 0:
+            raise GridError(f"empty box on {key}: {box}")
+        grid = to_dbu(pdk.GRID_UM)
+        if any(value % grid for value in (box.left, box.bottom, box.right, box.top)):
+            raise GridError(f"box {box} on {key} is off the {pdk.GRID_UM * 1000:.0f} nm grid")
+        self.cell.shapes(self.layer_index(key)).insert(box)
+        return box
+
+    def pin_shape(self, metal, name, box):
+        """A port given in database units, over metal the caller has drawn."""
+        d = pdk.DBU_UM
+        self.pin(metal, name, Box(box.left * d, box.bottom * d, box.right * d, box.top * d))
+
     def pin(self, metal, name, box):
         """A port: pin shape and label on the metal's pin purpose, over metal the caller has drawn."""
         self.rect(f"{metal}.pin", box)

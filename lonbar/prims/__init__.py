@@ -1,2 +1,3 @@
 from .ratio import RatioError, RatioPlan, ratio_plan
 from .tgate import tgate
+from .cap_ratio import CAP_RATIO3_UNIT_UM, CAP_RATIO45_UNIT_UM, cap_ratio

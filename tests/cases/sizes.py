@@ -1,0 +1,33 @@
+"""Write tgate and ratio-array variants into build/sizes for a DRC and LVS run beside the signed-off sizes."""
+
+import sys
+from pathlib import Path
+
+from lonbar import prims
+
+TGATES = {
+    "tgate_api": dict(wn=4.0, wp=8.0, l=0.13, finger=5.0),
+    "tgate_min": dict(wn=1.2, wp=1.2, l=0.13, finger=1.2),
+    "tgate_l025": dict(wn=10.0, wp=20.0, l=0.25, finger=5.0),
+    "tgate_split": dict(wn=30.0, wp=12.0, l=0.35, finger=2.5),
+    "tgate_wide": dict(wn=40.0, wp=80.0, l=0.13, finger=10.0),
+    "tgate_bare": dict(dummies=False),
+}
+
+ARRAYS = {
+    "cap_api": dict(ratio=4.5, unit_um=6.0),
+    "cap_min": dict(ratio=3, unit_um=1.145),
+    "cap_near_square": dict(ratio=3.05, unit_um=10.0),
+    "cap_near_whole": dict(ratio=2.95, unit_um=20.0),
+    "cap_one": dict(ratio=1, unit_um=12.0),
+    "cap_largest": dict(ratio=1.5, unit_um=61.2),
+    "cap_many": dict(ratio=15.5, unit_um=6.0),
+}
+
+if __name__ == "__main__":
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/sizes")
+    drawn = [prims.tgate(name=name, **size) for name, size in TGATES.items()]
+    drawn += [prims.cap_ratio(name=name, **size) for name, size in ARRAYS.items()]
+    for cell in drawn:
+        cell.write_gds(out / "gds" / f"{cell.name}.gds")
+        cell.write_spice(out / "spice" / f"{cell.name}.spice")
