@@ -1,4 +1,4 @@
-"""The testbenches' own measurements, run on stand-ins for the tgate whose answers are known."""
+"""The testbenches' own measurements, run on stand-ins for the cells whose answers are known."""
 
 import os
 import re
@@ -15,8 +15,8 @@ def strip_cell(deck, cell="tgate"):
     return re.sub(rf"^\.subckt {cell}\b.*?^\.ends\b.*?$", "", deck, flags=re.S | re.M | re.I)
 
 
-def simulate(root, tmp_path, bench, stub, params=None):
-    deck = strip_cell((root / "build" / "xschem" / f"{bench}.spice").read_text())
+def simulate(root, tmp_path, bench, stub, params=None, cell="tgate"):
+    deck = strip_cell((root / "build" / "xschem" / f"{bench}.spice").read_text(), cell)
     title, body = deck.split("\n", 1)
     body, end = re.match(r"(.*)^(\.end\s*)$", body, re.S | re.M | re.I).groups()
     # The last .param wins in ngspice, so the overrides go after the deck's own defaults.
@@ -34,9 +34,9 @@ def simulate(root, tmp_path, bench, stub, params=None):
 
 @pytest.fixture
 def bench(root, tmp_path, built):
-    def run(name, stub, params=None):
+    def run(name, stub, params=None, cell="tgate"):
         built(f"xschem/{name}.spice")
-        return simulate(root, tmp_path, name, stub, params)
+        return simulate(root, tmp_path, name, stub, params, cell)
     return run
 
 
@@ -94,3 +94,39 @@ def test_injection_step_against_hand_calculation(bench, stub, sign, vin):
 def test_injection_without_opening_is_zero(bench):
     figures, output, _ = bench("tb_tgate_inj", "resistor.sp")
     assert abs(figures["step_mv"]) < 1e-3, output
+
+
+# RATIO
+# The error is |C2 / (K C1) - 1| in percent, with each top plate measured while the other is grounded.
+@pytest.mark.parametrize("stub, c1_ff, c2_ff, error_pct", [
+    ("ratio45_exact.sp", 1000, 4500, 0.0),
+    ("ratio45_high.sp", 1000, 4509.1, 0.20222),
+    ("ratio45_low.sp", 1000, 4490.9, 0.20222),
+    ("ratio45_swapped.sp", 4500, 1000, 95.0617),
+    ("ratio45_coupled.sp", 1010, 4510, 0.77008),
+])
+def test_ratio_error(bench, stub, c1_ff, c2_ff, error_pct):
+    figures, output, _ = bench("tb_cap_ratio45", stub, cell="cap_ratio45")
+    assert figures["c1_ff"] == pytest.approx(c1_ff, rel=1e-6), output
+    assert figures["c2_ff"] == pytest.approx(c2_ff, rel=1e-6)
+    assert figures["error_pct"] == pytest.approx(error_pct, abs=1e-4)
+
+
+@pytest.mark.parametrize("stub, error_pct", [("ratio3_exact.sp", 0.0), ("ratio3_high.sp", 0.20606)])
+def test_ratio3_error(bench, stub, error_pct):
+    figures, output, _ = bench("tb_cap_ratio3", stub, cell="cap_ratio3")
+    assert figures["c1_ff"] == pytest.approx(55, rel=1e-6), output
+    assert figures["error_pct"] == pytest.approx(error_pct, abs=1e-4)
+
+
+def test_ratio_with_open_plate_is_no_pass(bench):
+    figures, output, _ = bench("tb_cap_ratio45", "ratio45_open.sp", cell="cap_ratio45")
+    assert re.search(r"error", output, re.I), output
+    assert "error_pct" not in figures
+
+
+@pytest.mark.parametrize("name, cell", [("tb_cap_ratio45", "cap_ratio45"), ("tb_cap_ratio3", "cap_ratio3")])
+def test_ratio_without_cell_is_an_error(bench, name, cell):
+    figures, output, _ = bench(name, "missing.sp", cell=cell)
+    assert re.search(r"error", output, re.I), output
+    assert "error_pct" not in figures

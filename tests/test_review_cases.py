@@ -45,13 +45,21 @@ def test_en_low_with_clock_stopped(root):
     assert callable(blocks.nonoverlap)
 
 
-@pytest.mark.xfail(strict=False, reason="lonbar:miss:sc_c1_budget: C1 of 20 to 26 um units is 1.2 to 3.4 "
-                   "times OUT's other capacitance, not five; array not built")
-def test_c1_five_times_out_capacitance(root):
-    pending_reason(root, "lonbar:miss:sc_c1_budget")
-    unit = prims.CAP_RATIO45_UNIT_UM
-    c1_pf = (1.5 * unit ** 2 + 0.04 * 4 * unit) / 1000
-    assert c1_pf >= 5 * 0.5
+def sc_parasitic_error(unit_um, out_ff=650.0, n2_ff=10.0, carea=1.35):
+    """Parasitic error of the switched-capacitor resistor with C2 on OUT and C1 on N2, in percent."""
+    c1 = carea * unit_um ** 2 + 0.04 * 4 * unit_um
+    c2 = 4.5 * c1
+    return 100 * ((out_ff / c2) * c1 / (c1 + c2) + (n2_ff / c1) * c2 / (c1 + c2))
+
+
+def test_sc_unit_budget(root):
+    # At cap bcs with 0.65 pF on OUT and 10 fF on N2 the 48 um unit leaves 0.9 % of the 2 % for the rest,
+    # while the 36 um unit of the second reading would take almost all of it.
+    assert prims.CAP_RATIO45_UNIT_UM == 48.0
+    assert sc_parasitic_error(48.0) == pytest.approx(0.84 + 0.26, abs=0.01)
+    assert sc_parasitic_error(36.0) > 1.9
+    with pytest.raises(AssertionError):
+        pending_reason(root, "lonbar:miss:sc_c1_budget")
 
 
 @pytest.mark.xfail(strict=False, reason="lonbar:miss:phase_output_load: no maximum load on PH1, PH1B, PH2, "
