@@ -1,7 +1,7 @@
 amux4
 =====
 
-amux4 is a clocked 4:1 sampling multiplexer. During phase 1 the selected channel connects its pad to OUT, and during phase 2 every channel is open and OUT holds its sample. Only the tgate is drawn so far. The rules below bind the parts that are not drawn yet, and each stays on the pending list as a ``lonbar:miss`` row until a bench or row runs it.
+amux4 is a clocked 4:1 sampling multiplexer. During phase 1 the selected channel connects its pad to OUT, and during phase 2 every channel is open and OUT holds its sample. Only the tgate and the ratio array cap_ratio45 are drawn so far. The rules below bind the parts that are not drawn yet, and each stays on the pending list as a ``lonbar:miss`` row until a bench or row runs it.
 
 Supply range
 ------------
@@ -21,4 +21,4 @@ PH1, PH1B, PH2 and PH2B get a stated maximum load, large enough for the switches
 Switched-capacitor reference
 ----------------------------
 
-The reference of the sc_resistor row must be T(1/C1 + 1/C2) with C1 and C2 extracted from cap_ratio45 alone, not the capacitance measured at OUT and N2, which absorbs OUT's parasitics. C1 of five times OUT's other 0.3 pF to 0.5 pF needs units of about 32 um to 41 um, not 20 um to 26 um. Note that with this reference the 2 % limit allows other capacitance on OUT of only about 2.5 % of C1, so the array and OUT's switches are sized together before the unit is fixed. Pending row: ``lonbar:miss:sc_c1_budget``.
+The reference of the sc_resistor row is T(1/C1 + 1/C2) with C1 and C2 measured on a second, separate cap_ratio45 in the same deck, not the capacitance at OUT and N2, which absorbs OUT's parasitics. C2 (the 4.5 side) faces OUT and C1 faces N2, which only the small switch S2 touches, so OUT's other capacitance is divided by C2 and weighted by C1/(C1 + C2). cap_ratio45 is drawn with a 48 um unit for this, which leaves a parasitic error of about 0.84 % + 0.26 % at cap bcs with 0.65 pF on OUT and 10 fF on N2 (cap_ratio notes). The bench itself is open under the pending row ``amux4:spec:sc_resistor``.

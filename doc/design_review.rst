@@ -3,7 +3,7 @@ Failing cases in the plan
 
 This is our record of the cases in which the lonbar-cells architecture fails as first planned. Each row gives the failing case with its numbers, how serious it is, the fix or the reason there is none, and the bench, test or issue that covers it. A case counts as closed only when that bench or test runs in CI.
 
-The first table carries the eight findings of *Design review of the architecture*. Their fixes are already part of the lonbar-cells architecture, and no requirement was eased for any of them. The second table holds four cases found on a second reading of the plan.
+The first table carries the eight findings of *Design review of the architecture*. Their fixes are already part of the lonbar-cells architecture, and no requirement was eased for any of them. The second table holds four cases found on a second reading of the plan. The third table holds the one case of a third reading that the ratio arrays settle. Findings 13, 14, 16 and 17 of that reading belong to the channel study and to amux4, and are entered here when their benches run.
 
 .. list-table:: Findings on the plan
    :header-rows: 1
@@ -28,7 +28,7 @@ The first table carries the eight findings of *Design review of the architecture
      - With C1 = 55 fF on an OUT that carries 0.3 to 0.5 pF of junctions and dummies, V1 - V2 collapses within a few cycles while the -9.5 mV injection offset stays. The per-cycle ratio over cycles 3 to 10 ran from 1.81 to -187 against 1.68. At the hot corners 30 to 50 nA of leakage is 5 MOhm in parallel with the 22 MOhm under test.
      - blocking
      - The unit is enlarged so that C1 is at least five times the other capacitance of OUT. V1 steps between 0.1 and 1.0 V to keep V1 - V2 above 0.3 V. R = T/(C2 (1 - r)) comes from a fit of V2[n] = Vend - A r^n, with the offset printed apart. Leakage is budgeted, and the hot corners are expected to need the out-of-reach procedure.
-     - open, issue #3 for the unit. The bench and a worked calculation of R from the fitted r are open, switched-capacitor bench (not filed yet).
+     - The unit is 48 um, so C1 is 3.46 pF at typ (cap_ratio notes). The bench and a worked calculation of R from the fitted r are open, switched-capacitor bench (not filed yet).
    * - 4
      - Behind the pad's 350 Ohm rppd, a 10/20 um tgate with half-size dummies gave -4.5 mV at 0.1 V at typ (-5.2 mV at ff_cold) with 100 ps edges and -2.6 to -4.0 mV with 0.5 to 2 ns edges. The budget assumed an ideal source. Slower edges also cost gap, because the gap is taken at 10 % points.
      - blocking
@@ -80,9 +80,9 @@ The first table carries the eight findings of *Design review of the architecture
    * - 3
      - The budget asks for C1 of at least five times the 0.3 to 0.5 pF on OUT, which is 1.5 to 2.5 pF. Units of 20 and 26 um give 0.60 and 1.02 pF at 1.5 fF/um2 and 0.04 fF/um, only 1.2 to 3.4 times (about twice when the ends are paired). With C1 = 0.8 pF, C2 = 3.6 pF and 0.4 pF of parasitics on OUT at T = 1 us, T(1/C1 + 1/C2) is 1.53 MOhm while the circuit gives T(1/(1.2 pF) + 1/(3.6 pF)) = 1.11 MOhm, 27 % low. Because the bench takes C1 and C2 as the whole measured capacitance of OUT and N2, the reference moves with the parasitics and the printed error stays near zero. The numbers are right and the case holds.
      - blocking
-     - The reference is T(1/C1 + 1/C2) with C1 and C2 extracted from cap_ratio45 alone (*Integrated Filters (lecture notes)*, section Realising R). The array and OUT's switches are sized against it before issue #3 fixes the unit. C1 of 1.5 pF needs a unit of 31.57 um and 2.5 pF needs 40.775 um. Note that with this reference and C2 = 4.5 C1, the 2 % limit allows other capacitance on OUT of only about 2.5 % of C1. At five times the error is about 14 %.
-     - open, issue #3 for the unit, switched-capacitor bench (not filed yet)
-     - not built yet, listed as lonbar:miss:sc_c1_budget
+     - The reference is T(1/C1 + 1/C2) with C1 and C2 extracted from a second cap_ratio45 alone (*Integrated Filters (lecture notes)*, section Realising R). C2, the 4.5 side, faces OUT and C1 faces N2, which only S2 touches, so OUT's capacitance is divided by C2 and weighted by C1/(C1 + C2). The unit is 48 um (finding 15 below).
+     - cap_ratio45 drawn at 48 um, ``signoff run signoff/amux4.toml`` at commit 67e658c (cap_ratio notes). The sc_resistor row and its bench are open, switched-capacitor bench (not filed yet).
+     - unit and orientation fixed. The rest is carried by the pending sc_resistor row.
    * - 4
      - PH1, PH1B, PH2 and PH2B have no stated maximum load. The gap bench loads only PH2 and PH2B with one tgate and never measures PH1 against PH2. With four such tgates per phase the edges grow from 100 ps to about 400 ps, and 0.8 of the extra 300 ps takes 0.24 ns off a 0.30 ns gap, leaving 0.06 ns. The arithmetic is right, assuming the edge time scales with the load, and the case holds.
      - major
@@ -91,6 +91,23 @@ The first table carries the eight findings of *Design review of the architecture
      - not built yet, listed as lonbar:miss:phase_output_load
 
 Only case 1 was simulated, and only on the tgate. Each case stays on the pending list until its part is built and the case runs as a bench or a row.
+
+.. list-table:: Cases from the third reading of the plan that the ratio arrays settle
+   :header-rows: 1
+   :widths: 3 36 7 28 14 12
+
+   * - \#
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - 15
+     - The parasitic budget of the switched-capacitor row used typical capacitors and too small a load on OUT. At cap bcs (0.9 times) a 36 um unit gives 0.92 % + 0.47 % with 0.4 pF on OUT, and the four open output-side tgates with their dummies alone measure 435 fF to 649 fF, which gives about 1.9 % at ff_cold against the 2 % limit.
+     - major
+     - The unit is 48 um, so C1 is 3.46 pF and C2 15.6 pF at typ. At bcs with 0.65 pF on OUT and 10 fF on N2 the parasitic error is 0.84 % + 0.26 %. The unit (2304 um2) and the rectangle (113.57 by 30.43 um, 3456 um2) stay inside MIM.g (5625 um2).
+     - ``test_sc_unit_budget`` in ``tests/test_review_cases.py`` for the arithmetic, cap_ratio45 in ``signoff run signoff/amux4.toml`` at commit 67e658c for the drawn unit
+     - unit fixed. The error itself waits for the sc_resistor row.
 
 Tgate
 -----

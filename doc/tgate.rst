@@ -61,7 +61,7 @@ The nmos devices form the lower row and the pmos devices the upper row, each as 
 - Rules are taken from the SG13G2 layout rules and cited by name in ``lonbar/mos.py`` (Act, Gat, Cnt, M1, Mn, Vn, pSD and NW groups). Layer numbers are read from the kit's layer table.
 - Every coordinate is on the 5 nm grid, and the generator refuses a size whose finger width is off the grid.
 - The generator needs a finger of at least 0.30 um for a contact and at least 1.2 um on the widest finger of each row for the two buses.
-- Six other sizes (l from 0.13 um to 0.35 um, fingers from 1.2 um to 10 um, unequal halves and no dummies) are drawn by ``tests/cases/tgate_sizes.py`` and run through DRC and LVS by ``make sizes`` in CI, so that a resized default is drawn clean too.
+- Six other sizes (l from 0.13 um to 0.35 um, fingers from 1.2 um to 10 um, unequal halves and no dummies) are drawn by ``tests/cases/sizes.py`` and run through DRC and LVS by ``make sizes`` in CI, so that a resized default is drawn clean too.
 
 Sign-off
 --------

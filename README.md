@@ -15,7 +15,7 @@ print(tg.spice)
 Two commands build every listed cell and run the tests and sign-off:
 
 ```sh
-make PDK=ihp-sg13g2 amux4    # xschem netlists, GDS and LEF into build/
+make PDK=ihp-sg13g2 all      # xschem netlists, GDS and LEF of amux4's cells and the primitives into build/
 make test                    # own tests, then signoff on every configuration
 ```
 
@@ -48,7 +48,13 @@ The Makefile makes a virtual environment in `.venv` with the package and its tes
 | cell | generator | state |
 |---|---|---|
 | tgate | `prims.tgate` | clean in DRC, LVS, extraction and LEF |
+| cap_ratio45 | `prims.cap_ratio(4.5, 48.0)` | clean in DRC, LVS, extraction and LEF, ratio_error met at every corner |
+| cap_ratio3 | `prims.cap_ratio(3, 6.0)` | clean in DRC, LVS, extraction and LEF, ratio3_error met at every corner |
 
-The other cells of amux4 and of the primitive set are on the pending list until they are drawn.
+The other cells of amux4 and of the primitive set are on the pending list until they are drawn. amux4's cells are signed off by `signoff/amux4.toml` and the primitives by `signoff/prims.toml`.
 
-`make test` also draws six other tgate sizes and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches `tgate_ron` and `tgate_inj` are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`, and their figures are in `doc/tgate.rst`.
+```python
+c = prims.cap_ratio(ratio=4.5, unit_um=6.0)   # C1 one unit, C2 three units and a compensating rectangle
+```
+
+`make test` also draws six other tgate sizes and seven other ratio arrays and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches `tgate_ron` and `tgate_inj` are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`, and their figures are in `doc/tgate.rst`. The arrays are described in `doc/cap_ratio.rst`.
