@@ -139,9 +139,9 @@ Against the kit's model
    :header-rows: 1
 
    * - cell
-     - C1 by hand
+     - C1, kit model
      - C1 extracted
-     - C2 by hand
+     - C2, kit model
      - C2 extracted
    * - cap_ratio45
      - 3463.7
