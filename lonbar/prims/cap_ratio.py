@@ -7,7 +7,7 @@ import klayout.db as kdb
 
 from .. import pdk
 from ..cell import Drawn
-from ..draw import Canvas
+from ..draw import Box, Canvas
 from ..mos import CNT, CNT_ACT_ENC, CNT_SPACE, M1_ENDCAP, PSD_TIE_ENC
 from .ratio import RatioError, ratio_plan
 
@@ -242,13 +242,8 @@ def substrate_tie(canvas, m5):
     tap = kdb.Box(m5.left - dbu(TAP_SPACE + TAP), m5.bottom, m5.left - dbu(TAP_SPACE), m5.top)
     canvas.shape("Activ", tap)
     canvas.shape("pSD", tap.enlarged(dbu(PSD_TIE_ENC), dbu(PSD_TIE_ENC)))
-    cut, space, enc = dbu(CNT), dbu(CNT_SPACE), dbu(CNT_ACT_ENC)
-    count = (tap.height() - 2 * enc - cut) // (cut + space) + 1
-    y0 = on_grid(tap.center().y - (count * cut + (count - 1) * space) / 2)
-    x0 = on_grid(tap.center().x - cut / 2)
-    for index in range(count):
-        y = y0 + index * (cut + space)
-        canvas.shape("Cont", kdb.Box(x0, y, x0 + cut, y + cut))
+    d = pdk.DBU_UM
+    canvas.cuts("Cont", CNT, CNT_SPACE, Box(tap.left * d, tap.bottom * d, tap.right * d, tap.top * d).grown(-CNT_ACT_ENC))
     end = dbu(CNT_ACT_ENC - M1_ENDCAP)
     return canvas.shape("Metal1", kdb.Box(tap.left, tap.bottom + end, tap.right, tap.top - end))
 
