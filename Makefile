@@ -16,13 +16,14 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SOURCES := $(wildcard lonbar/*.py lonbar/prims/*.py lonbar/blocks/*.py)
 
-AMUX4_CELLS := tgate cap_ratio45
-AMUX4_BENCHES := tb_tgate_ron tb_tgate_inj tb_cap_ratio45
+AMUX4_CELLS := tgate cap_ratio45 tchannel
+AMUX4_BENCHES := tb_tgate_ron tb_tgate_inj tb_cap_ratio45 tb_tchannel_ron tb_tchannel_inj tb_tchannel_leak \
+                 tb_tchannel_iso
 PRIMS_CELLS := cap_ratio3
 PRIMS_BENCHES := tb_cap_ratio3
 CONFIGS := signoff/amux4.toml signoff/prims.toml
 
-.PHONY: all venv amux4 prims $(AMUX4_CELLS) $(PRIMS_CELLS) test pytest signoff sizes clean
+.PHONY: all venv amux4 prims $(AMUX4_CELLS) $(PRIMS_CELLS) test pytest signoff sizes study clean
 .DELETE_ON_ERROR:
 
 all: amux4 prims
@@ -75,6 +76,10 @@ sizes: | venv
 	$(PYTHON) tests/cases/sizes.py $(BUILD)/sizes
 	@start=$$(date +%s); status=0; signoff run tests/cases/sizes.toml --only drc,lvs || status=$$?; \
 	echo "signoff tests/cases/sizes.toml: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Pre-layout switch and channel study on the kit's models, outside CI (about 15 minutes on six threads).
+study: | venv
+	$(PYTHON) study/switch.py leak iso ron inj inj_vary --jobs $(or $(JOBS),2) --out $(BUILD)/study/switch
 
 clean:
 	rm -rf $(BUILD)

@@ -4,12 +4,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import pdk, prims
+from . import blocks, pdk, prims
 
 CELLS = {
     "tgate": lambda kit: prims.tgate(kit=kit),
     "cap_ratio45": lambda kit: prims.cap_ratio(4.5, prims.CAP_RATIO45_UNIT_UM, name="cap_ratio45", kit=kit),
     "cap_ratio3": lambda kit: prims.cap_ratio(3, prims.CAP_RATIO3_UNIT_UM, name="cap_ratio3", kit=kit),
+    "tchannel": lambda kit: blocks.tchannel(kit=kit),
 }
 
 

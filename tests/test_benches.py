@@ -1,8 +1,10 @@
 """The testbenches' own measurements, run on stand-ins for the cells whose answers are known."""
 
+import math
 import os
 import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -15,12 +17,21 @@ def strip_cell(deck, cell="tgate"):
     return re.sub(rf"^\.subckt {cell}\b.*?^\.ends\b.*?$", "", deck, flags=re.S | re.M | re.I)
 
 
+def kit_resistors(tmp_path):
+    """Model lines for the kit's rppd at typ; the resistor model is an OSDI one, loaded from .spiceinit."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (tmp_path / ".spiceinit").write_text(f"osdi {kit / 'osdi' / 'r3_cmc.osdi'}\n")
+    return f".lib {kit / 'models' / 'cornerRES.lib'} res_typ"
+
+
 def simulate(root, tmp_path, bench, stub, params=None, cell="tgate"):
     deck = strip_cell((root / "build" / "xschem" / f"{bench}.spice").read_text(), cell)
     title, body = deck.split("\n", 1)
     body, end = re.match(r"(.*)^(\.end\s*)$", body, re.S | re.M | re.I).groups()
     # The last .param wins in ngspice, so the overrides go after the deck's own defaults.
     lines = [title, ".param vdd=1.08", (root / CASES / stub).read_text(), body]
+    if "rppd" in body:
+        lines.insert(1, kit_resistors(tmp_path))
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     lines.append(end)
     path = tmp_path / "deck.sp"
@@ -130,3 +141,77 @@ def test_ratio_without_cell_is_an_error(bench, name, cell):
     figures, output, _ = bench(name, "missing.sp", cell=cell)
     assert re.search(r"error", output, re.I), output
     assert "error_pct" not in figures
+
+
+# T CHANNEL
+# The pad's rppd (w 2 um, l 1.1 um) is the kit's at typ. The symbol's estimate, 70e-6 / w + 260 l / (w + 6 nm),
+# gives 177.57 Ohm, and the model 177.15 Ohm.
+RPPD_OHM = 70e-6 / 2e-6 + 260 * 1.1e-6 / (2e-6 + 6e-9)
+
+
+def test_channel_ron_adds_the_pad_resistor(bench):
+    figures, output, _ = bench("tb_tchannel_ron", "tchannel_resistor.sp", cell="tchannel")
+    assert figures["ron_max_ohm"] == pytest.approx(1000 + RPPD_OHM, rel=5e-3), output
+    assert figures["rppd_max_ohm"] == pytest.approx(RPPD_OHM, rel=5e-3)
+    assert figures["ron_at_0p55_ohm"] == pytest.approx(1000 + RPPD_OHM, rel=5e-3)
+
+
+# Current from OUT into the channel is positive; VCM is VDD / 2 = 0.54 V.
+@pytest.mark.parametrize("stub, node_v, worst", [("tchannel_leak_vcm.sp", 0.54, 46.0),
+                                                 ("tchannel_leak_vdd.sp", 1.08, 98.0)])
+def test_channel_leakage_against_hand_calculation(bench, stub, node_v, worst):
+    figures, output, _ = bench("tb_tchannel_leak", stub, cell="tchannel")
+    for level, name in ((0.1, "leak_0p1_na"), (0.55, "leak_0p55_na"), (1.0, "leak_1p0_na")):
+        assert figures[name] == pytest.approx((level - node_v) / 10e6 * 1e9, rel=1e-3, abs=1e-3), output
+    assert figures["leak_max_na"] == pytest.approx(worst, rel=1e-3)
+
+
+# Isolation is 20 log10((C + 1 pF) / C) for a coupling C into the 1 pF on OUT.
+def iso_db(coupling_f):
+    return 20 * math.log10((coupling_f + 1e-12) / coupling_f)
+
+
+@pytest.mark.parametrize("stub, levels", [
+    ("tchannel_coupled.sp", (1e-15, 1e-15, 1e-15)),
+    ("tchannel_coupled_rising.sp", (2e-15, 6.5e-15, 11e-15)),
+    ("tchannel_coupled_falling.sp", (11e-15, 6.5e-15, 2e-15)),
+])
+def test_channel_isolation_takes_the_worst_level(bench, stub, levels):
+    figures, output, _ = bench("tb_tchannel_iso", stub, cell="tchannel")
+    for coupling, name in zip(levels, ("iso_0p1_db", "iso_0p55_db", "iso_1p0_db")):
+        assert figures[name] == pytest.approx(iso_db(coupling), abs=0.01), output
+    assert figures["isolation_db"] == pytest.approx(min(iso_db(c) for c in levels), abs=0.01)
+
+
+# The stand-in's switch opens as GO passes 1.07 V, so nearly the whole gate edge couples through the
+# stand-in's capacitance C onto 1 pF: the step is -1.07 V C / (1 pF + C) from GO and +1.08 V C / (1 pF + C)
+# from GOB. The gates copy S and H, so the gap is 2.51 ns - 2.09 ns = 0.42 ns.
+def step_mv(volts, coupling_f):
+    return volts * coupling_f / (1e-12 + coupling_f) * 1000
+
+
+@pytest.mark.parametrize("stub, steps", [
+    ("tchannel_inj_fixed.sp", [step_mv(-1.07, 1e-15)] * 3),
+    ("tchannel_inj_gob.sp", [step_mv(1.08, 1e-15)] * 3),
+    ("tchannel_inj_rising.sp", [step_mv(-1.07, c) for c in (1.1e-15, 1.55e-15, 2e-15)]),
+    ("tchannel_inj_falling.sp", [step_mv(-1.07, c) for c in (2e-15, 1.55e-15, 1.1e-15)]),
+])
+def test_channel_injection_against_hand_calculation(bench, stub, steps):
+    figures, output, _ = bench("tb_tchannel_inj", stub, cell="tchannel")
+    for expected, name in zip(steps, ("step_0p1_mv", "step_0p55_mv", "step_1p0_mv")):
+        assert figures[name] == pytest.approx(expected, rel=0.02), output
+    assert figures["step_max_mv"] == pytest.approx(max(steps, key=abs), rel=0.02)
+    assert figures["gap_min_ns"] == pytest.approx(0.42, abs=0.005)
+    assert abs(figures["vcm_max_fc"]) < 1e-3
+
+
+def test_channel_injection_prints_an_overlap_as_a_negative_gap(bench):
+    figures, output, _ = bench("tb_tchannel_inj", "tchannel_inj_overlap.sp", cell="tchannel")
+    assert figures["gap_min_ns"] == pytest.approx(0.01 - 0.09, abs=0.005), output
+
+
+@pytest.mark.parametrize("name", ["tb_tchannel_ron", "tb_tchannel_inj", "tb_tchannel_leak", "tb_tchannel_iso"])
+def test_channel_bench_without_cell_is_an_error(bench, name):
+    figures, output, _ = bench(name, "missing.sp", cell="tchannel")
+    assert re.search(r"error", output, re.I), output
+    assert not {"ron_max_ohm", "step_max_mv", "leak_max_na", "isolation_db"} & set(figures)

@@ -50,8 +50,8 @@ def test_without_dummies():
 
 def test_fingers_and_no_multiplier():
     found = devices(prims.tgate().spice)
-    assert found["XMN"][2:5] == (20.0, 0.35, 4)
-    assert found["XMP"][2:5] == (40.0, 0.35, 8)
+    assert found["XMN"][2:5] == (12.0, 0.35, 3)
+    assert found["XMP"][2:5] == (24.0, 0.35, 6)
     assert " m=" not in prims.tgate().spice
 
 
@@ -86,3 +86,21 @@ def test_sizes_just_inside_limits():
     drawn = prims.tgate(wn=1.2, wp=1.2, l=0.13, finger=1.2, name="tgate_min")
     assert devices(drawn.spice)["XMN"][2:5] == (1.2, 0.13, 1)
     assert devices(drawn.spice)["XMNDA"][2:5] == (0.6, 0.13, 1)
+
+
+@pytest.mark.parametrize("dummies, names", [
+    (True, {"MN", "MP", "MNDA", "MNDB", "MPDA", "MPDB"}),
+    ("AB", {"MN", "MP", "MNDA", "MNDB", "MPDA", "MPDB"}),
+    ("B", {"MN", "MP", "MNDB", "MPDB"}),
+    ("A", {"MN", "MP", "MNDA", "MPDA"}),
+    (False, {"MN", "MP"}),
+])
+def test_dummy_sides(dummies, names):
+    rows = tgate_devices(12.0, 24.0, 0.35, 4.0, dummies)
+    assert {d[0] for row in rows.values() for d in row} == names
+
+
+@pytest.mark.parametrize("dummies", ["C", "ba", 1, None])
+def test_dummy_sides_refused(dummies):
+    with pytest.raises(ValueError, match="dummies"):
+        tgate_devices(12.0, 24.0, 0.35, 4.0, dummies)

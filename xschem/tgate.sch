@@ -43,8 +43,8 @@ N -270 250 30 250 {lab=VSS}
 N 30 250 330 250 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -150 0 0 {name=MPDA
 l=0.35u
-w=20u
-ng=4
+w=12u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -54,8 +54,8 @@ C {devices/lab_pin.sym} -280 -200 0 0 {name=l2 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} -280 -100 0 0 {name=l3 sig_type=std_logic lab=A}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MP
 l=0.35u
-w=40u
-ng=8
+w=24u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -65,8 +65,8 @@ C {devices/lab_pin.sym} 20 -200 0 0 {name=l5 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l6 sig_type=std_logic lab=A}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=MPDB
 l=0.35u
-w=20u
-ng=4
+w=12u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 320 -200 0 0 {name=l8 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 320 -100 0 0 {name=l9 sig_type=std_logic lab=B}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 150 0 0 {name=MNDA
 l=0.35u
-w=10u
+w=6u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -87,8 +87,8 @@ C {devices/lab_pin.sym} -280 100 0 0 {name=l11 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} -280 200 0 0 {name=l12 sig_type=std_logic lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MN
 l=0.35u
-w=20u
-ng=4
+w=12u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 20 100 0 0 {name=l14 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l15 sig_type=std_logic lab=B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MNDB
 l=0.35u
-w=10u
+w=6u
 ng=2
 m=1
 model=sg13_lv_nmos

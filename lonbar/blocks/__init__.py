@@ -1,0 +1,1 @@
+from .tchannel import tchannel

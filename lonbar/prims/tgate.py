@@ -13,8 +13,10 @@ PORTS = ("A", "B", "G", "GB", "VDD", "VSS")
 # ROUTING
 RAIL = 0.60               # Metal3 verticals
 RAIL_SPACE = 0.40         # Mn.b with margin
+TERMINAL_SPACE = 1.20     # terminal rail to gate rail, which sets most of the gate-to-terminal coupling
 DEVICE_GAP = 0.60         # diffusion gap between devices of a row (Act.b 0.21)
 BUS_SPACE = 0.40          # Mn.e 0.24 beside a wide Metal2 bus
+BUS_MAX = 0.60            # bus height; the two buses keep to the diffusion edges to cut A-B coupling
 LINE = 0.34               # Metal2 gate lines
 LINE_SPACE = 0.36
 ROW_GAP = 1.00            # nmos diffusion to pmos diffusion (NW.d 0.31 plus the well edge)
@@ -32,20 +34,31 @@ def _check(name, value):
         raise ValueError(f"{name} = {value!r} must be a positive finite number of um")
 
 
+def dummy_sides(dummies):
+    """Terminals that carry dummies: True is both, False none, or 'A', 'B', 'AB'."""
+    if dummies is True:
+        return "AB"
+    if dummies is False:
+        return ""
+    if dummies in ("A", "B", "AB"):
+        return dummies
+    raise ValueError(f"dummies = {dummies!r} must be True, False, 'A', 'B' or 'AB'")
+
+
 def devices(wn, wp, l, finger, dummies):
     """Devices of each row as (name, kind, drain, gate, source, width, fingers)."""
     for name, value in (("wn", wn), ("wp", wp), ("l", l), ("finger", finger)):
         _check(name, value)
+    sides = dummy_sides(dummies)
     nn, npf = _fingers(wn, finger), _fingers(wp, finger)
+    dn, dp = _fingers(wn / 2, finger), _fingers(wp / 2, finger)
     rows = {"n": [], "p": []}
-    if dummies:
-        dn = _fingers(wn / 2, finger)
-        dp = _fingers(wp / 2, finger)
+    if "A" in sides:
         rows["n"].append(("MNDA", "n", "A", "GB", "A", wn / 2, dn))
         rows["p"].append(("MPDA", "p", "A", "G", "A", wp / 2, dp))
     rows["n"].append(("MN", "n", "A", "G", "B", wn, nn))
     rows["p"].append(("MP", "p", "A", "GB", "B", wp, npf))
-    if dummies:
+    if "B" in sides:
         rows["n"].append(("MNDB", "n", "B", "GB", "B", wn / 2, dn))
         rows["p"].append(("MPDB", "p", "B", "G", "B", wp / 2, dp))
     for row in rows.values():
@@ -68,7 +81,7 @@ def spice(name, rows, l):
     return "\n".join(lines) + "\n"
 
 
-def tgate(wn=20.0, wp=40.0, l=0.35, finger=5.0, dummies=True, name="tgate", layout=None, kit=pdk.DEFAULT_KIT):
+def tgate(wn=12.0, wp=24.0, l=0.35, finger=4.0, dummies=True, name="tgate", layout=None, kit=pdk.DEFAULT_KIT):
     """Draw the tgate; returns the cell and its SPICE subcircuit."""
     pdk.check_kit(kit)
     rows = devices(wn, wp, l, finger, dummies)
@@ -76,13 +89,13 @@ def tgate(wn=20.0, wp=40.0, l=0.35, finger=5.0, dummies=True, name="tgate", layo
 
     # COLUMNS
     x_a = 0.0
-    x_g = x_a + RAIL + RAIL_SPACE
+    x_g = x_a + RAIL + TERMINAL_SPACE
     x0 = round(x_g + RAIL + RAIL_SPACE + 0.2, 6)
     widths = {k: round(sum(mos_length(l, d[6]) for d in rows[k]) + DEVICE_GAP * (len(rows[k]) - 1), 6)
               for k in rows}
     span = max(widths.values())
     x_gb = round(x0 + span + 0.2 + RAIL_SPACE, 6)
-    x_b = round(x_gb + RAIL + RAIL_SPACE, 6)
+    x_b = round(x_gb + RAIL + TERMINAL_SPACE, 6)
     x_end = round(x_b + RAIL, 6)
 
     # ROWS
@@ -107,11 +120,18 @@ def tgate(wn=20.0, wp=40.0, l=0.35, finger=5.0, dummies=True, name="tgate", layo
     # TERMINAL BUSES
     buses = {}
     for kind, y, finger_w in (("n", y_n, fn), ("p", y_p, fp)):
-        half = round(pdk.snap((finger_w - BUS_SPACE) / 2 - 0.1), 6)
+        half = min(round(pdk.snap((finger_w - BUS_SPACE) / 2 - 0.1), 6), BUS_MAX)
         lower = Box(0, round(y + 0.1, 6), 0, round(y + 0.1 + half, 6))
         upper = Box(0, round(y + finger_w - 0.1 - half, 6), 0, round(y + finger_w - 0.1, 6))
         devs = [placed[d[0]][1] for d in rows[kind]]
-        left, right = devs[0].active.x1, devs[-1].active.x2
+        # Each bus ends over the last strip of its own net, so that it does not run over the other
+        # terminal's dummies; the two buses then overlap only over the switch.
+        strips = {"A": [], "B": []}
+        for dev, mos in (placed[d[0]] for d in rows[kind]):
+            for index, strip in enumerate(mos.strips):
+                strips[dev[2] if index % 2 == 0 else dev[4]].append(strip)
+        right = max(strip.x2 for strip in strips["A"])
+        left = min(strip.x1 for strip in strips["B"])
         buses[kind, "A"] = canvas.box("Metal2", x_a, upper.y1, right, upper.y2)
         buses[kind, "B"] = canvas.box("Metal2", left, lower.y1, x_end, lower.y2)
         for dev, mos in (placed[d[0]] for d in rows[kind]):

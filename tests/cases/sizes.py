@@ -1,4 +1,4 @@
-"""Write tgate and ratio-array variants into build/sizes for a DRC and LVS run beside the signed-off sizes."""
+"""Write tgate, ratio-array and inverter variants into build/sizes for a DRC and LVS run beside the signed-off sizes."""
 
 import sys
 from pathlib import Path
@@ -12,6 +12,15 @@ TGATES = {
     "tgate_split": dict(wn=30.0, wp=12.0, l=0.35, finger=2.5),
     "tgate_wide": dict(wn=40.0, wp=80.0, l=0.13, finger=10.0),
     "tgate_bare": dict(dummies=False),
+    "tgate_pad_side": dict(wn=60.0, wp=120.0, finger=4.0, dummies="B"),
+    "tgate_a_side": dict(wn=20.0, wp=40.0, finger=5.0, dummies="A"),
+}
+
+INVERTERS = {
+    "inv_min": dict(wn=0.6, wp=1.2),
+    "inv_one": dict(wn=2.0, wp=4.0),
+    "inv_long": dict(wn=2.0, wp=4.0, l=0.5),
+    "inv_wide": dict(wn=32.0, wp=64.0),
 }
 
 ARRAYS = {
@@ -28,6 +37,7 @@ if __name__ == "__main__":
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/sizes")
     drawn = [prims.tgate(name=name, **size) for name, size in TGATES.items()]
     drawn += [prims.cap_ratio(name=name, **size) for name, size in ARRAYS.items()]
+    drawn += [prims.inverter(name=name, **size) for name, size in INVERTERS.items()]
     for cell in drawn:
         cell.write_gds(out / "gds" / f"{cell.name}.gds")
         cell.write_spice(out / "spice" / f"{cell.name}.spice")

@@ -1,7 +1,8 @@
 include = "signoff/amux4.limits.toml"
 
 [library]
-cells = ["tgate_api", "tgate_min", "tgate_l025", "tgate_split", "tgate_wide", "tgate_bare",
+cells = ["tgate_api", "tgate_min", "tgate_l025", "tgate_split", "tgate_wide", "tgate_bare", "tgate_pad_side",
+         "tgate_a_side", "inv_min", "inv_one", "inv_long", "inv_wide",
          "cap_api", "cap_min", "cap_near_square", "cap_near_whole", "cap_one", "cap_largest", "cap_many"]
 layout = "build/sizes/gds/{cell}.gds"
 schematic = "build/sizes/spice/{cell}.spice"

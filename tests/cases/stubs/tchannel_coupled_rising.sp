@@ -1,0 +1,5 @@
+* tchannel stand-in: IN-to-OUT coupling that grows with the DC level (2, 6.5 and 11 fF)
+.subckt tchannel IN OUT MID VCM S SB H HB VDD VSS
+C1 IN OUT C='1f * (1 + 10 * v(IN))'
+R1 OUT VSS 1e12
+.ends

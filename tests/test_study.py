@@ -1,0 +1,62 @@
+"""The switch study's deck writer and reader, and one comparison with the xschem testbench."""
+
+import re
+import sys
+
+import pytest
+
+from conftest import ROOT, run
+
+sys.path.insert(0, str(ROOT / "study"))
+import switch  # noqa: E402
+
+
+def test_reads_printed_figures():
+    text = "step_mv = -1.5e-01\nt_go                =  2.009806e-08\nnoise line\nr_out[0] = 3\n"
+    assert switch.parse(text) == {"step_mv": -0.15, "t_go": 2.009806e-08}
+
+
+@pytest.mark.parametrize("text", ["step_mv = nan\n", "step_mv = inf\n"])
+def test_refuses_a_figure_that_is_not_a_number(text):
+    with pytest.raises(switch.StudyError, match="step_mv"):
+        switch.parse(text)
+
+
+def test_failed_run_is_an_error(tmp_path):
+    broken = switch.Run("ron", "typ", 1.08, "Vsrc src 0 0.1\nXC src out nosuchcell\n.control\nop\n.endc\n")
+    with pytest.raises(switch.StudyError, match="ngspice failed"):
+        switch.simulate(broken, switch.Channel(), tmp_path / "run")
+
+
+def test_run_without_figures_is_an_error(tmp_path):
+    silent = switch.Run("ron", "typ", 1.08, "Vsrc src 0 0.1\nR1 src 0 1k\n.control\nop\n.endc\n")
+    with pytest.raises(switch.StudyError):
+        switch.simulate(silent, switch.Channel(), tmp_path / "run")
+
+
+def test_halved_nmos_keeps_the_finger_count():
+    channel = switch.halved(switch.Channel())
+    assert (channel.inside.wn, channel.inside.finger) == (30.0, 2.0)
+    assert (channel.outside.wn, channel.outside.finger) == (6.0, 2.0)
+    assert (channel.inside.wp, channel.outside.wp) == (120.0, 24.0)
+
+
+# SECOND SIMULATION
+# The study writes its own deck for the channel. The xschem testbench, netlisted apart and run by
+# signoff on the schematic, must give the same step, gap and VCM charge at typ.
+def test_study_and_testbench_agree(built, tmp_path):
+    built("xschem/tb_tchannel_inj.spice")
+    result = run(["signoff", "sim", "signoff/amux4.toml", "tchannel_inj", "--corner", "typ", "--schematic",
+                  "--out", str(tmp_path / "sim")])
+    line = next(l for l in result.stdout.splitlines() if l.startswith("tchannel_inj typ:"))
+    number = r"[-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
+    bench = {k: float(v) for k, v in re.findall(rf"(\w+)=({number})(?=,|$)", line)}
+    channel = switch.Channel()
+    runs = []
+    for vin in switch.INPUTS:
+        study_run = switch.Run("inj", "typ", 1.08, switch.inj_deck(channel, vin, switch.Timing()))
+        runs.append(switch.simulate(study_run, channel, tmp_path / f"inj_{vin}"))
+    for study_run, name in zip(runs, ("step_0p1_mv", "step_0p55_mv", "step_1p0_mv")):
+        assert study_run.values["step_mv"] == pytest.approx(bench[name], abs=0.02)
+    assert min(r.values["shunt_gap_ns"] for r in runs) == pytest.approx(bench["gap_min_ns"], abs=0.002)
+    assert max(abs(r.values["vcm_charge_fc"]) for r in runs) == pytest.approx(bench["vcm_max_fc"], rel=0.01)
