@@ -76,10 +76,12 @@ def check_size(kind, w, l, nf):
     return round(finger, 6)
 
 
-def draw_mos(canvas, kind, w, l, nf, x, y, gate_side="bottom", well=True):
+def draw_mos(canvas, kind, w, l, nf, x, y, gate_side="bottom", well=True, stagger=None):
     """Draw a device with its lower left diffusion corner at (x, y); fingers run along y.
 
-    A pmos gets its own N-well unless well is False, for a row that shares one."""
+    A pmos gets its own N-well unless well is False, for a row that shares one. With stagger (a
+    length in um), even columns are contacted only over the top stagger of the finger and odd
+    columns only over the bottom, so that drain and source metal never face each other."""
     finger = check_size(kind, w, l, nf)
     length = mos_length(l, nf)
     active = canvas.box("Activ", x, y, x + length, y + finger)
@@ -115,12 +117,19 @@ def draw_mos(canvas, kind, w, l, nf, x, y, gate_side="bottom", well=True):
     centres = [round(x + CNT_ACT_ENC + CNT / 2, 6)]
     centres += [round(g.x2 + CNT_ACT_TO_GAT + CNT / 2, 6) for g in gates]
     strips = []
-    column_y1, column_y2 = round(y + CNT_ACT_ENC, 6), round(y + finger - CNT_ACT_ENC, 6)
-    for cx in centres:
+    for index, cx in enumerate(centres):
+        column_y1, column_y2 = round(y + CNT_ACT_ENC, 6), round(y + finger - CNT_ACT_ENC, 6)
+        if stagger is not None:
+            if stagger < CNT - 1e-9 or stagger > column_y2 - column_y1 + 1e-9 or not pdk.on_grid(stagger):
+                raise GridError(f"stagger {stagger} um must hold a contact ({CNT} um), fit the finger and lie on the grid")
+            if index % 2 == 0:
+                column_y1 = round(column_y2 - stagger, 6)
+            else:
+                column_y2 = round(column_y1 + stagger, 6)
         column = Box(round(cx - CNT / 2, 6), column_y1, round(cx + CNT / 2, 6), column_y2)
         canvas.cuts("Cont", CNT, CNT_SPACE, column)
-        strips.append(canvas.rect("Metal1", Box(round(cx - STRIP_M1 / 2, 6), round(y + CNT_ACT_ENC - M1_ENDCAP, 6),
-                                                round(cx + STRIP_M1 / 2, 6), round(y + finger - CNT_ACT_ENC + M1_ENDCAP, 6))))
+        strips.append(canvas.rect("Metal1", Box(round(cx - STRIP_M1 / 2, 6), round(column_y1 - M1_ENDCAP, 6),
+                                                round(cx + STRIP_M1 / 2, 6), round(column_y2 + M1_ENDCAP, 6))))
 
     # IMPLANT
     if kind == "p":

@@ -253,9 +253,12 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
     mid_out = switches["OUT"].pin("A")[1]
     mid_sh = switches["SH"].pin("A")[1]
     canvas.rect("Metal3", Box(mid_in.x1, max(mid_in.y1, mid_out.y1), mid_out.x2, min(mid_in.y2, mid_out.y2)))
-    y_mid = pdk.snap((vss_tie.cy + vdd_tie.cy) / 2)
+    # The track to the shunt runs above the tgate row, clear of the output side's OUT bus and rail,
+    # because every volt that MID moves couples into OUT through what lies between them.
+    y_mid = pdk.snap(vdd_tie.y2 + 0.8)
     mid = canvas.box("Metal4", mid_in.x1, round(y_mid - TRACK / 2, 6), mid_sh.x2, round(y_mid + TRACK / 2, 6))
     for rail in (mid_in, mid_out, mid_sh):
+        canvas.rect("Metal3", Box(rail.x1, rail.y2, rail.x2, round(y_mid + 0.145, 6)))
         _via3(canvas, rail.cx, y_mid)
     canvas.pin("Metal4", "MID", mid)
 

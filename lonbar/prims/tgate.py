@@ -23,6 +23,8 @@ ROW_GAP = 1.00            # nmos diffusion to pmos diffusion (NW.d 0.31 plus the
 VIA_SIDE = 0.035          # cut region inside a Metal1 strip
 CUT = 0.19
 MIN_ROW_FINGER = 1.2      # room for both terminal buses over the widest finger of a row
+STAGGER = 0.40            # share of a switch finger that each terminal's contacts cover
+MIN_STAGGER_FINGER = 2.0  # below this the switch is contacted over the whole finger
 
 
 def _fingers(width, finger):
@@ -113,8 +115,10 @@ def tgate(wn=12.0, wp=24.0, l=0.35, finger=4.0, dummies=True, name="tgate", layo
             dev_name, _, d, g, s, width, nf = dev
             finger_w = pdk.snap(width / nf)
             y_dev = y if top is None else round(top - finger_w, 6)
+            # The switch's A columns are contacted near the A bus and its B columns near the B bus.
+            stagger = pdk.snap(finger_w * STAGGER) if dev_name in ("MN", "MP") and finger_w >= MIN_STAGGER_FINGER else None
             placed[dev_name] = (dev, draw_mos(canvas, kind, round(finger_w * nf, 6), l, nf, x, y_dev, side,
-                                                     well=False))
+                                                     well=False, stagger=stagger))
             x = round(x + mos_length(l, nf) + DEVICE_GAP, 6)
 
     # TERMINAL BUSES
