@@ -77,7 +77,7 @@ sizes: | venv
 	@start=$$(date +%s); status=0; signoff run tests/cases/sizes.toml --only drc,lvs || status=$$?; \
 	echo "signoff tests/cases/sizes.toml: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Pre-layout switch and channel study on the kit's models, outside CI (about 15 minutes on six threads).
+# Pre-layout switch and channel study on the kit's models, outside CI.
 study: | venv
 	$(PYTHON) study/switch.py leak iso ron inj inj_vary --jobs $(or $(JOBS),2) --out $(BUILD)/study/switch
 

@@ -1,7 +1,19 @@
 amux4
 =====
 
-amux4 is a clocked 4:1 sampling multiplexer. During phase 1 the selected channel connects its pad to OUT, and during phase 2 every channel is open and OUT holds its sample. Only the tgate and the ratio array cap_ratio45 are drawn so far. The rules below bind the parts that are not drawn yet, and each stays on the pending list as a ``lonbar:miss`` row until a bench or row runs it.
+amux4 is a clocked 4:1 sampling multiplexer. During phase 1 the selected channel connects its pad to OUT, and during phase 2 every channel is open and OUT holds its sample. So far the tgate, the ratio array cap_ratio45 and one channel, tchannel, are drawn. The rules below bind the parts that are not drawn yet, and each stays on the pending list as a ``lonbar:miss`` row until a bench or row runs it.
+
+Channel
+-------
+
+Each channel is the cell tchannel (switch study notes). The switch study leaves these requirements on the rest of amux4.
+
+- The phase generator and the decode give S and H of a channel at least 0.3 ns apart at the cell's pins plus what the channel's drivers take, which before layout is 0.035 ns (ff_cold, 1.32 V) to 0.164 ns (ss_hot, 1.08 V) at S falling. Pending row: ``lonbar:miss:channel_gap_loss``.
+- S and SB, and H and HB, arrive within about -5 ps to +25 ps of each other at the cell's pins. 30 ps between S and SB gives +3.8 mV at fs_cold and 1.32 V. Pending row: ``lonbar:miss:control_skew``.
+- S and H are never high together, including at power-up, and the shunt is closed (H high) in every state except phase 1 of the selected channel.
+- vcm_ref has a Thevenin resistance of at most about 100 kOhm and at least 20 pF of decoupling. Each opening takes up to 323 fC from VCM.
+- The apad carries an rppd of w = 2 um and l = 1.1 um (177 Ohm at typ), and its secondary protection is sized for the ESD current that so small a resistor lets through.
+- The supply grid from each channel to the pads stays below about 1 Ohm; one channel draws 10 mA to 15 mA at its gate edges.
 
 Supply range
 ------------

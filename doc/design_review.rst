@@ -3,7 +3,7 @@ Failing cases in the plan
 
 This is our record of the cases in which the lonbar-cells architecture fails as first planned. Each row gives the failing case with its numbers, how serious it is, the fix or the reason there is none, and the bench, test or issue that covers it. A case counts as closed only when that bench or test runs in CI.
 
-The first table carries the eight findings of *Design review of the architecture*. Their fixes are already part of the lonbar-cells architecture, and no requirement was eased for any of them. The second table holds four cases found on a second reading of the plan. The third table holds the one case of a third reading that the ratio arrays settle. Findings 13, 14, 16 and 17 of that reading belong to the channel study and to amux4, and are entered here when their benches run.
+The first table carries the eight findings of *Design review of the architecture*. Their fixes are already part of the lonbar-cells architecture, and no requirement was eased for any of them. The second table holds four cases found on a second reading of the plan. The third table holds the cases of a third reading that the ratio arrays and the switch study settle. Finding 14 of that reading belongs to the switched-capacitor bench and is entered here when it runs. The fourth table holds the cases found against the T channel as the switch study proposed it, before it was signed off.
 
 .. list-table:: Findings on the plan
    :header-rows: 1
@@ -22,8 +22,8 @@ The first table carries the eight findings of *Design review of the architecture
    * - 2
      - With EN low, 1 pF floating on OUT and IN k at 0.1 V, a single open 10/20 um lv tgate leaks 47 to 50 nA at ff_hot. Its subthreshold conductance is then comparable to the 6.3 uS of 1 pF at 1 MHz, and isolation came out at 22.6 dB (ff_hot) to 39.5 dB (ss_hot) before layout, and 18.4 dB for 40/80 um, against a 40 dB limit.
      - blocking
-     - Each channel is two series tgates whose middle node is clamped to VSS while open, which gave 67 to 72 dB at ff_hot before layout. Ron is budgeted for both tgates in series.
-     - open, issue #4
+     - Each channel is two series tgates whose middle node is clamped while open, to VCM since finding 13. Ron is budgeted for both tgates in series.
+     - Switch study notes, section Isolation: 159.8 dB before layout and 101.6 dB extracted at ff_hot for tchannel, against 19.7 dB for a single 20/40 um tgate (``make study`` and ``tchannel_iso`` at commits dc089a6 and 869d826). The isolation row itself waits for amux4.
    * - 3
      - With C1 = 55 fF on an OUT that carries 0.3 to 0.5 pF of junctions and dummies, V1 - V2 collapses within a few cycles while the -9.5 mV injection offset stays. The per-cycle ratio over cycles 3 to 10 ran from 1.81 to -187 against 1.68. At the hot corners 30 to 50 nA of leakage is 5 MOhm in parallel with the 22 MOhm under test.
      - blocking
@@ -33,7 +33,7 @@ The first table carries the eight findings of *Design review of the architecture
      - Behind the pad's 350 Ohm rppd, a 10/20 um tgate with half-size dummies gave -4.5 mV at 0.1 V at typ (-5.2 mV at ff_cold) with 100 ps edges and -2.6 to -4.0 mV with 0.5 to 2 ns edges. The budget assumed an ideal source. Slower edges also cost gap, because the gap is taken at 10 % points.
      - blocking
      - Injection is budgeted with the real drivers and the rppd at every corner. Edge rate, output-side tgate size and rppd are chosen together, and the delay chain is sized for the gap plus 0.8 of the edge time.
-     - open, issue #4
+     - Switch study notes, section Injection: the step with the cell's own drivers and the rppd at 11 corners and both supplies, before layout and extracted, and the table of edge time, order and spacing, output-side size and rppd. The injection row itself waits for amux4.
    * - 5
      - The lock asks for 2 x 11 x 40 = 880 yield runs, about 1,075 simulations in all. A 2.5 us transient of 180 pre-layout devices took 28 core-seconds, so the planned gap and Ron benches would run for hours and CI would time out.
      - blocking
@@ -92,7 +92,7 @@ The first table carries the eight findings of *Design review of the architecture
 
 Only case 1 was simulated, and only on the tgate. Each case stays on the pending list until its part is built and the case runs as a bench or a row.
 
-.. list-table:: Cases from the third reading of the plan that the ratio arrays settle
+.. list-table:: Cases from the third reading of the plan
    :header-rows: 1
    :widths: 3 36 7 28 14 12
 
@@ -108,8 +108,114 @@ Only case 1 was simulated, and only on the tgate. Each case stays on the pending
      - The unit is 48 um, so C1 is 3.46 pF and C2 15.6 pF at typ. At bcs with 0.65 pF on OUT and 10 fF on N2 the parasitic error is 0.84 % + 0.26 %. The unit (2304 um2) and the rectangle (113.57 by 30.43 um, 3456 um2) stay inside MIM.g (5625 um2).
      - ``test_sc_unit_budget`` in ``tests/test_review_cases.py`` for the arithmetic, cap_ratio45 in ``signoff run signoff/amux4.toml`` at commit 67e658c for the drawn unit
      - unit fixed. The error itself waits for the sc_resistor row.
+   * - 13
+     - With the middle node clamped to VSS, the output-side nmos of each open channel sits at Vgs = 0 with up to 1 V across it. Four open channels drain about 4 uA from OUT at ff_hot and 1.0 V, 19.8 mV of droop in the 5 ns before the injection read.
+     - blocking
+     - The shunt clamps to VCM, a mid-supply reference. With the drawn channel the leakage from OUT into an open channel at ff_hot is 199.6 to 540.7 nA with a VSS clamp and -32.1 to 4.42 nA with the VCM clamp.
+     - Switch study notes, section Leakage and the clamp (``make study`` at commit dc089a6, ``tchannel_leak`` at commit 869d826)
+     - settled for the channel. VCM itself comes with amux4.
+   * - 16
+     - A 30/12 um split scales to 1.63 kOhm and with 0.38 kOhm of rppd and 0.05 kOhm of wiring to 2.06 kOhm, so an output side small enough for injection does not fit the Ron budget.
+     - major
+     - The output side was fixed first (12/24 um), then the input side and the rppd were sized for Ron: 60/120 um and w = 2 um (192 Ohm at ss_cold). The extracted channel gives 1662 Ohm at ss_cold against the 1.8 kOhm budget.
+     - Switch study notes, section On-resistance and the rppd (``make study`` and ``tchannel_ron`` at commit dc089a6)
+     - settled for the channel. The ron and ron_yield rows wait for amux4.
+   * - 17
+     - The CI budget left out the switched-capacitor bench and had no timing of extracted runs.
+     - minor
+     - First timing on the extracted channel: a DC Ron sweep takes 2.3 core-seconds, and the injection bench with four extracted channels takes far longer (switch study notes, section Run time).
+     - Switch study notes, section Run time
+     - open until the extracted amux4 is timed.
 
 Tgate
 -----
 
-The tgate is drawn at wn 20 um, wp 40 um, l 0.35 um with 5 um fingers and half-size dummies. ``signoff run signoff/amux4.toml`` at commit c44a3d6 passed drc, lvs, pex and lef for it. Its extracted Ron at ss_cold is 687.6 Ohm, 13 % above the 607 Ohm of the plan, which shrinks the T channel's Ron margin from 0.36 kOhm to about 0.17 kOhm (tgate notes, section On-resistance). The switch and channel study (issue #4) takes that figure.
+The first tgate was drawn at wn 20 um, wp 40 um, l 0.35 um with 5 um fingers, and its extracted Ron at ss_cold of 687.6 Ohm (commit c44a3d6) was 13 % above the 607 Ohm of the plan. The switch study took that figure, and the tgate's defaults are now the output side of the channel, 12/24 um with 4 um fingers (tgate notes).
+
+T channel
+---------
+
+Before the channel was signed off, its proposal (the sizes in the switch study notes, with the study's pre-layout results) was given, with the requirements and the plan, to one reviewer who had no part in it. The reviewer ran about 220 short pre-layout ngspice runs on the kit's models and estimated the rest; the table marks which is which. Case T12 was found on the extracted cell afterwards. No requirement was eased.
+
+.. list-table:: Cases against the T channel
+   :header-rows: 1
+   :widths: 4 36 7 29 14 10
+
+   * - \#
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - T1
+     - The channel's drivers take 0.035 ns (ff_cold, 1.32 V) to 0.164 ns (ss_hot, 1.08 V) out of the phase gap at S falling, so 0.3 ns at the cell's pins leaves 0.136 ns to 0.265 ns at the switch gates (simulated, 11 corners, both supplies). At S rising the gap grows by 0.02 to 0.057 ns.
+     - blocking
+     - The phase generator must give 0.3 ns plus the channel's share at each corner and supply, about 0.47 ns at ss_hot and 1.08 V before layout, with margin for extraction. Matching the shunt path's delay to the input side's moves the loss to the other edge, so it is not a fix by itself.
+     - ``test_phase_gap_reaches_the_switch_gates`` (xfail), the amux4 gap row
+     - open, lonbar:miss:channel_gap_loss
+   * - T2
+     - S and SB enter separate chains, so their skew reaches GO and GOB. 30 ps moves the step at 1.32 V and 0.1 V input to +3.8 mV and -2.4 mV, and 60 ps to -5.2 mV, about 0.1 mV per ps (simulated, five corners).
+     - blocking
+     - Not mended in the cell. Small cross-coupled inverters between the chains brought +3.8 mV only to +3.1 mV. The decode of amux4 must deliver S and SB within about -5 ps to +25 ps of each other at the cell's pins, or the cell must make its own complement from one input.
+     - ``test_injection_with_skewed_controls`` (xfail), the amux4 injection row
+     - open, lonbar:miss:control_skew
+   * - T3
+     - The output side is off only 63 to 68 ps before the input side starts to open at 1.32 V (simulated). The split runs give 1.4 mV at 0.05 ns and 5.5 mV at no lead, so layout RC or skew could eat the margin.
+     - major
+     - A slower delay stage lengthened the lead but made the step worse (-4.0 mV to -7.4 mV at ff_cold), so the stage stays. The extracted cell holds the step (switch study notes, section Injection).
+     - ``tchannel_inj`` on the extracted cell at 11 corners and both supplies
+     - settled on the extracted cell
+   * - T4
+     - VCM has no drive requirement. Each opening takes up to 320 fC, and an open channel draws up to 142 nA from VCM at ff_hot and 1.32 V (simulated). Through 500 kOhm of divider VCM would fall to about 0.1 V and bring back the leakage of a VSS clamp (estimated).
+     - major
+     - vcm_ref gets a requirement of at most about 100 kOhm and at least 20 pF.
+     - amux4 benches with the drawn vcm_ref
+     - open, amux4
+   * - T5
+     - The 177 Ohm rppd lets about 24 mA into the pad's secondary in a 2 kV HBM event against 6.8 mA behind the kit's 587 Ohm (estimated; the kit has no snapback model). A larger rppd does not fit the Ron budget (1824 Ohm with w = 1 um).
+     - major
+     - The apad's secondary is sized for that current (a wider grounded-gate nmos or a diode pair, each in its own ring).
+     - apad notes and its ESD bench
+     - open, apad
+   * - T6
+     - An open channel leaks up to 155 nA at its input and 42 nA at OUT at ff_hot and 1.32 V (simulated), against the 1 nA stretch row.
+     - minor
+     - None in this topology; the off gate cannot go below VSS. The stretch row stays unmet with its figure, and the datasheet states the input leakage.
+     - off_leakage stretch row
+     - unmet, stretch
+   * - T7
+     - At VDD 1.0 V the channel has 2846 Ohm at ss_cold (simulated), so the ron_yield_1v0 stretch row is 0.
+     - minor
+     - None without about twice the width of both tgates.
+     - ron_yield_1v0 stretch row
+     - unmet, stretch
+   * - T8
+     - The channel side of the pad is 92 fF to 103 fF (simulated), about 250 fF to 263 fF with the pad and its diodes (estimated), against the 200 fF stretch row.
+     - minor
+     - Recorded as unmet rather than trading ESD margin for it.
+     - pad_capacitance stretch row
+     - open, apad
+   * - T9
+     - S and H both high push 0.3 mA to 1.08 mA from the source into VCM (simulated), which a real vcm_ref would take microseconds to recover from.
+     - minor
+     - The decode holds every S low and every H high until VDD and EN are valid.
+     - a power-up bench of amux4 and a logic test of the decode
+     - open, amux4
+   * - T10
+     - S and H both low leave MID floating; at ff_hot it drifts towards IN and isolation falls to the single-switch level.
+     - minor
+     - The decode closes the shunt in every state except phase 1 of the selected channel.
+     - logic test of the decode
+     - open, amux4
+   * - T11
+     - One channel opening draws 10 mA to 15 mA from its rails at 1.32 V; through 2 Ohm of rail the step rises from 0.34 mV to 0.59 mV (simulated).
+     - minor
+     - Keep the grid resistance from the channel to the supply pads below about 1 Ohm; the amux4 benches carry extracted rails.
+     - amux4 injection row with a supply model
+     - open, amux4
+   * - T12
+     - On the first extracted layout, MID and OUT were 7.81 fF apart through the output-side tgate's metal. The shunt's swing of MID from the input to VCM then gave +3.02 mV at typ and 1.08 V and +3.95 mV at tt_hot and 1.32 V.
+     - blocking
+     - The tgate's switch columns are contacted at opposite ends, its buses keep to the diffusion edges and end over their own columns, and the MID track runs above the row: 1.02 fF.
+     - ``tchannel_inj`` on the extracted cell at commit dc089a6, ``study/coupling.py``
+     - settled on the extracted cell

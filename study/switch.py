@@ -36,29 +36,12 @@ class StudyError(RuntimeError):
 
 
 # DESIGN POINT
-@dataclass(frozen=True)
-class Switch:
-    wn: float
-    wp: float
-    l: float = 0.35
-    finger: float = 5.0
-    dummies: object = True
-
-    def subckt(self, name):
-        return tgate_spice(name, tgate_devices(self.wn, self.wp, self.l, self.finger, self.dummies), self.l)
-
-    def cell(self):
-        return tchannel.Switch(self.wn, self.wp, self.l, self.finger, self.dummies)
+Switch = tchannel.Switch
+Driver = tchannel.Size
 
 
-@dataclass(frozen=True)
-class Driver:
-    wn: float
-    wp: float
-    l: float = 0.13
-
-    def subckt(self, name):
-        return inverter_spice(name, self.wn, self.wp, self.l)
+def tgate_subckt(switch, name):
+    return tgate_spice(name, tgate_devices(switch.wn, switch.wp, switch.l, switch.finger, switch.dummies), switch.l)
 
 
 @dataclass(frozen=True)
@@ -66,10 +49,10 @@ class Channel:
     """The channel as the cell draws it (split False), or with every gate pair driven from its own
     input through one inverter (split True), so that the order and spacing of the gates can be set
     from the bench."""
-    inside: Switch = Switch(**vars(tchannel.INSIDE))
-    outside: Switch = Switch(**vars(tchannel.OUTSIDE))
-    shunt: Switch = Switch(**vars(tchannel.SHUNT))
-    driver: Driver = Driver(**vars(tchannel.DRIVER))
+    inside: Switch = tchannel.INSIDE
+    outside: Switch = tchannel.OUTSIDE
+    shunt: Switch = tchannel.SHUNT
+    driver: Driver = tchannel.DRIVER
     rppd_w: float = 2.0
     rppd_l: float = 1.1
     split: bool = False
@@ -79,12 +62,13 @@ class Channel:
         pad = (".subckt pad SRC PAD VSS\n"
                f"XR SRC PAD VSS rppd w={self.rppd_w:g}e-6 l={self.rppd_l:g}e-6\n"
                ".ends\n")
-        switches = self.inside.subckt("tg_in") + self.outside.subckt("tg_out") + self.shunt.subckt("tg_sh")
+        switches = (tgate_subckt(self.inside, "tg_in") + tgate_subckt(self.outside, "tg_out")
+                    + tgate_subckt(self.shunt, "tg_sh"))
         if not self.split:
-            stages = tchannel.stages(driver=tchannel.Size(self.driver.wn, self.driver.wp, self.driver.l))
-            return (tchannel.spice("tch", self.inside.cell(), self.outside.cell(), self.shunt.cell(), stages)
-                    + switches + pad)
-        parts = [switches, self.driver.subckt("drv_series"), Driver(4.0, 8.0).subckt("drv_shunt")]
+            stages = tchannel.stages(driver=self.driver)
+            return tchannel.spice("tch", self.inside, self.outside, self.shunt, stages) + switches + pad
+        parts = [switches, inverter_spice("drv_series", self.driver.wn, self.driver.wp, self.driver.l),
+                 inverter_spice("drv_shunt", 4.0, 8.0, 0.13)]
         parts.append(
             ".subckt tch IN OUT MID VCM SO SOB SI SIB SH SHB VDD VSS\n"
             "XDGO SOB GO VDD VSS drv_series\n"
@@ -203,7 +187,7 @@ def iso_deck(channel, vin, single, vcm_ohm=0):
     else:
         text += "Vcm vcm 0 {vdd/2}\n"
     if single:
-        text += (Switch(20.0, 40.0).subckt("tg_single")
+        text += (tgate_subckt(Switch(20.0, 40.0), "tg_single")
                  + "XP src pad 0 pad\nXS pad out g gb vdd 0 tg_single\nVg g 0 0\nVgb gb 0 {vdd}\n")
     else:
         text += _channel(channel, "c", "src", "out") + _sources(channel, "c", _levels(channel, False))

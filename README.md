@@ -5,7 +5,7 @@ lonbar is a Python library of layout primitives for the IHP SG13G2 process (1.2 
 ```python
 from lonbar import prims, blocks
 
-tg = prims.tgate(wn=20.0, wp=40.0, l=0.35)   # layout cell and SPICE subcircuit
+tg = prims.tgate(wn=12.0, wp=24.0, l=0.35)   # layout cell and SPICE subcircuit
 tg.write_gds("tgate.gds")
 print(tg.spice)
 ```
@@ -50,6 +50,7 @@ The Makefile makes a virtual environment in `.venv` with the package and its tes
 | tgate | `prims.tgate` | clean in DRC, LVS, extraction and LEF |
 | cap_ratio45 | `prims.cap_ratio(4.5, 48.0)` | clean in DRC, LVS, extraction and LEF, ratio_error met at every corner |
 | cap_ratio3 | `prims.cap_ratio(3, 6.0)` | clean in DRC, LVS, extraction and LEF, ratio3_error met at every corner |
+| tchannel | `blocks.tchannel` | clean in DRC, LVS, extraction and LEF; one amux4 channel with its drivers |
 
 The other cells of amux4 and of the primitive set are on the pending list until they are drawn. amux4's cells are signed off by `signoff/amux4.toml` and the primitives by `signoff/prims.toml`.
 
@@ -57,4 +58,6 @@ The other cells of amux4 and of the primitive set are on the pending list until 
 c = prims.cap_ratio(ratio=4.5, unit_um=6.0)   # C1 one unit, C2 three units and a compensating rectangle
 ```
 
-`make test` also draws six other tgate sizes and seven other ratio arrays and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches `tgate_ron` and `tgate_inj` are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`, and their figures are in `doc/tgate.rst`. The arrays are described in `doc/cap_ratio.rst`.
+`make test` also draws eight other tgate sizes, seven other ratio arrays and four inverters and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches (`tgate_ron`, `tgate_inj`, `tchannel_ron`, `tchannel_inj`, `tchannel_leak`, `tchannel_iso`) are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`. Their figures are in `doc/tgate.rst` and `doc/switch_study.rst`, and the arrays are described in `doc/cap_ratio.rst`.
+
+`make study JOBS=N` runs the pre-layout switch and channel study (`study/switch.py`) on the kit's models, one thread per ngspice run, outside CI. It took about 10 minutes on three threads at commit dc089a6 and writes its CSV files under `build/study/switch`.
