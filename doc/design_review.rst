@@ -3,7 +3,7 @@ Failing cases in the plan
 
 This is our record of the cases in which the lonbar-cells architecture fails as first planned. Each row gives the failing case with its numbers, how serious it is, the fix or the reason there is none, and the bench, test or issue that covers it. A case counts as closed only when that bench or test runs in CI.
 
-The first table carries the eight findings of *Design review of the architecture*. Their fixes are already part of the lonbar-cells architecture, and no requirement was eased for any of them. The second table holds four cases found on a second reading of the plan. The third table holds the cases of a third reading that the ratio arrays and the switch study settle. Finding 14 of that reading belongs to the switched-capacitor bench and is entered here when it runs. The fourth table holds the cases found against the T channel as the switch study proposed it, before it was signed off.
+The first table carries the eight findings of *Design review of the architecture*. Their fixes are already part of the lonbar-cells architecture, and no requirement was eased for any of them. The second table holds four cases found on a second reading of the plan. The third table holds the cases of a third reading that the ratio arrays and the switch study settle. The fourth table holds the cases found against the T channel as the switch study proposed it, before it was signed off.
 
 .. list-table:: Findings on the plan
    :header-rows: 1
@@ -114,6 +114,12 @@ Only case 1 was simulated, and only on the tgate. Each case stays on the pending
      - The shunt clamps to VCM, a mid-supply reference. With the drawn channel the leakage from OUT into an open channel at ff_hot is 199.6 to 540.7 nA with a VSS clamp and -32.1 to 4.42 nA with the VCM clamp.
      - Switch study notes, section Leakage and the clamp (``make study`` at commit dc089a6, ``tchannel_leak`` at commit 869d826)
      - settled for the channel. VCM itself comes with amux4.
+   * - 14
+     - The switched-capacitor fit puts leakage that rises with voltage into r. With four open 20/40 um tgates into a VSS clamp a toy transient read R 6.45 % high at ff_hot.
+     - blocking
+     - The VCM clamp cuts the leakage from OUT into an open channel at ff_hot from 199.6 to 540.7 nA (VSS clamp) to -32.1 to 4.42 nA, and its rise from 0.1 V to 1.0 V from 341 nA to 36.5 nA. The budget carries the remaining slope and S2's leakage as terms in r.
+     - Switch study notes, section Leakage and the clamp; the sc_resistor row at the hot corners
+     - open until the sc_resistor bench runs
    * - 16
      - A 30/12 um split scales to 1.63 kOhm and with 0.38 kOhm of rppd and 0.05 kOhm of wiring to 2.06 kOhm, so an output side small enough for injection does not fit the Ron budget.
      - major
@@ -123,7 +129,7 @@ Only case 1 was simulated, and only on the tgate. Each case stays on the pending
    * - 17
      - The CI budget left out the switched-capacitor bench and had no timing of extracted runs.
      - minor
-     - First timing on the extracted channel: a DC Ron sweep takes 2.3 core-seconds, and the injection bench with four extracted channels takes far longer (switch study notes, section Run time).
+     - First timing on the extracted channel: a DC Ron sweep takes 2.3 core-seconds, and a 14 ns transient with four extracted channels about 80 core-seconds (switch study notes, section Run time).
      - Switch study notes, section Run time
      - open until the extracted amux4 is timed.
 

@@ -213,7 +213,7 @@ The extracted channel (``tchannel_leak`` at the same six corners, commit 869d826
      - 165.7 / 322.6 / 454.6
      - -28.0 / -2.91 / 4.79
 
-What remains with the VCM clamp at OUT 0.1 V is the output-side nmos at Vgs = -0.1 V with 0.44 V across it. It sets the droop before the injection read at ff_hot, where three open channels on OUT give about +0.3 mV in 5 ns. The off_leakage stretch row (1 nA) is out of reach in this topology, because the off gate can go no lower than VSS.
+At 1.32 V the extracted channel leaks -42.1 nA at ff_hot, -25.1 nA at fs_hot and -16.5 nA at tt_hot with OUT at 0.1 V, because VCM rises with VDD and the output-side nmos then has more across it (``tchannel_leak --at vdd=1.32`` at commit b772a9e, whose layout is that of dc089a6). What remains with the VCM clamp at OUT 0.1 V is the output-side nmos at Vgs = -0.1 V with 0.44 V across it. It sets the droop before the injection read at ff_hot, where three open channels on OUT give about +0.3 mV in 5 ns. The off_leakage stretch row (1 nA) is out of reach in this topology, because the off gate can go no lower than VSS.
 
 Injection
 ---------
@@ -550,7 +550,7 @@ Isolation
      - 160.8 (0.1 V)
      - 102.6 (0.1 V)
 
-The single tgate is the earlier 20/40 um default behind the same rppd, with OUT floating as in the isolation row. The extracted isolation bench ran at commit 869d826. The schematic figures above 100 dB only say that the T channel has no path of its own; after layout the wiring's coupling sets the figure.
+At 1.32 V the extracted channel gives 116.5 dB at ff_hot, 118.9 dB at fs_hot and 124.0 dB at tt_hot (``tchannel_iso --at vdd=1.32`` at commit b772a9e). The single tgate is the earlier 20/40 um default behind the same rppd, with OUT floating as in the isolation row. The extracted isolation bench ran at commit 869d826. The schematic figures above 100 dB only say that the T channel has no path of its own; after layout the wiring's coupling sets the figure.
 
 VCM
 ---
@@ -567,7 +567,7 @@ The output side is off 63 ps to 101 ps before the input side's first gate leaves
 Run time
 --------
 
-On the extracted channel a DC Ron sweep (19 points each way) took 2.8 s of wall time and 2.3 s of user time on one thread, model loading included (``ngspice -b`` on the ``tchannel_ron`` deck at ss_cold). RUNTIME_INJ These are the first inputs to the CI budget of design review findings 5 and 17.
+On the extracted channel a DC Ron sweep (19 points each way) took 2.8 s of wall time and 2.3 s of user time on one thread, model loading included (``ngspice -b`` on the ``tchannel_ron`` deck at ss_cold). The injection bench (three transients of 14 ns, each with four extracted channels of 1548 wire resistors and 386 capacitors apiece) took 239.6 s of wall and 239.0 s of user time on one thread at typ and 1.08 V, about 80 s a transient. These are the first inputs to the CI budget of design review findings 5 and 17. A Ron sweep of one channel already takes most of the 2.7 core-seconds that the plan allows a yield run, and a transient with wire resistance is about thirty times over it, so the amux4 yield benches cannot simply carry four channels extracted with wire resistance.
 
 What is open
 ------------
