@@ -182,7 +182,7 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
     for dev, _, _, size in driver_stages:
         key = (size.wn, size.wp, size.l)
         if key not in cells:
-            label = f"{name}_inv_{size.wn:g}_{size.wp:g}".replace(".", "p")
+            label = f"{name}_inv_{size.wn:g}_{size.wp:g}_{size.l:g}".replace(".", "p")
             cells[key] = _strip_labels(inverter(size.wn, size.wp, size.l, name=label, layout=layout, kit=kit))
     order = ["IPRE", "IDLY", "IPRI", "IGI", "IGO", "IPREB", "IDLYB", "IPRIB", "IGIB", "IGOB",
              "ISH0", "ISH1", "ISH2", "ISH0B", "ISH1B", "ISH2B"]

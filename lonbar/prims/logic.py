@@ -5,8 +5,8 @@ import math
 from .. import pdk
 from ..cell import Drawn
 from ..draw import Box, Canvas
-from ..mos import (BAR_POLY, CNT, NW_PACT_ENC, NW_TIE_ENC, STRIP_M1, TIE_HEIGHT, check_size, draw_mos, draw_tie,
-                   mos_length, spice_line)
+from ..mos import (BAR_POLY, NW_PACT_ENC, NW_TIE_ENC, TIE_HEIGHT, check_size, draw_mos, draw_tie, mos_length,
+                   spice_line)
 
 PORTS = ("A", "Y", "VDD", "VSS")
 

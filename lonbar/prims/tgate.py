@@ -127,9 +127,8 @@ def tgate(wn=12.0, wp=24.0, l=0.35, finger=4.0, dummies=True, name="tgate", layo
         half = min(round(pdk.snap((finger_w - BUS_SPACE) / 2 - 0.1), 6), BUS_MAX)
         lower = Box(0, round(y + 0.1, 6), 0, round(y + 0.1 + half, 6))
         upper = Box(0, round(y + finger_w - 0.1 - half, 6), 0, round(y + finger_w - 0.1, 6))
-        devs = [placed[d[0]][1] for d in rows[kind]]
         # Each bus ends over the last strip of its own net, so that it does not run over the other
-        # terminal's dummies; the two buses then overlap only over the switch.
+        # terminal's dummies.
         strips = {"A": [], "B": []}
         for dev, mos in (placed[d[0]] for d in rows[kind]):
             for index, strip in enumerate(mos.strips):
