@@ -64,3 +64,27 @@ def test_bad_device_refused(kind, w, l, nf, error, message):
 def test_smallest_device_accepted():
     assert check_size("p", 0.30, 0.13, 1) == 0.30
     assert spice_line("M1", "p", "d", "g", "s", "b", 0.3, 0.13, 1) == "XM1 d g s b sg13_lv_pmos w=0.3u l=0.13u ng=1"
+
+
+def test_staggered_columns_face_away():
+    canvas = Canvas.new("stagger")
+    mos = draw_mos(canvas, "n", 12.0, 0.35, 3, 0.0, 0.0, stagger=1.6)
+    top, bottom = 4.0 - CNT_ACT_ENC, CNT_ACT_ENC
+    for index, strip in enumerate(mos.strips):
+        if index % 2 == 0:
+            assert strip.y2 == pytest.approx(top + 0.05) and strip.y1 == pytest.approx(top - 1.6 - 0.05)
+        else:
+            assert strip.y1 == pytest.approx(bottom - 0.05) and strip.y2 == pytest.approx(bottom + 1.6 + 0.05)
+    even, odd = mos.strips[0], mos.strips[1]
+    assert odd.y2 < even.y1           # no drain metal beside source metal
+
+
+@pytest.mark.parametrize("stagger", [0.155, 3.865, 1.602])
+def test_stagger_refused(stagger):
+    with pytest.raises(GridError, match="stagger"):
+        draw_mos(Canvas.new("stagger"), "n", 12.0, 0.35, 3, 0.0, 0.0, stagger=stagger)
+
+
+@pytest.mark.parametrize("stagger", [0.16, 3.86])
+def test_stagger_limits_accepted(stagger):
+    draw_mos(Canvas.new("stagger"), "n", 12.0, 0.35, 3, 0.0, 0.0, stagger=stagger)
