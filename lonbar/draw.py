@@ -64,6 +64,12 @@ class Box:
     def union(self, other):
         return Box(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
 
+    @classmethod
+    def from_dbu(cls, box):
+        """A klayout.db Box in database units as a Box in um."""
+        d = pdk.DBU_UM
+        return cls(round(box.left * d, 6), round(box.bottom * d, 6), round(box.right * d, 6), round(box.top * d, 6))
+
 
 @dataclass
 class Canvas:
@@ -110,8 +116,7 @@ class Canvas:
 
     def pin_shape(self, metal, name, box):
         """A port given in database units, over metal the caller has drawn."""
-        d = pdk.DBU_UM
-        self.pin(metal, name, Box(box.left * d, box.bottom * d, box.right * d, box.top * d))
+        self.pin(metal, name, Box.from_dbu(box))
 
     def pin(self, metal, name, box):
         """A port: pin shape and label on the metal's pin purpose, over metal the caller has drawn."""
@@ -146,6 +151,13 @@ class Canvas:
         self.rect(upper, box.grown(max(up_side, up_end)))
         return count
 
+    def via_at(self, name, cx, cy):
+        """One cut of a via, centred on the grid point nearest (cx, cy), with both metals."""
+        size = VIAS[name][3]
+        cx, cy = pdk.snap(cx), pdk.snap(cy)
+        return self.via(name, Box(round(cx - size / 2, 6), round(cy - size / 2, 6), round(cx + size / 2, 6),
+                                  round(cy + size / 2, 6)))
+
     def normalise(self):
         """Move the cell so that its bounding box starts at the origin."""
         b = self.cell.bbox()
@@ -157,6 +169,4 @@ class Canvas:
         self.pins = moved
 
     def bbox(self):
-        b = self.cell.bbox()
-        d = pdk.DBU_UM
-        return Box(b.left * d, b.bottom * d, b.right * d, b.top * d)
+        return Box.from_dbu(self.cell.bbox())

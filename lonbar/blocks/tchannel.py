@@ -110,18 +110,13 @@ class Placed:
         return metal, _transform(self.trans, box)
 
     def bbox(self):
-        return _transform(self.trans, _box_of(self.drawn.cell.bbox()))
-
-
-def _box_of(b):
-    d = pdk.DBU_UM
-    return Box(round(b.left * d, 6), round(b.bottom * d, 6), round(b.right * d, 6), round(b.top * d, 6))
+        return _transform(self.trans, Box.from_dbu(self.drawn.cell.bbox()))
 
 
 def _transform(trans, box):
     d = pdk.DBU_UM
-    b = kdb.Box(round(box.x1 / d), round(box.y1 / d), round(box.x2 / d), round(box.y2 / d)).transformed(trans)
-    return _box_of(b)
+    return Box.from_dbu(kdb.Box(round(box.x1 / d), round(box.y1 / d), round(box.x2 / d), round(box.y2 / d))
+                        .transformed(trans))
 
 
 def _strip_labels(drawn):
@@ -160,7 +155,7 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
     for label, switch in (("IN", inside), ("OUT", outside), ("SH", shunt)):
         drawn = tgate(switch.wn, switch.wp, switch.l, switch.finger, switch.dummies,
                       name=f"{name}_{label.lower()}", layout=layout, kit=kit)
-        box = _box_of(drawn.cell.bbox())
+        box = Box.from_dbu(drawn.cell.bbox())
         trans = kdb.Trans(kdb.Vector(round((x - box.x1) / d), round(-box.y1 / d)))
         switches[label] = Placed(_strip_labels(drawn), trans)
         canvas.cell.insert(kdb.CellInstArray(drawn.cell.cell_index(), trans))
@@ -220,22 +215,21 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
             canvas.rect("pSD", active.grown(PSD_TIE_ENC))
     sample = cells[(pre.wn, pre.wp, pre.l)]
     nwell = _region(sample, "NWell")
-    well = _transform(any_cell.trans, _box_of(nwell.bbox()))
+    well = _transform(any_cell.trans, Box.from_dbu(nwell.bbox()))
     canvas.box("NWell", -NW_TIE_ENC, well.y1, round(row_x2 + NW_TIE_ENC, 6), well.y2)
-    implant = _transform(any_cell.trans, _box_of(_region(sample, "pSD").interacting(nwell).bbox()))
+    implant = _transform(any_cell.trans, Box.from_dbu(_region(sample, "pSD").interacting(nwell).bbox()))
     canvas.box("pSD", 0.0, implant.y1, row_x2, implant.y2)
 
     # POWER RAILS
-    # Metal2 over both ties of the driver row, stitched to them every 2 um. The substrate rail keeps
-    # 0.3 um below the tgates' lowest gate line, so it lies on the driver side of the tie.
+    # Metal2 over both ties of the driver row, stitched to them every 2 um. The substrate rail stops at
+    # the lower edge of the tgates' tie, clear of their lowest gate line.
     vss_rail = canvas.box("Metal2", 0.0, round(vss_tie.y1 - RAIL_M2, 6), row_x2, vss_tie.y1)
     vdd_rail = canvas.box("Metal2", -STRAP - 0.4, round(vdd_row.cy - RAIL_M2 / 2, 6), row_x2,
                           round(vdd_row.cy + RAIL_M2 / 2, 6))
     for rail, tie in ((vss_rail, vss_row), (vdd_rail, vdd_row)):
         xs = 0.4
         while xs + 0.4 < row_x2:
-            canvas.via("Via1", Box(round(xs, 6), round(pdk.snap(tie.cy) - 0.095, 6), round(xs + 0.19, 6),
-                                   round(pdk.snap(tie.cy) + 0.095, 6)))
+            canvas.via_at("Via1", xs + 0.095, tie.cy)
             xs = round(xs + 2.0, 6)
 
     # VDD STRAP
@@ -243,8 +237,7 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
     strap = Box(-STRAP - 0.4, vdd_rail.y1, -0.4, vdd_tie.y2)
     canvas.rect("Metal2", strap)
     canvas.rect("Metal1", Box(strap.x1, vdd_tie.y1, vdd_tie.x1 + 0.1, vdd_tie.y2))
-    canvas.via("Via1", Box(round(strap.x1 + 0.205, 6), round(pdk.snap(vdd_tie.cy) - 0.095, 6),
-                           round(strap.x1 + 0.395, 6), round(pdk.snap(vdd_tie.cy) + 0.095, 6)))
+    canvas.via_at("Via1", strap.cx, vdd_tie.cy)
     for left, right in ((ties["IN"][1], ties["OUT"][1]), (ties["OUT"][1], ties["SH"][1])):
         canvas.rect("Metal1", Box(left.x2 - 0.1, left.y1, right.x1 + 0.1, left.y2))
 
@@ -259,7 +252,7 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
     mid = canvas.box("Metal4", mid_in.x1, round(y_mid - TRACK / 2, 6), mid_sh.x2, round(y_mid + TRACK / 2, 6))
     for rail in (mid_in, mid_out, mid_sh):
         canvas.rect("Metal3", Box(rail.x1, rail.y2, rail.x2, round(y_mid + 0.145, 6)))
-        _via3(canvas, rail.cx, y_mid)
+        canvas.via_at("Via3", rail.cx, y_mid)
     canvas.pin("Metal4", "MID", mid)
 
     # TRACKS
@@ -274,12 +267,12 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
         for dev, pin in pins:
             pad = placed[dev].pin(pin)[1]
             _column(canvas, pad, y_track)
-            _via3(canvas, pad.cx, y_track)
+            canvas.via_at("Via3", pad.cx, y_track)
             xs.append(pad.cx)
         if net in rails:
             rail = rails[net]
             canvas.rect("Metal3", Box(rail.x1, round(y_track - 0.145, 6), rail.x2, rail.y1))
-            _via3(canvas, rail.cx, y_track)
+            canvas.via_at("Via3", rail.cx, y_track)
             xs.append(rail.cx)
         canvas.box("Metal4", round(min(xs) - 0.145, 6), round(y_track - TRACK / 2, 6), round(max(xs) + 0.145, 6),
                    round(y_track + TRACK / 2, 6))
@@ -311,17 +304,11 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
     return Drawn(canvas.layout, canvas.cell, netlist, PORTS, canvas.pins)
 
 
-def _via3(canvas, cx, cy):
-    cx, cy = pdk.snap(cx), pdk.snap(cy)
-    canvas.via("Via3", Box(round(cx - 0.095, 6), round(cy - 0.095, 6), round(cx + 0.095, 6), round(cy + 0.095, 6)))
-
-
 def _column(canvas, pad, y):
     """Metal3 from a Metal2 pin down to y, with the Via2 at the pin's lowest point."""
     cx = pdk.snap(pad.cx)
     y_via = pdk.snap(pad.y1 + 0.145)
-    canvas.via("Via2", Box(round(cx - 0.095, 6), round(y_via - 0.095, 6), round(cx + 0.095, 6),
-                           round(y_via + 0.095, 6)))
+    canvas.via_at("Via2", cx, y_via)
     column = Box(round(cx - COLUMN / 2, 6), round(y - 0.145, 6), round(cx + COLUMN / 2, 6), round(y_via + 0.145, 6))
     canvas.rect("Metal3", column)
     return column

@@ -87,9 +87,7 @@ def inverter(wn=2.0, wp=4.0, l=0.13, name=None, layout=None, kit=pdk.DEFAULT_KIT
             if index % 2 == 0:
                 canvas.rect("Metal1", strip.union(Box(strip.x1, rail.cy, strip.x2, rail.cy)))
             else:
-                cx = pdk.snap(strip.cx)
-                canvas.via("Via1", Box(round(cx - CUT / 2, 6), round(bus.cy - CUT / 2, 6),
-                                       round(cx + CUT / 2, 6), round(bus.cy + CUT / 2, 6)))
+                canvas.via_at("Via1", strip.cx, bus.cy)
         buses.append(bus)
 
     # OUTPUT AND INPUT PINS
