@@ -10,6 +10,7 @@ from ..draw import Box, Canvas
 from ..mos import NW_TIE_ENC, PSD_TIE_ENC, TIE_HEIGHT, spice_line
 from ..prims.logic import inverter, inverter_devices
 from ..prims.tgate import devices as tgate_devices, tgate
+from .place import COLUMN, Placed, column, region, strip_labels, transform
 
 PORTS = ("IN", "OUT", "MID", "VCM", "S", "SB", "H", "HB", "VDD", "VSS")
 GATES = ("GO", "GOB", "GI", "GIB", "GS", "GSB")
@@ -92,47 +93,11 @@ def spice(name="tchannel", inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver_s
 # LAYOUT
 TRACK = 0.30              # Metal4 track width
 TRACK_PITCH = 0.60        # Mn.b 0.21 with margin
-COLUMN = 0.30             # Metal3 column over a pin
 COLUMN_CLEAR = 0.35       # Metal3 column to a rail extension (Mn.b 0.21)
 RAIL_M2 = 0.80            # Metal2 power rail over a tie of the driver row
 STRAP = 0.60              # Metal2 VDD strap up the left side
 TIE_OFFSET = 0.34         # contact rows of the shared substrate tie (Cnt.a plus Cnt.b)
 TIE_METAL = 0.30          # Metal1 of a driver-row tie, over the 0.29 um Via1 enclosure
-
-
-@dataclass
-class Placed:
-    drawn: object
-    trans: object
-
-    def pin(self, name):
-        metal, box = self.drawn.pins[name][0]
-        return metal, _transform(self.trans, box)
-
-    def bbox(self):
-        return _transform(self.trans, Box.from_dbu(self.drawn.cell.bbox()))
-
-
-def _transform(trans, box):
-    d = pdk.DBU_UM
-    return Box.from_dbu(kdb.Box(round(box.x1 / d), round(box.y1 / d), round(box.x2 / d), round(box.y2 / d))
-                        .transformed(trans))
-
-
-def _strip_labels(drawn):
-    """Remove a subcell's port labels and pin shapes; the channel labels its own ports."""
-    layout = drawn.layout
-    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
-        number, datatype = pdk.layer(f"{metal}.pin")
-        index = layout.find_layer(number, datatype)
-        if index is not None:
-            drawn.cell.shapes(index).clear()
-    return drawn
-
-
-def _region(drawn, key):
-    number, datatype = pdk.layer(key)
-    return kdb.Region(drawn.cell.begin_shapes_rec(drawn.layout.find_layer(number, datatype))).merged()
 
 
 def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE, delay=DELAY,
@@ -157,7 +122,7 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
                       name=f"{name}_{label.lower()}", layout=layout, kit=kit)
         box = Box.from_dbu(drawn.cell.bbox())
         trans = kdb.Trans(kdb.Vector(round((x - box.x1) / d), round(-box.y1 / d)))
-        switches[label] = Placed(_strip_labels(drawn), trans)
+        switches[label] = Placed(strip_labels(drawn), trans)
         canvas.cell.insert(kdb.CellInstArray(drawn.cell.cell_index(), trans))
         x = round(x + box.width, 6)
     ties = {label: (p.pin("VSS")[1], p.pin("VDD")[1]) for label, p in switches.items()}
@@ -178,7 +143,7 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
         key = (size.wn, size.wp, size.l)
         if key not in cells:
             label = f"{name}_inv_{size.wn:g}_{size.wp:g}_{size.l:g}".replace(".", "p")
-            cells[key] = _strip_labels(inverter(size.wn, size.wp, size.l, name=label, layout=layout, kit=kit))
+            cells[key] = strip_labels(inverter(size.wn, size.wp, size.l, name=label, layout=layout, kit=kit))
     order = ["IPRE", "IDLY", "IPRI", "IGI", "IGO", "IPREB", "IDLYB", "IPRIB", "IGIB", "IGOB",
              "ISH0", "ISH1", "ISH2", "ISH0B", "ISH1B", "ISH2B"]
     by_name = {dev: (inp, out, size) for dev, inp, out, size in driver_stages}
@@ -214,10 +179,10 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
         if implant:
             canvas.rect("pSD", active.grown(PSD_TIE_ENC))
     sample = cells[(pre.wn, pre.wp, pre.l)]
-    nwell = _region(sample, "NWell")
-    well = _transform(any_cell.trans, Box.from_dbu(nwell.bbox()))
+    nwell = region(sample, "NWell")
+    well = transform(any_cell.trans, Box.from_dbu(nwell.bbox()))
     canvas.box("NWell", -NW_TIE_ENC, well.y1, round(row_x2 + NW_TIE_ENC, 6), well.y2)
-    implant = _transform(any_cell.trans, Box.from_dbu(_region(sample, "pSD").interacting(nwell).bbox()))
+    implant = transform(any_cell.trans, Box.from_dbu(region(sample, "pSD").interacting(nwell).bbox()))
     canvas.box("pSD", 0.0, implant.y1, row_x2, implant.y2)
 
     # POWER RAILS
@@ -266,7 +231,7 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
         xs = []
         for dev, pin in pins:
             pad = placed[dev].pin(pin)[1]
-            _column(canvas, pad, y_track)
+            column(canvas, pad, y_track)
             canvas.via_at("Via3", pad.cx, y_track)
             xs.append(pad.cx)
         if net in rails:
@@ -292,8 +257,8 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
     edge = round(bottom - TRACK / 2 - 0.6, 6)
     for port, dev in (("S", "IPRE"), ("SB", "IPREB"), ("HB", "ISH0"), ("H", "ISH0B")):
         pad = placed[dev].pin("A")[1]
-        column = _column(canvas, pad, edge)
-        canvas.pin("Metal3", port, Box(column.x1, edge, column.x2, round(edge + 1.0, 6)))
+        reach = column(canvas, pad, edge)
+        canvas.pin("Metal3", port, Box(reach.x1, edge, reach.x2, round(edge + 1.0, 6)))
     for port, label, pin in (("IN", "IN", "A"), ("OUT", "OUT", "B"), ("VCM", "SH", "B")):
         canvas.pin("Metal3", port, switches[label].pin(pin)[1])
     canvas.pin("Metal2", "VDD", vdd_rail)
@@ -303,12 +268,3 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
     canvas.normalise()
     return Drawn(canvas.layout, canvas.cell, netlist, PORTS, canvas.pins)
 
-
-def _column(canvas, pad, y):
-    """Metal3 from a Metal2 pin down to y, with the Via2 at the pin's lowest point."""
-    cx = pdk.snap(pad.cx)
-    y_via = pdk.snap(pad.y1 + 0.145)
-    canvas.via_at("Via2", cx, y_via)
-    column = Box(round(cx - COLUMN / 2, 6), round(y - 0.145, 6), round(cx + COLUMN / 2, 6), round(y_via + 0.145, 6))
-    canvas.rect("Metal3", column)
-    return column
