@@ -16,9 +16,9 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SOURCES := $(wildcard lonbar/*.py lonbar/prims/*.py lonbar/blocks/*.py)
 
-AMUX4_CELLS := tgate cap_ratio45 tchannel
+AMUX4_CELLS := tgate cap_ratio45 tchannel nonoverlap
 AMUX4_BENCHES := tb_tgate_ron tb_tgate_inj tb_cap_ratio45 tb_tchannel_ron tb_tchannel_inj tb_tchannel_leak \
-                 tb_tchannel_iso
+                 tb_tchannel_iso tb_phasegap tb_nonoverlap_en tb_nonoverlap_power
 PRIMS_CELLS := cap_ratio3
 PRIMS_BENCHES := tb_cap_ratio3
 CONFIGS := signoff/amux4.toml signoff/prims.toml
@@ -46,6 +46,12 @@ prims: $(PRIMS_CELLS) $(PRIMS_BENCHES:%=$(BUILD)/xschem/%.spice)
 
 $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: $(SOURCES) | venv
 	$(PYTHON) -m lonbar.build --pdk $(PDK) --out $(BUILD) $*
+
+# Typed-out schematics follow their generator.
+xschem/tchannel.sch: xschem/tchannel_sch.py lonbar/blocks/tchannel.py lonbar/prims/logic.py lonbar/prims/tgate.py | venv
+	$(PYTHON) $<
+xschem/nonoverlap.sch: xschem/nonoverlap_sch.py lonbar/blocks/nonoverlap.py lonbar/prims/logic.py | venv
+	$(PYTHON) $<
 
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	bash xschem/netlist.sh $* $(BUILD)/xschem

@@ -11,6 +11,7 @@ CELLS = {
     "cap_ratio45": lambda kit: prims.cap_ratio(4.5, prims.CAP_RATIO45_UNIT_UM, name="cap_ratio45", kit=kit),
     "cap_ratio3": lambda kit: prims.cap_ratio(3, prims.CAP_RATIO3_UNIT_UM, name="cap_ratio3", kit=kit),
     "tchannel": lambda kit: blocks.tchannel(kit=kit),
+    "nonoverlap": lambda kit: blocks.nonoverlap(kit=kit),
 }
 
 

@@ -1,10 +1,19 @@
 """Cases from the second reading of the plan, written before their parts exist."""
 
+import importlib
+import re
+import sys
 import tomllib
 
 import pytest
 
-from lonbar import blocks, prims
+from conftest import ROOT
+from lonbar import prims
+
+sys.path.insert(0, str(ROOT / "study"))
+import nonoverlap as study_nonoverlap  # noqa: E402
+
+nonoverlap = importlib.import_module("lonbar.blocks.nonoverlap")
 
 
 def config(root):
@@ -36,13 +45,17 @@ def test_high_supply_runs(root):
     assert covered == figures
 
 
-@pytest.mark.xfail(strict=False, reason="lonbar:miss:en_low_in_phase1: EN low with CLK stopped in phase 1 "
-                   "must end phase 1 through the divider; nonoverlap not built")
-def test_en_low_with_clock_stopped(root):
-    pending_reason(root, "lonbar:miss:en_low_in_phase1")
+def test_en_low_with_clock_stopped(root, tmp_path, built):
+    # The bench takes EN low with CLK stopped in phase 1 and at power-up; study/nonoverlap.py runs it at every
+    # corner on the extracted cell, and this run on the schematic keeps the sequence in CI.
+    built("xschem/tb_nonoverlap_en.spice")
+    with pytest.raises(AssertionError):
+        pending_reason(root, "lonbar:miss:en_low_in_phase1")
     top, _ = config(root)
     assert "en_stop" in {bench["name"] for bench in top.get("bench", [])}
-    assert callable(blocks.nonoverlap)
+    figures = study_nonoverlap.sim("en_stop", "typ", tmp_path, schematic=True)
+    for vdd, found in figures.items():
+        assert all(study_nonoverlap.en_checks(found, vdd).values()), (vdd, found)
 
 
 def sc_parasitic_error(unit_um, out_ff=650.0, n2_ff=10.0, carea=1.35):
@@ -62,8 +75,13 @@ def test_sc_unit_budget(root):
         pending_reason(root, "lonbar:miss:sc_c1_budget")
 
 
-@pytest.mark.xfail(strict=False, reason="lonbar:miss:phase_output_load: no maximum load on PH1, PH1B, PH2, "
-                   "PH2B and no PH1 against PH2 gap; nonoverlap not built")
-def test_phase_outputs_loaded(root):
-    pending_reason(root, "lonbar:miss:phase_output_load")
-    assert blocks.nonoverlap.MAX_PHASE_LOAD_FF > 0
+def test_phase_outputs_loaded(root, built):
+    with pytest.raises(AssertionError):
+        pending_reason(root, "lonbar:miss:phase_output_load")
+    assert nonoverlap.PHASE_LOAD_FF == 250
+    _, limits = config(root)
+    row = next(spec for spec in limits["spec"] if spec["name"] == "phase_gap")
+    assert row["cell"] == "nonoverlap" and row["figure"].startswith("phasegap.")
+    deck = built("xschem/tb_phasegap.spice").read_text()
+    loads = re.findall(r"^C\w+ (ph1|ph1b|ph2|ph2b) 0 0\.25p", deck, re.M | re.I)
+    assert sorted(loads) == ["ph1", "ph1b", "ph2", "ph2b"]

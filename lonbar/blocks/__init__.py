@@ -1,1 +1,2 @@
 from .tchannel import tchannel
+from .nonoverlap import nonoverlap

@@ -1,4 +1,4 @@
-"""Write tgate, ratio-array and inverter variants into build/sizes for a DRC and LVS run beside the signed-off sizes."""
+"""Write tgate, ratio-array, inverter and logic-gate variants into build/sizes for a DRC and LVS run."""
 
 import sys
 from pathlib import Path
@@ -23,6 +23,15 @@ INVERTERS = {
     "inv_wide": dict(wn=32.0, wp=64.0),
 }
 
+LOGIC = {
+    "nand2": (prims.nand, dict(inputs=2)),
+    "nand3": (prims.nand, dict(inputs=3)),
+    "nor2": (prims.nor, dict(inputs=2)),
+    "nor3": (prims.nor, dict(inputs=3)),
+    "nand2_l05": (prims.nand, dict(inputs=2, l=0.5)),
+    "nor3_l05": (prims.nor, dict(inputs=3, l=0.5)),
+}
+
 ARRAYS = {
     "cap_api": dict(ratio=4.5, unit_um=6.0),
     "cap_min": dict(ratio=3, unit_um=1.145),
@@ -38,6 +47,7 @@ if __name__ == "__main__":
     drawn = [prims.tgate(name=name, **size) for name, size in TGATES.items()]
     drawn += [prims.cap_ratio(name=name, **size) for name, size in ARRAYS.items()]
     drawn += [prims.inverter(name=name, **size) for name, size in INVERTERS.items()]
+    drawn += [generator(name=name, **size) for name, (generator, size) in LOGIC.items()]
     for cell in drawn:
         cell.write_gds(out / "gds" / f"{cell.name}.gds")
         cell.write_spice(out / "spice" / f"{cell.name}.spice")
