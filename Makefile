@@ -23,7 +23,7 @@ PRIMS_CELLS := cap_ratio3
 PRIMS_BENCHES := tb_cap_ratio3
 CONFIGS := signoff/amux4.toml signoff/prims.toml
 
-.PHONY: all venv amux4 prims $(AMUX4_CELLS) $(PRIMS_CELLS) test pytest signoff sizes study clean
+.PHONY: all venv amux4 prims $(AMUX4_CELLS) $(PRIMS_CELLS) test pytest signoff sizes study study-nonoverlap clean
 .DELETE_ON_ERROR:
 
 all: amux4 prims
@@ -86,6 +86,11 @@ sizes: | venv
 # Pre-layout switch and channel study on the kit's models, outside CI.
 study: | venv
 	$(PYTHON) study/switch.py leak iso ron inj inj_vary --jobs $(or $(JOBS),2) --out $(BUILD)/study/switch
+
+# Delay chain sweep before layout, then the extracted nonoverlap at every corner, outside CI.
+study-nonoverlap: amux4 | venv
+	$(PYTHON) study/nonoverlap.py chain --jobs $(or $(JOBS),2) --out $(BUILD)/study/nonoverlap
+	$(PYTHON) study/nonoverlap.py --jobs $(or $(JOBS),2) --out $(BUILD)/study/nonoverlap
 
 clean:
 	rm -rf $(BUILD)

@@ -2,14 +2,22 @@
 
 import argparse
 import csv
+import importlib
 import re
 import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "study"))
+
+import switch  # noqa: E402
+
+nonoverlap = importlib.import_module("lonbar.blocks.nonoverlap")
 BENCHES = ("phasegap", "en_stop", "nonoverlap_power")
 VDDS = (1.08, 1.32)
 GAP_NS = 0.3
@@ -70,15 +78,45 @@ def sim(bench, corner, out, schematic=False):
     return figures
 
 
+# CHAIN SWEEP
+def chain_run(stages, length, corner, vdd, out):
+    """Phase gap of the generator's own netlist, before layout, with the phasegap testbench."""
+    deck = (ROOT / "build" / "xschem" / "tb_phasegap.spice").read_text()
+    deck = re.sub(r"^\.subckt nonoverlap\b.*?^\.ends\b.*?$", "", deck, flags=re.S | re.M | re.I)
+    body = deck.split("\n", 1)[1].replace(".end\n", "")
+    slow = nonoverlap.Size(nonoverlap.DELAY_SLOW.wn, nonoverlap.DELAY_SLOW.wp, length)
+    cell = SimpleNamespace(netlist=lambda: nonoverlap.spice(delay_stages=stages, slow=slow))
+    run = switch.Run("phasegap", corner, vdd, body)
+    return switch.simulate(run, cell, out / f"s{stages}_l{length:g}_{corner}_{vdd:g}").values
+
+
+def chain(out, jobs, corner_names):
+    plan = [(stages, length, corner, vdd) for stages in (1, 4) for length in (0.5, 0.7, 1.0)
+            for corner in corner_names for vdd in VDDS]
+    with ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(lambda job: chain_run(*job, out / "chain"), plan))
+    out.mkdir(parents=True, exist_ok=True)
+    with (out / "chain.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["stages", "slow_l_um", "corner", "vdd", "gap_min_ns", "gap_12_ns", "gap_21_ns"])
+        for (stages, length, corner, vdd), figures in zip(plan, results):
+            writer.writerow([stages, length, corner, vdd, figures["gap_min_ns"], figures["gap_12_ns"],
+                             figures["gap_21_ns"]])
+    print(f"wrote {out / 'chain.csv'}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="study/nonoverlap.py")
-    parser.add_argument("benches", nargs="*", default=list(BENCHES))
+    parser.add_argument("benches", nargs="*", default=list(BENCHES), help="benches, or chain for the sweep")
     parser.add_argument("--corners", default=",".join(corners()))
     parser.add_argument("--out", default=str(ROOT / "build" / "study" / "nonoverlap"))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--schematic", action="store_true")
     args = parser.parse_args(argv)
     out = Path(args.out)
+    if args.benches == ["chain"]:
+        chain(out, args.jobs, args.corners.split(","))
+        return 0
     jobs = [(bench, corner) for bench in args.benches for corner in args.corners.split(",")]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda job: sim(*job, out, args.schematic), jobs))

@@ -1,5 +1,6 @@
 import re
 import sys
+from types import SimpleNamespace
 
 import pytest
 
@@ -7,6 +8,7 @@ from conftest import ROOT
 from test_benches import simulate
 
 sys.path.insert(0, str(ROOT / "study"))
+import switch  # noqa: E402
 from nonoverlap import en_checks  # noqa: E402
 
 LIMIT_NS = 0.3
@@ -116,3 +118,66 @@ def test_en_faults_are_told_apart(bench, stub, failing, start, restart):
     assert figures["restart_ph1_ratio"] == pytest.approx(restart, abs=1e-3)
     assert figures["en_low_gap_ns"] <= 0
     assert figures["en_low_delay_ns"] == 1000
+
+
+# SECOND READING
+def crossings(time, values, level):
+    """Times at which a sampled waveform crosses level, linearly interpolated, with the direction (+1 up)."""
+    found = []
+    for k in range(1, len(time)):
+        a, b = values[k - 1] - level, values[k] - level
+        if (a < 0) != (b < 0):
+            found.append((time[k - 1] + (time[k] - time[k - 1]) * a / (a - b), 1 if b > a else -1))
+    return found
+
+
+def test_gap_against_a_second_reading(root, tmp_path, built):
+    # The schematic at typ and 1.08 V is simulated once with the waveforms written out, and each gap in
+    # the bench's window is read again from the four edges around each CLK edge.
+    deck = built("xschem/tb_phasegap.spice").read_text()
+    deck = deck.replace("tran 10p 85n\n", "tran 10p 85n\nwrdata waves.txt v(ph1) v(ph1b) v(ph2) v(ph2b)\n", 1)
+    cell = SimpleNamespace(netlist=lambda: "")
+    run = switch.Run("phasegap", "typ", 1.08, deck.split("\n", 1)[1].replace(".end\n", ""))
+    figures = switch.simulate(run, cell, tmp_path).values
+    rows = [list(map(float, line.split())) for line in (tmp_path / "waves.txt").read_text().splitlines() if line.strip()]
+    time = [row[0] for row in rows]
+    ph1, ph1b, ph2, ph2b = ([row[k] for row in rows] for k in (1, 3, 5, 7))
+    lo, hi = 0.108, 0.972
+
+    def edge(values, level, direction, after):
+        return next(t for t, d in crossings(time, values, level) if d == direction and t > after)
+
+    gaps_12, gaps_21 = [], []
+    for clk in (35e-9, 55e-9, 75e-9):
+        off = max(edge(ph1, lo, -1, clk), edge(ph1b, hi, +1, clk))
+        gaps_12.append(min(edge(ph2, lo, +1, clk), edge(ph2b, hi, -1, clk)) - off)
+    for clk in (25e-9, 45e-9, 65e-9):
+        off = max(edge(ph2, lo, -1, clk), edge(ph2b, hi, +1, clk))
+        gaps_21.append(min(edge(ph1, lo, +1, clk), edge(ph1b, hi, -1, clk)) - off)
+    assert figures["gap_12_ns"] == pytest.approx(min(gaps_12) * 1e9, abs=0.001)
+    assert figures["gap_21_ns"] == pytest.approx(min(gaps_21) * 1e9, abs=0.001)
+    assert 0.3 < figures["gap_min_ns"] < 2.0
+
+
+# Hand calculation: doubling the four 0.25 pF loads adds 4 x 0.25 pF x VDD of charge from the supply
+# in each 1 us phase period, 1.08 uA at 1.08 V, whatever the cell draws besides. The rise time of PH1
+# is read again from the written waveform.
+def test_supply_current_and_edges_against_a_second_reading(tmp_path, built):
+    deck = built("xschem/tb_nonoverlap_power.spice").read_text()
+    deck = deck.replace("tran 1n 2.3u 0 1n\n", "tran 1n 2.3u 0 1n\nwrdata waves.txt v(ph1)\n", 1)
+    body = deck.split("\n", 1)[1].replace(".end\n", "")
+    cell = SimpleNamespace(netlist=lambda: "")
+    runs = {}
+    for load in ("0.25p", "0.5p"):
+        folder = tmp_path / load
+        loaded = re.sub(r"^(C\w+ ph\w+ 0) 0\.25p", rf"\1 {load}", body, flags=re.M | re.I)
+        runs[load] = switch.simulate(switch.Run("power", "typ", 1.08, loaded), cell, folder).values
+    added_ua = runs["0.5p"]["supply_ua"] - runs["0.25p"]["supply_ua"]
+    assert added_ua == pytest.approx(4 * 0.25e-12 * 1.08 * 1e6 * 1e6, rel=0.05)
+
+    rows = [list(map(float, line.split())) for line in (tmp_path / "0.25p" / "waves.txt").read_text().splitlines()
+            if line.strip()]
+    time, ph1 = [row[0] for row in rows], [row[1] for row in rows]
+    rising_lo = [t for t, d in crossings(time, ph1, 0.108) if d > 0]
+    rising_hi = [t for t, d in crossings(time, ph1, 0.972) if d > 0]
+    assert runs["0.25p"]["ph1_rise_ps"] == pytest.approx((rising_hi[1] - rising_lo[1]) * 1e12, abs=1.0)

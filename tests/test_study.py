@@ -60,3 +60,57 @@ def test_study_and_testbench_agree(built, tmp_path):
         assert study_run.values["step_mv"] == pytest.approx(bench[name], abs=0.02)
     assert min(r.values["shunt_gap_ns"] for r in runs) == pytest.approx(bench["gap_min_ns"], abs=0.002)
     assert max(abs(r.values["vcm_charge_fc"]) for r in runs) == pytest.approx(bench["vcm_max_fc"], rel=0.01)
+
+
+# NONOVERLAP TABLES
+import nonoverlap as study_nonoverlap  # noqa: E402
+
+GOOD_EN = {"ph1_powerup_max_v": 0.07, "ph2_powerup_v": 1.08, "start_ph1_ratio": 0.9999, "en_low_gap_ns": 0.8,
+           "hold_ph1_max_v": 0.0002, "restart_ph1_ratio": 0.9999, "ph1_en_low_max_v": 0.0003}
+
+
+def test_reads_signoff_sim_lines():
+    text = ("en_stop typ vdd=1.08: en_low_gap_ns=0.8767, ph2_powerup_v=1.08, hold_ph1_max_v=2.3684e-4\n"
+            "en_stop typ vdd=1.32: en_low_gap_ns=.64184, ph2_powerup_v=1.32, hold_ph1_max_v=-1e-05\n"
+            "phasegap typ vdd=1.08: gap_min_ns=0.5\nNot a sign-off.\n")
+    assert study_nonoverlap.parse(text, "en_stop") == {
+        1.08: {"en_low_gap_ns": 0.8767, "ph2_powerup_v": 1.08, "hold_ph1_max_v": 2.3684e-4},
+        1.32: {"en_low_gap_ns": 0.64184, "ph2_powerup_v": 1.32, "hold_ph1_max_v": -1e-05}}
+
+
+@pytest.mark.parametrize("item", ["en_low_gap_ns=nan", "en_low_gap_ns=", "en_low_gap_ns 0.8", "ratio=1.0.2"])
+def test_refuses_a_garbled_figure(item):
+    with pytest.raises(study_nonoverlap.StudyError, match="unreadable"):
+        study_nonoverlap.parse(f"en_stop typ vdd=1.08: ph2_powerup_v=1.08, {item}\n", "en_stop")
+
+
+@pytest.mark.parametrize("name, value, vdd, step, passes", [
+    ("en_low_gap_ns", 0.3, 1.08, "en_low", True),
+    ("en_low_gap_ns", 0.2999, 1.08, "en_low", False),
+    ("en_low_gap_ns", 0.0, 1.08, "en_low", False),
+    ("ph1_powerup_max_v", 0.1079, 1.08, "powerup", True),
+    ("ph1_powerup_max_v", 0.1081, 1.08, "powerup", False),
+    ("ph1_powerup_max_v", 0.131, 1.32, "powerup", True),
+    ("ph2_powerup_v", 0.973, 1.08, "powerup", True),
+    ("ph2_powerup_v", 0.9719, 1.08, "powerup", False),
+    ("start_ph1_ratio", 0.981, 1.08, "start", True),
+    ("start_ph1_ratio", 0.98, 1.08, "start", False),
+    ("start_ph1_ratio", 1.02, 1.08, "start", False),
+    ("restart_ph1_ratio", 0.0, 1.08, "restart", False),
+    ("hold_ph1_max_v", 0.1081, 1.08, "hold", False),
+    ("ph1_en_low_max_v", 0.1079, 1.08, "phase2", True),
+    ("ph1_en_low_max_v", 1.08, 1.08, "phase2", False),
+])
+def test_en_checks_at_their_limits(name, value, vdd, step, passes):
+    figures = dict(GOOD_EN, ph2_powerup_v=vdd)
+    figures[name] = value
+    checks = study_nonoverlap.en_checks(figures, vdd)
+    assert checks[step] is passes
+    assert all(passed for other, passed in checks.items() if other != step)
+
+
+def test_en_checks_need_every_figure():
+    figures = dict(GOOD_EN)
+    del figures["restart_ph1_ratio"]
+    with pytest.raises(KeyError):
+        study_nonoverlap.en_checks(figures, 1.08)
