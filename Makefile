@@ -48,9 +48,9 @@ $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: $(SOURCES) | venv
 	$(PYTHON) -m lonbar.build --pdk $(PDK) --out $(BUILD) $*
 
 # Typed-out schematics follow their generator.
-xschem/tchannel.sch: xschem/tchannel_sch.py lonbar/blocks/tchannel.py lonbar/prims/logic.py lonbar/prims/tgate.py | venv
+xschem/tchannel.sch: xschem/tchannel_sch.py xschem/typeout.py lonbar/blocks/tchannel.py lonbar/prims/logic.py lonbar/prims/tgate.py | venv
 	$(PYTHON) $<
-xschem/nonoverlap.sch: xschem/nonoverlap_sch.py lonbar/blocks/nonoverlap.py lonbar/prims/logic.py | venv
+xschem/nonoverlap.sch: xschem/nonoverlap_sch.py xschem/typeout.py lonbar/blocks/nonoverlap.py lonbar/prims/logic.py | venv
 	$(PYTHON) $<
 
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym

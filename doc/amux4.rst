@@ -1,7 +1,7 @@
 amux4
 =====
 
-amux4 is a clocked 4:1 sampling multiplexer. During phase 1 the selected channel connects its pad to OUT, and during phase 2 every channel is open and OUT holds its sample. So far the tgate, the ratio array cap_ratio45 and one channel, tchannel, are drawn. The rules below bind the parts that are not drawn yet, and each stays on the pending list as a ``lonbar:miss`` row until a bench or row runs it.
+amux4 is a clocked 4:1 sampling multiplexer. During phase 1 the selected channel connects its pad to OUT, and during phase 2 every channel is open and OUT holds its sample. So far the tgate, the ratio array cap_ratio45, one channel (tchannel) and the phase generator (nonoverlap) are drawn. The rules below bind the parts that are not drawn yet, and each stays on the pending list as a ``lonbar:miss`` row until a bench or row runs it.
 
 Channel
 -------
@@ -23,12 +23,12 @@ The corners of the specification are at VDD 1.08 V, while the supply port allows
 EN
 --
 
-Raw EN low sets the clock divider to its phase 2 state at once. The NOR generator then ends phase 1 with its normal gap, every series switch opens, and the select latch takes EN low in the phase 2 that follows. Only EN rising waits for phase 2, so a new channel never closes inside a phase 1. With CLK stopped in phase 1 (as in the Ron testbench) or at power-up before CLK runs, EN low must still open every channel. The nonoverlap bench takes EN low with CLK stopped. Pending row: ``lonbar:miss:en_low_in_phase1``.
+Raw EN low sets the clock divider to its phase 2 state at once. The NOR generator then ends phase 1 with its normal gap, every series switch opens, and the select latch takes EN low in the phase 2 that follows. Only EN rising waits for phase 2, so a new channel never closes inside a phase 1. With CLK stopped in phase 1 (as in the Ron testbench) or at power-up before CLK runs, EN low must still open every channel. nonoverlap does its part at every corner and both supplies (nonoverlap notes, section EN sequence). The select latch and the decode are not drawn yet.
 
 Phase outputs
 -------------
 
-PH1, PH1B, PH2 and PH2B get a stated maximum load, large enough for the switches of a usual switched-capacitor stage. The gap bench puts that load on all four outputs, and the smallest gap includes PH1 and PH1B against PH2 and PH2B as well as the channel gates. Pending row: ``lonbar:miss:phase_output_load``.
+PH1, PH1B, PH2 and PH2B are each specified for 0.25 pF, the gates of a usual switched-capacitor stage of eight small tgates. The phase_gap row puts that load on all four outputs and measures PH1 and PH1B against PH2 and PH2B. It is met at every corner and both supplies, with 0.48 ns at ff_cold and 1.32 V the smallest (nonoverlap notes). The gap row of amux4 will add the channel gates.
 
 Switched-capacitor reference
 ----------------------------

@@ -18,7 +18,7 @@ The first table carries the eight findings of *Design review of the architecture
      - With an inverter per delay stage, one stage (or any odd count) inverts the NOR feedback, and both phases latch low for good. The gap bench finds no edge, signoff voids the run, and the one_stage_delay fault crashes instead of failing the gap row.
      - blocking
      - A stage is a non-inverting pair and delay_stages counts pairs. A count below 1 is refused. A missing or overlapping edge prints a gap of 0 or less instead of a failed measure.
-     - open, nonoverlap (not filed yet) for the gap bench at 1 to 4 stages and the refusal test. The one_stage_delay fault is open, amux4 assembly (not filed yet).
+     - The phase_gap row (bench phasegap) at every corner and both supplies, the refusal tests in ``tests/test_nonoverlap.py``, the chain sweep at 1 and 4 stages (nonoverlap notes, section Delay chain) and the one_stage_delay fault, which ``signoff run signoff/amux4.toml`` at commit 08a8e10 caught through spec:phase_gap with a measured 0.160 ns at ff_cold and 1.32 V.
    * - 2
      - With EN low, 1 pF floating on OUT and IN k at 0.1 V, a single open 10/20 um lv tgate leaks 47 to 50 nA at ff_hot. Its subthreshold conductance is then comparable to the 6.3 uS of 1 pF at 1 MHz, and isolation came out at 22.6 dB (ff_hot) to 39.5 dB (ss_hot) before layout, and 18.4 dB for 40/80 um, against a 40 dB limit.
      - blocking
@@ -75,8 +75,8 @@ The first table carries the eight findings of *Design review of the architecture
      - EN low cannot both open every switch at once and wait for phase 2. With CLK stopped in phase 1 and channel 0 closed, as in the Ron bench, a reset from the latched EN never arrives because phase 2 never comes, and IN0 stays on OUT. The same can happen at power-up before CLK runs. A reset from the raw EN cuts phase 1 short, which the plan's text forbids. The case holds, because the plan both latches EN in phase 2 and holds the phases while CLK is stopped.
      - major
      - Raw EN low sets the divider to its phase 2 state at once, so the NOR generator (*Integrated Filters (lecture notes)*, section Generating the clock signals) ends phase 1 with its normal gap, and the latch then takes EN low. Only EN rising waits for phase 2. The bench takes EN low with CLK stopped.
-     - open, nonoverlap (not filed yet)
-     - not built yet, listed as lonbar:miss:en_low_in_phase1
+     - The en_stop testbench takes EN low with CLK stopped in phase 1 and at power-up, on the extracted nonoverlap at every corner and both supplies at commit 08a8e10 (nonoverlap notes, section EN sequence). ``test_en_low_with_clock_stopped`` runs it on the schematic at typ in CI. The select latch's side waits for amux4.
+     - holds in nonoverlap at every corner
    * - 3
      - The budget asks for C1 of at least five times the 0.3 to 0.5 pF on OUT, which is 1.5 to 2.5 pF. Units of 20 and 26 um give 0.60 and 1.02 pF at 1.5 fF/um2 and 0.04 fF/um, only 1.2 to 3.4 times (about twice when the ends are paired). With C1 = 0.8 pF, C2 = 3.6 pF and 0.4 pF of parasitics on OUT at T = 1 us, T(1/C1 + 1/C2) is 1.53 MOhm while the circuit gives T(1/(1.2 pF) + 1/(3.6 pF)) = 1.11 MOhm, 27 % low. Because the bench takes C1 and C2 as the whole measured capacitance of OUT and N2, the reference moves with the parasitics and the printed error stays near zero. The numbers are right and the case holds.
      - blocking
@@ -87,10 +87,10 @@ The first table carries the eight findings of *Design review of the architecture
      - PH1, PH1B, PH2 and PH2B have no stated maximum load. The gap bench loads only PH2 and PH2B with one tgate and never measures PH1 against PH2. With four such tgates per phase the edges grow from 100 ps to about 400 ps, and 0.8 of the extra 300 ps takes 0.24 ns off a 0.30 ns gap, leaving 0.06 ns. The arithmetic is right, assuming the edge time scales with the load, and the case holds.
      - major
      - Every phase output has a stated maximum load, set for a usual switched-capacitor stage. The gap bench puts it on all four outputs, and the smallest gap includes PH1 and PH1B against PH2 and PH2B.
-     - open, nonoverlap (not filed yet)
-     - not built yet, listed as lonbar:miss:phase_output_load
+     - The phase_gap row puts 0.25 pF on each of the four outputs and measures PH1 and PH1B against PH2 and PH2B. It is met at every corner and both supplies, smallest 0.48 ns at ff_cold and 1.32 V, at commit 08a8e10 (nonoverlap notes). The gap at the channel gates waits for the gap row of amux4.
+     - met at the phase outputs
 
-Only case 1 was simulated, and only on the tgate. Each case stays on the pending list until its part is built and the case runs as a bench or a row.
+Case 1 was simulated on the tgate, and cases 2 and 4 on nonoverlap once it was drawn. Each case stays on the pending list until its part is built and the case runs as a bench or a row.
 
 .. list-table:: Cases from the third reading of the plan
    :header-rows: 1

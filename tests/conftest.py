@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -27,3 +28,14 @@ def run(command, **options):
     env = dict(os.environ)
     env.update(options.pop("env", {}))
     return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=300, **options)
+
+
+def instances(spice):
+    """MOS instances of a SPICE subcircuit by name, with source and drain as a set, for comparing two netlists."""
+    found = {}
+    for line in spice.splitlines():
+        match = re.match(r"^X(\w+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([\d.]+)u l=([\d.]+)u ng=(\d+)", line)
+        if match:
+            name, d, g, s, b, model, w, l, ng = match.groups()
+            found[name] = (frozenset((d.upper(), s.upper())), g.upper(), b.upper(), model, float(w), float(l), int(ng))
+    return found

@@ -5,23 +5,13 @@ from types import SimpleNamespace
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, instances
 from lonbar import blocks
 
 sys.path.insert(0, str(ROOT / "study"))
 import switch  # noqa: E402
 
 nonoverlap = importlib.import_module("lonbar.blocks.nonoverlap")
-
-
-def instances(spice):
-    found = {}
-    for line in spice.splitlines():
-        match = re.match(r"^X(\w+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([\d.]+)u l=([\d.]+)u ng=(\d+)", line)
-        if match:
-            name, d, g, s, b, model, w, l, ng = match.groups()
-            found[name] = (frozenset((d.upper(), s.upper())), g.upper(), b.upper(), model, float(w), float(l), int(ng))
-    return found
 
 
 @pytest.fixture(scope="module")

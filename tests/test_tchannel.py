@@ -3,18 +3,9 @@ import re
 
 import pytest
 
+from conftest import instances
 from lonbar import blocks, pdk
 from lonbar.blocks.tchannel import GATES, INSIDE, OUTSIDE, PORTS, SHUNT, Switch, devices, stages
-
-
-def instances(spice):
-    found = {}
-    for line in spice.splitlines():
-        match = re.match(r"^X(\w+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([\d.]+)u l=([\d.]+)u ng=(\d+)", line)
-        if match:
-            name, d, g, s, b, model, w, l, ng = match.groups()
-            found[name] = (frozenset((d.upper(), s.upper())), g.upper(), b.upper(), model, float(w), float(l), int(ng))
-    return found
 
 
 @pytest.fixture(scope="module")

@@ -6,6 +6,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import typeout  # noqa: E402
 
 nonoverlap = importlib.import_module("lonbar.blocks.nonoverlap")
 
@@ -26,29 +29,17 @@ def place(gate, row):
 
 
 def schematic():
-    lines = ["v {xschem version=3.4.7 file_version=1.2", "}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             "T {Typed out by nonoverlap_sch.py from lonbar.blocks.nonoverlap; edit the generator, not this file.} "
-             "0 -260 0 0 0.4 0.4 {}"]
+    lines = typeout.header("nonoverlap_sch.py", "lonbar.blocks.nonoverlap")
     plain = [gate.name for gate in nonoverlap.gates() if not CHAIN.match(gate.name)]
     owners = [(plain.index(gate.name) if gate.name in plain else 0, gate.name) for gate in nonoverlap.gates()
               for _ in nonoverlap.gate_devices(gate)]
     column = {}
-    for (row, gate), (name, kind, d, g, s, b, width, l, nf) in zip(owners, nonoverlap.devices(), strict=True):
+    for (row, gate), device in zip(owners, nonoverlap.devices(), strict=True):
         x0, y = place(gate, row)
         x = x0 + column.get(gate, 0) * PITCH_X
         column[gate] = column.get(gate, 0) + 1
-        model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
-        lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nl={l:g}u\nw={width:g}u\nng={nf}\nm=1\n"
-                     f"model={model}\nspiceprefix=X\n}}")
-        # The nmos symbol has its drain at the top, the pmos symbol its source.
-        top, bottom = (d, s) if kind == "n" else (s, d)
-        for pin, net, (px, py, flip) in (("g", g, (x - 20, y, 0)), ("t", top, (x + 20, y - 30, 1)),
-                                         ("b", bottom, (x + 20, y + 30, 1)), ("s", b, (x + 20, y, 1))):
-            lines.append(f"C {{devices/lab_pin.sym}} {px} {py} 0 {flip} {{name=l{pin}{name} sig_type=std_logic lab={net}}}")
-    for index, port in enumerate(nonoverlap.PORTS):
-        symbol = DIRECTIONS.get(port, "iopin")
-        flip = 0 if symbol == "ipin" else 1
-        lines.append(f"C {{devices/{symbol}.sym}} -300 {index * 40} 0 {flip} {{name=p{index + 1} lab={port}}}")
+        lines += typeout.device(device, x, y, lambda pin: f"l{pin}{device[0]}")
+    lines += typeout.ports(nonoverlap.PORTS, DIRECTIONS)
     return "\n".join(lines) + "\n"
 
 
