@@ -645,5 +645,5 @@ Not covered
 -----------
 
 - Mismatch of the delay chain is not simulated here. The gap_yield row of amux4 will run it at the switch gates.
-- ``divide`` 0 and 2 were simulated only before layout at typ. Only the default (divide 1, four pairs) is drawn and signed off.
+- ``divide`` 0 and 2 were simulated only before layout at typ. Their layouts (divide 0 with two pairs, divide 2 with one pair) pass DRC and LVS in ``make sizes``, and only the default (divide 1, four pairs) is signed off.
 - The datasheet of the cell is not generated yet (``lonbar:view:nonoverlap.datasheet``).

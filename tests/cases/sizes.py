@@ -1,9 +1,9 @@
-"""Write tgate, ratio-array, inverter and logic-gate variants into build/sizes for a DRC and LVS run."""
+"""Write tgate, ratio-array, inverter, logic-gate and phase-generator variants into build/sizes for a DRC and LVS run."""
 
 import sys
 from pathlib import Path
 
-from lonbar import prims
+from lonbar import blocks, prims
 
 TGATES = {
     "tgate_api": dict(wn=4.0, wp=8.0, l=0.13, finger=5.0),
@@ -32,6 +32,11 @@ LOGIC = {
     "nor3_l05": (prims.nor, dict(inputs=3, l=0.5)),
 }
 
+PHASES = {
+    "nonoverlap_div0": dict(divide=0, delay_stages=2),
+    "nonoverlap_div2": dict(divide=2, delay_stages=1),
+}
+
 ARRAYS = {
     "cap_api": dict(ratio=4.5, unit_um=6.0),
     "cap_min": dict(ratio=3, unit_um=1.145),
@@ -48,6 +53,7 @@ if __name__ == "__main__":
     drawn += [prims.cap_ratio(name=name, **size) for name, size in ARRAYS.items()]
     drawn += [prims.inverter(name=name, **size) for name, size in INVERTERS.items()]
     drawn += [generator(name=name, **size) for name, (generator, size) in LOGIC.items()]
+    drawn += [blocks.nonoverlap(name=name, **options) for name, options in PHASES.items()]
     for cell in drawn:
         cell.write_gds(out / "gds" / f"{cell.name}.gds")
         cell.write_spice(out / "spice" / f"{cell.name}.spice")

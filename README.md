@@ -59,7 +59,7 @@ The other cells of amux4 and of the primitive set are on the pending list until 
 c = prims.cap_ratio(ratio=4.5, unit_um=6.0)   # C1 one unit, C2 three units and a compensating rectangle
 ```
 
-`make test` also draws eight other tgate sizes, seven other ratio arrays, four inverters and six NAND and NOR gates and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches (`tgate_ron`, `tgate_inj`, `tchannel_ron`, `tchannel_inj`, `tchannel_leak`, `tchannel_iso`, `en_stop`, `nonoverlap_power`) are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`. Their figures are in `doc/tgate.rst`, `doc/switch_study.rst` and `doc/nonoverlap.rst`, and the arrays are described in `doc/cap_ratio.rst`.
+`make test` also draws eight other tgate sizes, seven other ratio arrays, four inverters, six NAND and NOR gates and two other phase generators and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches (`tgate_ron`, `tgate_inj`, `tchannel_ron`, `tchannel_inj`, `tchannel_leak`, `tchannel_iso`, `en_stop`, `nonoverlap_power`) are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`. Their figures are in `doc/tgate.rst`, `doc/switch_study.rst` and `doc/nonoverlap.rst`, and the arrays are described in `doc/cap_ratio.rst`.
 
 `make study JOBS=N` runs the pre-layout switch and channel study (`study/switch.py`) on the kit's models, one thread per ngspice run, outside CI. It took about 10 minutes on three threads at commit dc089a6 and writes its CSV files under `build/study/switch`.
 
