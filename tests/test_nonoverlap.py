@@ -1,4 +1,5 @@
 import importlib
+import importlib.util
 import re
 import sys
 from types import SimpleNamespace
@@ -113,3 +114,13 @@ def test_divider_function(tmp_path, divide, period, start):
     assert figures["period_ns"] == pytest.approx(period, rel=1e-3)
     assert period / 2 - 2.0 < figures["high_ns"] < period / 2
     assert start < figures["start_ns"] < start + 2.0
+
+
+# The Makefile types the schematics out again when a generator changes, so a stale committed copy
+# would pass unnoticed through the netlist comparison above.
+@pytest.mark.parametrize("cell", ["nonoverlap", "tchannel"])
+def test_committed_schematic_is_the_typed_out_one(cell):
+    spec = importlib.util.spec_from_file_location(f"{cell}_sch", ROOT / "xschem" / f"{cell}_sch.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    assert (ROOT / "xschem" / f"{cell}.sch").read_text() == script.schematic()
