@@ -29,10 +29,9 @@ def pending_reason(root, key):
     raise AssertionError(f"{key} is not on the pending list")
 
 
-@pytest.mark.xfail(strict=False, reason="lonbar:miss:vdd_above_corner: gap and injection rows run at 1.32 V; "
-                   "no bench runs isolation or leakage at 1.32 V yet")
 def test_high_supply_runs(root):
-    pending_reason(root, "lonbar:miss:vdd_above_corner")
+    with pytest.raises(AssertionError):
+        pending_reason(root, "lonbar:miss:vdd_above_corner")
     top, limits = config(root)
     figures = {"gap.gap_min_ns", "inj.step_max_mv", "iso.isolation_db", "leak.leak_max_na"}
     covered = set()
