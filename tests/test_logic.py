@@ -22,7 +22,24 @@ def test_ports_and_spice():
     assert "XMP Y A VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4" in drawn.spice
 
 
+# A pmos of its own length keeps both gates on one line: each channel over Activ is as long as its device.
+@pytest.mark.parametrize("wn, l, lp", [(2.0, 0.5, 0.13), (4.0, 0.13, 0.7)])
+def test_own_pmos_length(wn, l, lp):
+    drawn = prims.inverter(wn, 2 * wn, l, lp=lp)
+    assert f"XMN Y A VSS VSS sg13_lv_nmos w={wn:g}u l={l:g}u" in drawn.spice
+    assert f"XMP Y A VDD VDD sg13_lv_pmos w={2 * wn:g}u l={lp:g}u" in drawn.spice
+    layer = lambda key: kdb.Region(drawn.cell.begin_shapes_rec(drawn.layout.find_layer(*pdk.layer(key))))
+    channels = sorted((Box.from_dbu(p.bbox()) for p in (layer("GatPoly") & layer("Activ")).each()),
+                      key=lambda b: (b.y1, b.x1))
+    nmos, pmos = channels[:len(channels) // 2], channels[len(channels) // 2:]
+    assert {round(b.x2 - b.x1, 6) for b in nmos} == {l} and {round(b.x2 - b.x1, 6) for b in pmos} == {lp}
+    assert (layer("GatPoly").merged()).count() == 1
+
+
 @pytest.mark.parametrize("options, error, message", [
+    ({"wn": 2.0, "wp": 4.0, "lp": 0.0}, ValueError, "lp = 0.0 must be a positive"),
+    ({"wn": 2.0, "wp": 4.0, "lp": "0.13"}, ValueError, "lp = '0.13'"),
+    ({"wn": 2.0, "wp": 4.0, "lp": 0.12}, GridError, "Gat.a1"),
     ({"wn": 2.0, "wp": 3.0}, ValueError, "twice"),
     ({"wn": 2.0, "wp": 4.1}, ValueError, "twice"),
     ({"wn": -2.0, "wp": -4.0}, ValueError, "positive"),

@@ -22,46 +22,55 @@ BUS = 0.30                # Metal2 drain bus
 CUT = 0.19
 
 
-def inverter_devices(wn, wp, l):
+def inverter_lengths(l, lp=None):
+    """Gate length of each device kind; lp gives the pmos its own length."""
+    return {"n": l, "p": l if lp is None else lp}
+
+
+def inverter_devices(wn, wp, l, lp=None):
     """(name, kind, drain, gate, source, width, fingers) of an inverter with equal finger counts."""
-    for label, value in (("wn", wn), ("wp", wp), ("l", l)):
+    for label, value in (("wn", wn), ("wp", wp), ("l", l)) + ((("lp", lp),) if lp is not None else ()):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ValueError(f"{label} = {value!r} must be a positive finite number of um")
     fingers = max(1, math.ceil(wn / FINGER_N - 1e-9))
     if not math.isclose(wp, 2 * wn, rel_tol=1e-9):
         raise ValueError(f"wp = {wp} um must be twice wn = {wn} um, which the row's pmos fingers assume")
-    check_size("n", wn, l, fingers)
-    check_size("p", wp, l, fingers)
+    lengths = inverter_lengths(l, lp)
+    check_size("n", wn, lengths["n"], fingers)
+    check_size("p", wp, lengths["p"], fingers)
     return [("MN", "n", "Y", "A", "VSS", wn, fingers), ("MP", "p", "Y", "A", "VDD", wp, fingers)]
 
 
-def inverter_spice(name, wn, wp, l):
+def inverter_spice(name, wn, wp, l, lp=None):
+    lengths = inverter_lengths(l, lp)
     lines = [f".subckt {name} {' '.join(PORTS)}"]
-    for dev, kind, d, g, s, width, nf in inverter_devices(wn, wp, l):
-        lines.append(spice_line(dev, kind, d, g, s, s, round(width, 6), l, nf))
+    for dev, kind, d, g, s, width, nf in inverter_devices(wn, wp, l, lp):
+        lines.append(spice_line(dev, kind, d, g, s, s, round(width, 6), lengths[kind], nf))
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
-def inverter(wn=2.0, wp=4.0, l=0.13, name=None, layout=None, kit=pdk.DEFAULT_KIT):
+def inverter(wn=2.0, wp=4.0, l=0.13, name=None, layout=None, kit=pdk.DEFAULT_KIT, lp=None):
     """Draw an inverter; returns the cell and its SPICE subcircuit.
 
-    The nmos row is at the bottom, the pmos row above it, and both gate bars meet between them."""
+    The nmos row is at the bottom, the pmos row above it, and both gate bars meet between them. With lp
+    the pmos has its own gate length, and both devices are centred on one gate line."""
     pdk.check_kit(kit)
-    devices = inverter_devices(wn, wp, l)
+    devices = inverter_devices(wn, wp, l, lp)
+    lengths = inverter_lengths(l, lp)
     name = name or f"inv_{pdk.snap(wn):g}_{pdk.snap(wp):g}".replace(".", "p")
     canvas = Canvas.new(name, layout, kit)
     nf = devices[0][6]
     fn, fp = round(wn / nf, 6), round(wp / nf, 6)
-    length = mos_length(l, nf)
-    width = max(MIN_WIDTH, round(length + 2 * EDGE, 6))
-    x = pdk.snap((width - length) / 2)
+    spans = {kind: mos_length(length, nf) for kind, length in lengths.items()}
+    width = max(MIN_WIDTH, round(max(spans.values()) + 2 * EDGE, 6))
+    xs = {kind: pdk.snap((width - span) / 2) for kind, span in spans.items()}
 
     # DEVICES
     y_n = round(TIE_TO_NMOS + TIE_HEIGHT, 6)
     y_p = round(y_n + fn + NMOS_TO_PMOS, 6)
-    nmos = draw_mos(canvas, "n", wn, l, nf, x, y_n, "top")
-    pmos = draw_mos(canvas, "p", wp, l, nf, x, y_p, "bottom", well=False)
+    nmos = draw_mos(canvas, "n", wn, lengths["n"], nf, xs["n"], y_n, "top")
+    pmos = draw_mos(canvas, "p", wp, lengths["p"], nf, xs["p"], y_p, "bottom", well=False)
 
     # TIES
     _, vss = draw_tie(canvas, "p", 0.0, width, 0.0)
@@ -72,10 +81,11 @@ def inverter(wn=2.0, wp=4.0, l=0.13, name=None, layout=None, kit=pdk.DEFAULT_KIT
 
     # GATE
     # Both contacted bars and the gap between them form one poly and one Metal1 plate, the input.
-    span = round(nmos.gates[-1].x2 - nmos.gates[0].x1, 6)
+    gate_x1 = min(nmos.gates[0].x1, pmos.gates[0].x1)
+    gate_x2 = max(nmos.gates[-1].x2, pmos.gates[-1].x2)
+    span = round(gate_x2 - gate_x1, 6)
     pad = pdk.snap_up((BAR_POLY - span) / 2) if span < BAR_POLY else 0.0
-    canvas.box("GatPoly", round(nmos.gates[0].x1 - pad, 6), nmos.gates[0].y2, round(nmos.gates[-1].x2 + pad, 6),
-               pmos.gates[0].y1)
+    canvas.box("GatPoly", round(gate_x1 - pad, 6), nmos.gates[0].y2, round(gate_x2 + pad, 6), pmos.gates[0].y1)
     gate = canvas.rect("Metal1", Box(min(nmos.bar.x1, pmos.bar.x1), nmos.bar.y1,
                                      max(nmos.bar.x2, pmos.bar.x2), pmos.bar.y2))
 
@@ -94,11 +104,10 @@ def inverter(wn=2.0, wp=4.0, l=0.13, name=None, layout=None, kit=pdk.DEFAULT_KIT
     # OUTPUT AND INPUT PINS
     # Y runs up the right side on Metal2 and A leaves the gate plate on the left, so that each can
     # take its own Metal3 column.
-    drains = [s for m in (nmos, pmos) for i, s in enumerate(m.strips) if i % 2 == 1]
     y_x2 = round(width - 0.25, 6)
     y_x1 = round(y_x2 - BUS, 6)
-    for bus in buses:
-        lo = min(drains[0].x1, y_x1)
+    for mos, bus in zip((nmos, pmos), buses):
+        lo = min(mos.strips[1].x1, y_x1)
         canvas.rect("Metal2", Box(lo, bus.y1, y_x2, bus.y2))
     out = canvas.rect("Metal2", Box(y_x1, buses[0].y1, y_x2, buses[1].y2))
     a_x1 = 0.25
@@ -112,7 +121,7 @@ def inverter(wn=2.0, wp=4.0, l=0.13, name=None, layout=None, kit=pdk.DEFAULT_KIT
     canvas.pin("Metal2", "Y", out)
     canvas.pin("Metal1", "VSS", vss)
     canvas.pin("Metal1", "VDD", vdd)
-    return Drawn(canvas.layout, canvas.cell, inverter_spice(name, wn, wp, l), PORTS, canvas.pins)
+    return Drawn(canvas.layout, canvas.cell, inverter_spice(name, wn, wp, l, lp), PORTS, canvas.pins)
 
 
 # NAND AND NOR

@@ -21,6 +21,8 @@ INVERTERS = {
     "inv_one": dict(wn=2.0, wp=4.0),
     "inv_long": dict(wn=2.0, wp=4.0, l=0.5),
     "inv_wide": dict(wn=32.0, wp=64.0),
+    "inv_long_n": dict(wn=2.0, wp=4.0, l=0.5, lp=0.13),
+    "inv_long_p": dict(wn=4.0, wp=8.0, l=0.13, lp=0.7),
 }
 
 LOGIC = {
