@@ -18,7 +18,7 @@ SOURCES := $(wildcard lonbar/*.py lonbar/prims/*.py lonbar/blocks/*.py)
 
 AMUX4_CELLS := tgate cap_ratio45 tchannel nonoverlap
 AMUX4_BENCHES := tb_tgate_ron tb_tgate_inj tb_cap_ratio45 tb_tchannel_ron tb_tchannel_inj tb_tchannel_leak \
-                 tb_tchannel_iso tb_phasegap tb_nonoverlap_en tb_nonoverlap_power
+                 tb_tchannel_iso tb_phasegap tb_nonoverlap_en tb_nonoverlap_power tb_nonoverlap_runt
 PRIMS_CELLS := cap_ratio3
 PRIMS_BENCHES := tb_cap_ratio3
 CONFIGS := signoff/amux4.toml signoff/prims.toml

@@ -8,6 +8,7 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -18,9 +19,10 @@ sys.path.insert(0, str(ROOT / "study"))
 import switch  # noqa: E402
 
 nonoverlap = importlib.import_module("lonbar.blocks.nonoverlap")
-BENCHES = ("phasegap", "en_stop", "nonoverlap_power")
+BENCHES = ("phasegap", "runt", "en_stop", "nonoverlap_power")
 VDDS = (1.08, 1.32)
 GAP_NS = 0.3
+PULSES = 6                # of each phase in the en_stop sequence
 LINE = re.compile(r"^(\w+) (\w+) vdd=([\d.]+): (.*)$")
 FIGURE = re.compile(r"^(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)$", re.I)
 
@@ -60,6 +62,8 @@ def en_checks(figures, vdd):
         "hold": figures["hold_ph1_max_v"] < 0.1 * vdd,
         "restart": abs(figures["restart_ph1_ratio"] - 1) < 0.02,
         "phase2": figures["ph1_en_low_max_v"] < 0.1 * vdd,
+        "en_early": figures["en_early_gap_ns"] >= GAP_NS,
+        "pulses": figures["ph1_pulses"] == PULSES and figures["ph2_pulses"] == PULSES,
     }
 
 
@@ -84,21 +88,21 @@ def chain_run(stages, length, corner, vdd, out):
     deck = (ROOT / "build" / "xschem" / "tb_phasegap.spice").read_text()
     deck = re.sub(r"^\.subckt nonoverlap\b.*?^\.ends\b.*?$", "", deck, flags=re.S | re.M | re.I)
     body = deck.split("\n", 1)[1].replace(".end\n", "")
-    slow = nonoverlap.Size(nonoverlap.DELAY_SLOW.wn, nonoverlap.DELAY_SLOW.wp, length)
+    slow = replace(nonoverlap.DELAY_SLOW, l=length)
     cell = SimpleNamespace(netlist=lambda: nonoverlap.spice(delay_stages=stages, slow=slow))
     run = switch.Run("phasegap", corner, vdd, body)
     return switch.simulate(run, cell, out / f"s{stages}_l{length:g}_{corner}_{vdd:g}").values
 
 
 def chain(out, jobs, corner_names):
-    plan = [(stages, length, corner, vdd) for stages in (1, 4) for length in (0.5, 0.7, 1.0)
+    plan = [(stages, length, corner, vdd) for stages in (1, 4) for length in (0.4, 0.5, 0.6)
             for corner in corner_names for vdd in VDDS]
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(lambda job: chain_run(*job, out / "chain"), plan))
     out.mkdir(parents=True, exist_ok=True)
     with (out / "chain.csv").open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["stages", "slow_l_um", "corner", "vdd", "gap_min_ns", "gap_12_ns", "gap_21_ns"])
+        writer.writerow(["stages", "slow_nmos_l_um", "corner", "vdd", "gap_min_ns", "gap_12_ns", "gap_21_ns"])
         for (stages, length, corner, vdd), figures in zip(plan, results):
             writer.writerow([stages, length, corner, vdd, figures["gap_min_ns"], figures["gap_12_ns"],
                              figures["gap_21_ns"]])
@@ -138,6 +142,8 @@ def main(argv=None):
                     failed += [f"en_stop {corner} {vdd}: {step}" for step in bad]
                 if bench == "phasegap" and figures["gap_min_ns"] < GAP_NS:
                     failed.append(f"phasegap {corner} {vdd}: {figures['gap_min_ns']} ns")
+                if bench == "runt" and figures["gap_runt_ns"] < GAP_NS:
+                    failed.append(f"runt {corner} {vdd}: {figures['gap_runt_ns']} ns")
                 writer.writerow([corner, vdd] + [figures.get(name, "") for name in names] + extra)
         print(f"wrote {out / (bench + '.csv')}")
     for line in failed:

@@ -66,7 +66,8 @@ def test_study_and_testbench_agree(built, tmp_path):
 import nonoverlap as study_nonoverlap  # noqa: E402
 
 GOOD_EN = {"ph1_powerup_max_v": 0.07, "ph2_powerup_v": 1.08, "start_ph1_ratio": 0.9999, "en_low_gap_ns": 0.8,
-           "hold_ph1_max_v": 0.0002, "restart_ph1_ratio": 0.9999, "ph1_en_low_max_v": 0.0003}
+           "hold_ph1_max_v": 0.0002, "restart_ph1_ratio": 0.9999, "ph1_en_low_max_v": 0.0003, "en_early_gap_ns": 0.8,
+           "ph1_pulses": 6, "ph2_pulses": 6}
 
 
 def test_reads_signoff_sim_lines():
@@ -100,6 +101,13 @@ def test_refuses_a_garbled_figure(item):
     ("hold_ph1_max_v", 0.1081, 1.08, "hold", False),
     ("ph1_en_low_max_v", 0.1079, 1.08, "phase2", True),
     ("ph1_en_low_max_v", 1.08, 1.08, "phase2", False),
+    ("en_early_gap_ns", 0.3, 1.32, "en_early", True),
+    ("en_early_gap_ns", 0.2999, 1.32, "en_early", False),
+    ("en_early_gap_ns", -0.14, 1.08, "en_early", False),
+    ("ph1_pulses", 5, 1.08, "pulses", False),
+    ("ph1_pulses", 7, 1.08, "pulses", False),
+    ("ph2_pulses", 7, 1.08, "pulses", False),
+    ("ph2_pulses", 5, 1.08, "pulses", False),
 ])
 def test_en_checks_at_their_limits(name, value, vdd, step, passes):
     figures = dict(GOOD_EN, ph2_powerup_v=vdd)
@@ -109,8 +117,9 @@ def test_en_checks_at_their_limits(name, value, vdd, step, passes):
     assert all(passed for other, passed in checks.items() if other != step)
 
 
-def test_en_checks_need_every_figure():
+@pytest.mark.parametrize("missing", ["restart_ph1_ratio", "en_early_gap_ns", "ph2_pulses"])
+def test_en_checks_need_every_figure(missing):
     figures = dict(GOOD_EN)
-    del figures["restart_ph1_ratio"]
+    del figures[missing]
     with pytest.raises(KeyError):
         study_nonoverlap.en_checks(figures, 1.08)

@@ -19,12 +19,12 @@ CHAIN = re.compile(r"ID(\d)_(\d+)([AB])$")
 
 
 def place(gate, row):
-    """Grid origin of a gate: chain gates by phase and stage, so that a change of the stage count
-    leaves every other device where it was."""
+    """Grid origin of a gate: chain gates by phase and stage (four columns for the NOR, two for the
+    inverter), so that a change of the stage count leaves every other device where it was."""
     match = CHAIN.match(gate)
     if match:
         phase, stage, half = match.groups()
-        return (int(stage) * 2 + (half == "B")) * 2 * PITCH_X, (100 + int(phase)) * PITCH_Y
+        return (int(stage) * 6 + (half == "B") * 4) * PITCH_X, (100 + int(phase)) * PITCH_Y
     return 0, row * PITCH_Y
 
 

@@ -19,6 +19,7 @@ class Size:
     wn: float
     wp: float
     l: float = 0.13
+    lp: float = None       # pmos length of an inverter, where it differs from l
 
 
 @dataclass(frozen=True)
@@ -35,7 +36,9 @@ DIVIDE = 1               # CLK is divided by 2^DIVIDE
 PHASE_LOAD_FF = 250      # each phase output is specified for this load
 LOGIC = Size(2.0, 4.0)
 DELAY_FAST = Size(2.0, 4.0)
-DELAY_SLOW = Size(2.0, 4.0, 0.7)   # one stage below 0.3 ns at typ, four above it at ff_cold and 1.32 V
+# The pair's inverter rises fast, so that every stage is set while a phase has only just begun, and falls
+# slowly: one stage below 0.3 ns at typ, four above it at ff_cold and 1.32 V.
+DELAY_SLOW = Size(2.0, 4.0, 0.5, lp=0.13)
 FRONT = Size(4.0, 8.0)
 FINAL = Size(16.0, 32.0)
 
@@ -94,7 +97,7 @@ def gates(delay_stages=DELAY_STAGES, divide=DIVIDE, fast=DELAY_FAST, slow=DELAY_
         for k in range(delay_stages):
             mid = f"t{phase}_{k}"
             out = f"d{phase}" if k == delay_stages - 1 else f"t{phase}_{k}o"
-            rows += [Gate(f"ID{phase}_{k}A", "inv", (net,), mid, fast),
+            rows += [Gate(f"ID{phase}_{k}A", "nor2", (p, net), mid, fast),
                      Gate(f"ID{phase}_{k}B", "inv", (mid,), out, slow)]
             net = out
     return rows
@@ -104,7 +107,7 @@ def gate_devices(gate):
     """Device rows of one gate as (name, kind, drain, gate, source, width, fingers) on the gate's own pin names."""
     size = gate.size
     if gate.kind == "inv":
-        return logic.inverter_devices(size.wn, size.wp, size.l)
+        return logic.inverter_devices(size.wn, size.wp, size.l, size.lp)
     if gate.kind in ("nand2", "nand3", "nor2"):
         maker = logic.nand_devices if gate.kind.startswith("nand") else logic.nor_devices
         return [(dev, kind, d, g, s, width, nf) for dev, kind, d, g, s, _, width, nf in maker(int(gate.kind[-1]), size.l)]
@@ -116,10 +119,11 @@ def devices(delay_stages=DELAY_STAGES, divide=DIVIDE, **sizes):
     rows = []
     for gate in gates(delay_stages, divide, **sizes):
         nets = dict(zip("ABC", gate.inputs), Y=gate.output, VDD="VDD", VSS="VSS")
+        lengths = logic.inverter_lengths(gate.size.l, gate.size.lp if gate.kind == "inv" else None)
         for dev, kind, d, g, s, width, nf in gate_devices(gate):
             local = [nets.get(net, f"{gate.name.lower()}_{net}") for net in (d, g, s)]
             bulk = "VSS" if kind == "n" else "VDD"
-            rows.append((f"{dev}{gate.name}", kind, *local, bulk, round(width, 6), gate.size.l, nf))
+            rows.append((f"{dev}{gate.name}", kind, *local, bulk, round(width, 6), lengths[kind], nf))
     return rows
 
 
@@ -146,8 +150,10 @@ def _gate_cell(gate, layout, kit, prefix):
     size = gate.size
     suffix = f"_l{size.l:g}".replace(".", "p") if size.l != 0.13 else ""
     if gate.kind == "inv":
+        if size.lp is not None:
+            suffix += f"_lp{size.lp:g}".replace(".", "p")
         name = f"{prefix}_inv_{size.wn:g}_{size.wp:g}{suffix}".replace(".", "p")
-        return name, lambda: logic.inverter(size.wn, size.wp, size.l, name=name, layout=layout, kit=kit)
+        return name, lambda: logic.inverter(size.wn, size.wp, size.l, name=name, layout=layout, kit=kit, lp=size.lp)
     maker = logic.nand if gate.kind.startswith("nand") else logic.nor
     name = f"{prefix}_{gate.kind}{suffix}"
     return name, lambda: maker(int(gate.kind[-1]), l=size.l, name=name, layout=layout, kit=kit)

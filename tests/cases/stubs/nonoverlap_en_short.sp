@@ -12,7 +12,9 @@ VPH1 PH1 VSS pwl(0 0
 + 132.93n 0 133.03n {vdd}
 + 142.5n {vdd} 142.6n 0
 + 152.93n 0 153.03n {vdd}
-+ 160.5n {vdd} 160.6n 0)
++ 160.5n {vdd} 160.6n 0
++ 165.93n 0 166.03n {vdd}
++ 170.5n {vdd} 170.6n 0)
 VPH1B PH1B VSS pwl(0 0 40n {vdd}
 + 50.98n {vdd} 51.08n 0
 + 55.55n 0 55.65n {vdd}
@@ -25,7 +27,9 @@ VPH1B PH1B VSS pwl(0 0 40n {vdd}
 + 132.98n {vdd} 133.08n 0
 + 142.55n 0 142.65n {vdd}
 + 152.98n {vdd} 153.08n 0
-+ 160.55n 0 160.65n {vdd})
++ 160.55n 0 160.65n {vdd}
++ 165.98n {vdd} 166.08n 0
++ 170.55n 0 170.65n {vdd})
 VPH2 PH2 VSS pwl(0 0 40n {vdd}
 + 50.5n {vdd} 50.6n 0
 + 56.03n 0 56.13n {vdd}
@@ -38,7 +42,9 @@ VPH2 PH2 VSS pwl(0 0 40n {vdd}
 + 132.5n {vdd} 132.6n 0
 + 143.03n 0 143.13n {vdd}
 + 152.5n {vdd} 152.6n 0
-+ 161.03n 0 161.13n {vdd})
++ 161.03n 0 161.13n {vdd}
++ 165.5n {vdd} 165.6n 0
++ 171.03n 0 171.13n {vdd})
 VPH2B PH2B VSS pwl(0 0
 + 50.45n 0 50.55n {vdd}
 + 55.98n {vdd} 56.08n 0
@@ -51,5 +57,7 @@ VPH2B PH2B VSS pwl(0 0
 + 132.45n 0 132.55n {vdd}
 + 142.98n {vdd} 143.08n 0
 + 152.45n 0 152.55n {vdd}
-+ 160.98n {vdd} 161.08n 0)
++ 160.98n {vdd} 161.08n 0
++ 165.45n 0 165.55n {vdd}
++ 170.98n {vdd} 171.08n 0)
 .ends

@@ -1,4 +1,4 @@
-* nonoverlap stand-in: phase 1 starts after the CLK edge at 65 ns and never ends, gaps 0.4 ns
+* nonoverlap stand-in: phase 1 starts at 65.98 ns and never ends, gaps 0.4 ns
 .subckt nonoverlap CLK EN PH1 PH1B PH2 PH2B VDD VSS
 VPH1 PH1 VSS pwl(0 0
 + 5.98n 0 6.08n {vdd}
