@@ -18,17 +18,17 @@ Each channel is the cell tchannel (switch study notes). The switch study leaves 
 Supply range
 ------------
 
-The corners of the specification are at VDD 1.08 V, while the supply port allows 1.08 V to 1.32 V. The locked gap, phase_gap and injection rows also run at 1.32 V at every corner, against the same limits, so the delay chain and the dummies are sized at both ends of the range. On the tgate alone the injection step at 0.1 V grows by 17 % to 28 % from 1.08 V to 1.32 V (tgate notes, section Injection). The isolation and leakage rows run at 1.08 V only, and no bench of ours runs them at 1.32 V yet. Pending row: ``lonbar:miss:vdd_above_corner``.
+The corners of the specification are at VDD 1.08 V, while the supply port allows 1.08 V to 1.32 V. The locked gap, phase_gap and injection rows also run at 1.32 V at every corner, against the same limits, so the delay chain and the dummies are sized at both ends of the range. On the tgate alone the injection step at 0.1 V grows by 17 % to 28 % from 1.08 V to 1.32 V (tgate notes, section Injection). The locked isolation and off_leakage rows now run at 1.08 V and 1.32 V as well. Their benches wait for amux4.
 
 EN
 --
 
-Raw EN low sets the clock divider to its phase 2 state at once. The NOR generator then ends phase 1 with its normal gap, every series switch opens, and the select latch takes EN low in the phase 2 that follows. Only EN rising waits for phase 2, so a new channel never closes inside a phase 1. With CLK stopped in phase 1 (as in the Ron testbench) or at power-up before CLK runs, EN low must still open every channel. nonoverlap does its part at every corner and both supplies (nonoverlap notes, section EN sequence). The select latch and the decode are not drawn yet.
+Raw EN low sets the clock divider to its phase 2 state at once. The NOR generator then ends phase 1 with its normal gap, every series switch opens, and the select latch takes EN low in the phase 2 that follows. Only EN rising waits for phase 2, so a new channel never closes inside a phase 1. With CLK stopped in phase 1 (as in the Ron testbench) or at power-up before CLK runs, EN low must still open every channel. nonoverlap does its part at every corner and both supplies, however early in phase 1 EN falls (nonoverlap notes, sections EN falling early in phase 1 and EN sequence). The select latch and the decode are not drawn yet.
 
 Phase outputs
 -------------
 
-PH1, PH1B, PH2 and PH2B are each specified for 0.25 pF, the gates of a usual switched-capacitor stage of eight small tgates. The phase_gap row puts that load on all four outputs and measures PH1 and PH1B against PH2 and PH2B. It is met at every corner and both supplies, with 0.48 ns at ff_cold and 1.32 V the smallest (nonoverlap notes). The gap row of amux4 will add the channel gates.
+PH1, PH1B, PH2 and PH2B are each specified for 0.25 pF, the gates of a usual switched-capacitor stage of eight small tgates. The phase_gap row puts that load on all four outputs and measures PH1 and PH1B against PH2 and PH2B. It is met at every corner and both supplies, with 0.446 ns at ff_cold and 1.32 V the smallest at commit 677c0ec (nonoverlap notes). The gap row of amux4 will add the channel gates.
 
 Switched-capacitor reference
 ----------------------------

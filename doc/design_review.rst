@@ -3,7 +3,7 @@ Failing cases in the plan
 
 This is our record of the cases in which the lonbar-cells architecture fails as first planned. Each row gives the failing case with its numbers, how serious it is, the fix or the reason there is none, and the bench, test or issue that covers it. A case counts as closed only when that bench or test runs in CI.
 
-The first table carries the eight findings of *Design review of the architecture*. Their fixes are already part of the lonbar-cells architecture, and no requirement was eased for any of them. The second table holds four cases found on a second reading of the plan. The third table holds the cases of a third reading that the ratio arrays and the switch study settle. The fourth table holds the cases found against the T channel as the switch study proposed it, before it was signed off.
+The first table carries the eight findings of *Design review of the architecture*. Their fixes are already part of the lonbar-cells architecture, and no requirement was eased for any of them. The second table holds four cases found on a second reading of the plan. The third table holds the cases of a third reading that the ratio arrays and the switch study settle. The fourth table holds the cases found against the T channel as the switch study proposed it, before it was signed off. The last two tables hold the fourth reading of the plan and the cases found against the repaired phase generator.
 
 .. list-table:: Findings on the plan
    :header-rows: 1
@@ -18,7 +18,7 @@ The first table carries the eight findings of *Design review of the architecture
      - With an inverter per delay stage, one stage (or any odd count) inverts the NOR feedback, and both phases latch low for good. The gap bench finds no edge, signoff voids the run, and the one_stage_delay fault crashes instead of failing the gap row.
      - blocking
      - A stage is a non-inverting pair and delay_stages counts pairs. A count below 1 is refused. A missing or overlapping edge prints a gap of 0 or less instead of a failed measure.
-     - The phase_gap row (bench phasegap) at every corner and both supplies, the refusal tests in ``tests/test_nonoverlap.py``, the chain sweep at 1 and 4 stages (nonoverlap notes, section Delay chain) and the one_stage_delay fault, which ``signoff run signoff/amux4.toml`` at commit 08a8e10 caught through spec:phase_gap with a measured 0.160 ns at ff_cold and 1.32 V.
+     - The phase_gap row (bench phasegap) at every corner and both supplies, the refusal tests in ``tests/test_nonoverlap.py``, the chain sweep at 1 and 4 stages (nonoverlap notes, section Delay chain) and the one_stage_delay fault, which ``signoff run signoff/amux4.toml`` at commit 677c0ec caught through spec:phase_gap with a measured 0.153 ns at ff_cold and 1.32 V.
    * - 2
      - With EN low, 1 pF floating on OUT and IN k at 0.1 V, a single open 10/20 um lv tgate leaks 47 to 50 nA at ff_hot. Its subthreshold conductance is then comparable to the 6.3 uS of 1 pF at 1 MHz, and isolation came out at 22.6 dB (ff_hot) to 39.5 dB (ss_hot) before layout, and 18.4 dB for 40/80 um, against a 40 dB limit.
      - blocking
@@ -69,13 +69,13 @@ The first table carries the eight findings of *Design review of the architecture
      - No run uses VDD above 1.08 V, although the supply port allows 1.08 V to 1.32 V. At ff_cold and 1.32 V the delay chain is about a fifth faster, so a 0.30 ns gap falls to 0.24 ns (0.25 ns if the chain is 1.2 times as fast). At a 0.1 V input with Vt near 0.4 V the nmos channel charge follows VDD - Vin - Vt, which rises from 0.58 V to 0.82 V (41 %), so a 1.5 mV injection residue becomes 2.1 mV, above the 2 mV limit. The arithmetic is right and the case holds, because every corner is locked at 1.08 V.
      - major
      - The corners stay at 1.08 V and no limit changes. Gap, injection, isolation and leakage get project goals (or own benches) at 1.32 V, at least at ff_cold and ff_hot, with the same limits. The delay chain and the dummies are sized at both supply ends.
-     - tgate alone in ``tgate_inj`` at commit a272394 (tgate notes, section Injection): the step at 0.1 V grows from -4.04 mV to -5.17 mV at typ and from -4.92 mV to -5.74 mV at ff_cold between 1.08 V and 1.32 V. Gap, isolation and leakage are open, amux4 assembly (not filed yet).
-     - not built yet, listed as lonbar:miss:vdd_above_corner
+     - tgate alone in ``tgate_inj`` at commit a272394 (tgate notes, section Injection): the step at 0.1 V grows from -4.04 mV to -5.17 mV at typ and from -4.92 mV to -5.74 mV at ff_cold between 1.08 V and 1.32 V. The locked gap, injection, isolation and off_leakage rows now all run at 1.08 V and 1.32 V, and ``test_high_supply_runs`` checks that they do. Their benches wait for amux4.
+     - rows locked at both supplies, benches not built yet
    * - 2
      - EN low cannot both open every switch at once and wait for phase 2. With CLK stopped in phase 1 and channel 0 closed, as in the Ron bench, a reset from the latched EN never arrives because phase 2 never comes, and IN0 stays on OUT. The same can happen at power-up before CLK runs. A reset from the raw EN cuts phase 1 short, which the plan's text forbids. The case holds, because the plan both latches EN in phase 2 and holds the phases while CLK is stopped.
      - major
      - Raw EN low sets the divider to its phase 2 state at once, so the NOR generator (*Integrated Filters (lecture notes)*, section Generating the clock signals) ends phase 1 with its normal gap, and the latch then takes EN low. Only EN rising waits for phase 2. The bench takes EN low with CLK stopped.
-     - The en_stop testbench takes EN low with CLK stopped in phase 1 and at power-up, on the extracted nonoverlap at every corner and both supplies at commit 08a8e10 (nonoverlap notes, section EN sequence). ``test_en_low_with_clock_stopped`` runs it on the schematic at typ in CI. The select latch's side waits for amux4.
+     - The en_stop testbench takes EN low with CLK stopped in phase 1, 0.2 ns into phase 1 and at power-up, on the extracted nonoverlap at every corner and both supplies at commit 677c0ec (nonoverlap notes, section EN sequence). ``test_en_low_with_clock_stopped`` runs it on the schematic at typ in CI. The select latch's side waits for amux4.
      - holds in nonoverlap at every corner
    * - 3
      - The budget asks for C1 of at least five times the 0.3 to 0.5 pF on OUT, which is 1.5 to 2.5 pF. Units of 20 and 26 um give 0.60 and 1.02 pF at 1.5 fF/um2 and 0.04 fF/um, only 1.2 to 3.4 times (about twice when the ends are paired). With C1 = 0.8 pF, C2 = 3.6 pF and 0.4 pF of parasitics on OUT at T = 1 us, T(1/C1 + 1/C2) is 1.53 MOhm while the circuit gives T(1/(1.2 pF) + 1/(3.6 pF)) = 1.11 MOhm, 27 % low. Because the bench takes C1 and C2 as the whole measured capacitance of OUT and N2, the reference moves with the parasitics and the printed error stays near zero. The numbers are right and the case holds.
@@ -87,7 +87,7 @@ The first table carries the eight findings of *Design review of the architecture
      - PH1, PH1B, PH2 and PH2B have no stated maximum load. The gap bench loads only PH2 and PH2B with one tgate and never measures PH1 against PH2. With four such tgates per phase the edges grow from 100 ps to about 400 ps, and 0.8 of the extra 300 ps takes 0.24 ns off a 0.30 ns gap, leaving 0.06 ns. The arithmetic is right, assuming the edge time scales with the load, and the case holds.
      - major
      - Every phase output has a stated maximum load, set for a usual switched-capacitor stage. The gap bench puts it on all four outputs, and the smallest gap includes PH1 and PH1B against PH2 and PH2B.
-     - The phase_gap row puts 0.25 pF on each of the four outputs and measures PH1 and PH1B against PH2 and PH2B. It is met at every corner and both supplies, smallest 0.48 ns at ff_cold and 1.32 V, at commit 08a8e10 (nonoverlap notes). The gap at the channel gates waits for the gap row of amux4.
+     - The phase_gap row puts 0.25 pF on each of the four outputs and measures PH1 and PH1B against PH2 and PH2B. It is met at every corner and both supplies, smallest 0.446 ns at ff_cold and 1.32 V, at commit 677c0ec (nonoverlap notes). The gap at the channel gates waits for the gap row of amux4.
      - met at the phase outputs
 
 Case 1 was simulated on the tgate, and cases 2 and 4 on nonoverlap once it was drawn. Each case stays on the pending list until its part is built and the case runs as a bench or a row.
@@ -224,4 +224,91 @@ Before the channel was signed off, its proposal (the sizes in the switch study n
      - blocking
      - The tgate's switch columns are contacted at opposite ends, its buses keep to the diffusion edges and end over their own columns, and the MID track runs above the row: 1.02 fF.
      - ``tchannel_inj`` on the extracted cell at commit dc089a6, ``study/coupling.py``
+     - settled on the extracted cell
+
+Phase generator
+---------------
+
+The fourth reading of the plan (*Design review of the architecture*, fourth round) found four more cases, and finding 19 was found again on the extracted nonoverlap. Before its repair was signed off, the repair's first form was given, with the requirements, the plan and its pre-layout figures, to one reviewer who had no part in it. That form had each delay pair as a NOR2 of the stage before and the latch output, followed by an inverter at l = 0.3 um. The reviewer ran short pre-layout ngspice runs on the kit's models and bisected EN falls to below a picosecond. Cases P1 to P5 are its findings, and P6 was found on the extracted cell afterwards. No requirement was eased.
+
+.. list-table:: Cases from the fourth reading of the plan
+   :header-rows: 1
+   :widths: 3 36 7 28 14 12
+
+   * - \#
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - 18
+     - The injection row closes 4 channels at 3 levels at 11 corners and 2 supplies (264 closings). At 80 core-seconds for a 14 ns transient of four extracted channels that is about 21,000 core-seconds, and the yield rows and a fault that runs the row again bring the amux4 benches to at least 89,000 core-seconds against 28,800.
+     - blocking
+     - Each amux4 bench is costed from its counts and a timed run on a stand-in before the block is assembled, and gets a ceiling per run. Only structural cuts are allowed.
+     - a timed run on the stand-in, the step times that ``.ci/run`` prints
+     - open, amux4
+   * - 19
+     - EN falling early in phase 1 lets the phases overlap. On the extracted nonoverlap at typ and 1.08 V, EN falling from 0.1 ns before to 0.8 ns after PH1 passes 10 % of VDD let PH2 start 0.14 ns before phase 1 was off, and PH2 pulsed a second time, because d1 was still low when EN set the divider.
+     - major
+     - Each feedback delay rises fast and falls slowly (a pulse stretcher). Every delay pair is set by its own phase's latch output, so a phase of any length holds the other off for a whole chain delay (nonoverlap notes, section EN falling early in phase 1).
+     - The phase_gap row with four EN falls from 0 to one chain delay after PH1 rises, at every corner and both supplies (smallest after an EN fall 0.449 ns at ff_cold and 1.32 V at commit 677c0ec); en_stop with EN falling 0.2 ns after PH1 rises and a pulse count; ``test_early_en_fall_on_the_schematic`` and ``test_early_en_fall_fails_the_landed_generator``; the plain_delay_chain fault
+     - settled on the extracted cell
+   * - 20
+     - At 0.083 mV/ps, SB 5 ps early gives 1.36 + 0.42 = 1.78 mV, above the 1.5 mV injection budget, and an inverter against a tgate drifts by -18.3 ps to +11.6 ps over the corners.
+     - major
+     - The step is tabulated against skew at every corner, both supplies and all levels, and the skew is closed on the extracted amux4.
+     - the injection row on the extracted amux4, the skew table
+     - open, lonbar:miss:control_skew
+   * - 21
+     - The pad-capacitance budget predates the 60/120 um input side, which adds 90 fF to 105 fF, so the pad comes to 247 fF to 265 fF against 200 fF.
+     - minor
+     - The budget line is updated, and the stretch row is printed unmet with its figure unless the diodes come down to about 50 fF.
+     - pad_capacitance stretch row
+     - open, apad
+
+.. list-table:: Cases against the repaired phase generator
+   :header-rows: 1
+   :widths: 4 36 7 29 14 10
+
+   * - \#
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - P1
+     - An EN fall that leaves PH1 just above 10 % of VDD (a runt phase 1) leaves the chain half set, and every stage lets go at once when p1 falls, so phase 2 starts with no chain delay. Smallest gap, with PH1's peak and d1's peak: typ 1.32 V 0.218 ns (10.2 %, 43 %), ff_hot 1.32 V 0.142 ns (10.6 %, 31 %), ff_cold 1.32 V 0.166 ns (10.2 %, 43 %), ff_hot 1.08 V 0.200 ns (11.1 %, 34 %), simulated. The window is 2 ps to 3 ps of EN timing wide, so a sweep in 0.1 ns steps passes over it.
+     - blocking
+     - The pair's inverter has its pmos at l = 0.13 um and its nmos at l = 0.5 um, so every stage is set before PH1 can reach 10 %, and the NOR takes the latch output next to its output. On the extracted cell the gap after the runt is above the gap before it at all 22 cases.
+     - the runt bench on the extracted cell at every corner and both supplies (smallest 0.490 ns at ff_cold and 1.32 V at commit 677c0ec, above the normal gap at every case), ``test_runt_phase1_on_the_schematic`` at the three corners above and ``test_runt_phase1_fails_the_landed_generator``
+     - settled on the extracted cell
+   * - P2
+     - The claim that every stage is set before PH1 reaches 10 % did not hold even in normal running: at typ and 1.08 V d1 passed half VDD 18 ps after PH1 passed 10 %, because p1 rose in 322 ps (simulated).
+     - major
+     - As P1. Before layout d1 now passes half VDD 9 ps (ff_hot, 1.32 V) to 28 ps (ss_hot, 1.08 V) before PH1 passes 10 %. The margin is not a printed figure of a bench, because the runt search measures its effect directly.
+     - the runt bench
+     - settled before layout
+   * - P3
+     - p1 and p2 drive four more NOR inputs each. At typ and 1.08 V p1 rose in 322 ps instead of 138 ps, CLK to PH1 took 1.670 ns instead of 1.643 ns, PH1 rose in 106 ps instead of 98 ps and the gap was 0.792 ns instead of 0.826 ns (simulated).
+     - minor
+     - None. The gap row holds, and the slow p1 edge no longer decides the set (P1). In the final form the gap at typ and 1.08 V is 0.825 ns before layout, as in the first generator.
+     - the phase_gap row, nonoverlap_power
+     - accepted
+   * - P4
+     - With EN low and a 1 ns supply ramp to 1.32 V at typ, the latch sits near mid-rail until VDD is about 1 V, PH1B and PH2B are both below 90 % from 0.23 ns to 0.91 ns, and PH1 reaches 0.113 V. With a 1 us ramp both are low only while VDD is 0.31 V to 0.43 V. Both ramps end in phase 2 (simulated, first form).
+     - minor
+     - None in this cell. No switch threshold is reached while VDD is below the logic's working range, and the requirement is read for VDD in range. The en_stop bench keeps its 40 ns ramp.
+     - en_stop power-up step (40 ns ramp)
+     - accepted, not run on the final form
+   * - P5
+     - Two of the reviewer's runs stopped with "timestep too small" where an EN edge fell on a CLK edge.
+     - minor
+     - The benches keep EN edges off CLK edges. The phasegap bench caps the EN delay at 2.6 ns and the gap that spaces the EN falls at 1.3 ns, so the last EN fall ends before CLK falls 4 ns after its edge, and EN rises 2.1 ns after that. signoff voids a run on any ngspice error, so a stopped run fails the row.
+     - the phasegap and runt benches
+     - settled
+   * - P6
+     - With the NOR's inputs the other way round (the stage before next to the output), PH1 rose to 109.8 mV (10.2 % of VDD) during the 40 ns supply ramp at sf_hot and 1.08 V on the extracted cell (a study run of the uncommitted form), above en_stop's 10 %. The first drawn generator reached 98.7 mV there.
+     - minor
+     - The latch output goes on the input next to the NOR's output: 102.2 mV (9.5 %) on the extracted cell at commit 677c0ec.
+     - en_stop power-up step on the extracted cell (study)
      - settled on the extracted cell

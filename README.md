@@ -51,7 +51,7 @@ The Makefile makes a virtual environment in `.venv` with the package and its tes
 | cap_ratio45 | `prims.cap_ratio(4.5, 48.0)` | clean in DRC, LVS, extraction and LEF, ratio_error met at every corner |
 | cap_ratio3 | `prims.cap_ratio(3, 6.0)` | clean in DRC, LVS, extraction and LEF, ratio3_error met at every corner |
 | tchannel | `blocks.tchannel` | clean in DRC, LVS, extraction and LEF; one amux4 channel with its drivers |
-| nonoverlap | `blocks.nonoverlap` | clean in DRC, LVS, extraction and LEF, phase_gap met at every corner at 1.08 V and 1.32 V |
+| nonoverlap | `blocks.nonoverlap` | clean in DRC, LVS, extraction and LEF, phase_gap met at every corner at 1.08 V and 1.32 V with EN falling early in phase 1 |
 
 The other cells of amux4 and of the primitive set are on the pending list until they are drawn. amux4's cells are signed off by `signoff/amux4.toml` and the primitives by `signoff/prims.toml`.
 
@@ -59,8 +59,8 @@ The other cells of amux4 and of the primitive set are on the pending list until 
 c = prims.cap_ratio(ratio=4.5, unit_um=6.0)   # C1 one unit, C2 three units and a compensating rectangle
 ```
 
-`make test` also draws eight other tgate sizes, seven other ratio arrays, four inverters, six NAND and NOR gates and two other phase generators and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches (`tgate_ron`, `tgate_inj`, `tchannel_ron`, `tchannel_inj`, `tchannel_leak`, `tchannel_iso`, `en_stop`, `nonoverlap_power`) are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`. Their figures are in `doc/tgate.rst`, `doc/switch_study.rst` and `doc/nonoverlap.rst`, and the arrays are described in `doc/cap_ratio.rst`.
+`make test` also draws eight other tgate sizes, seven other ratio arrays, six inverters, six NAND and NOR gates and two other phase generators and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches (`tgate_ron`, `tgate_inj`, `tchannel_ron`, `tchannel_inj`, `tchannel_leak`, `tchannel_iso`, `en_stop`, `nonoverlap_power`, `runt`) are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`. Their figures are in `doc/tgate.rst`, `doc/switch_study.rst` and `doc/nonoverlap.rst`, and the arrays are described in `doc/cap_ratio.rst`.
 
 `make study JOBS=N` runs the pre-layout switch and channel study (`study/switch.py`) on the kit's models, one thread per ngspice run, outside CI. It took about 10 minutes on three threads at commit dc089a6 and writes its CSV files under `build/study/switch`.
 
-`make study-nonoverlap JOBS=N` sweeps the delay chain before layout and runs the phasegap, en_stop and nonoverlap_power testbenches on the extracted nonoverlap at every corner and both supplies (`study/nonoverlap.py`, outside CI). It writes its CSV files under `build/study/nonoverlap`.
+`make study-nonoverlap JOBS=N` sweeps the delay chain before layout and runs the phasegap, runt, en_stop and nonoverlap_power testbenches on the extracted nonoverlap at every corner and both supplies (`study/nonoverlap.py`, outside CI). It took about 25 minutes on eight threads at commit 677c0ec. It writes its CSV files under `build/study/nonoverlap`.
