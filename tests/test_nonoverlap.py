@@ -93,13 +93,16 @@ def test_track_assignment_shares_tracks_only_apart():
 
 
 # FUNCTION BEFORE LAYOUT
-DIVIDER_BENCH = """
+# The cell with 0.25 pF on each phase output, as in the phasegap testbench.
+LOADED = """
 x1 clk en ph1 ph1b ph2 ph2b vdd 0 nonoverlap
 c1 ph1 0 0.25p
 c2 ph1b 0 0.25p
 c3 ph2 0 0.25p
 c4 ph2b 0 0.25p
-vdd vdd 0 {vdd}
+"""
+
+DIVIDER_BENCH = LOADED + """vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 3n 0 3.1n {vdd})
 vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 .control
@@ -142,13 +145,7 @@ def test_committed_schematic_is_the_typed_out_one(cell):
 
 
 # EN FALLING EARLY IN PHASE 1
-EARLY_EN_BENCH = """
-x1 clk en ph1 ph1b ph2 ph2b vdd 0 nonoverlap
-c1 ph1 0 0.25p
-c2 ph1b 0 0.25p
-c3 ph2 0 0.25p
-c4 ph2b 0 0.25p
-vdd vdd 0 {{vdd}}
+EARLY_EN_BENCH = LOADED + """vdd vdd 0 {{vdd}}
 ven en 0 pwl(0 0 3n 0 3.1n {{vdd}} {fall}n {{vdd}} {end}n 0)
 vclk clk 0 pwl(0 0 5n 0 5.1n {{vdd}})
 .control
