@@ -16,14 +16,15 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SOURCES := $(wildcard lonbar/*.py lonbar/prims/*.py lonbar/blocks/*.py)
 
-AMUX4_CELLS := tgate cap_ratio45 tchannel nonoverlap
+AMUX4_CELLS := tgate cap_ratio45 tchannel nonoverlap apad
 AMUX4_BENCHES := tb_tgate_ron tb_tgate_inj tb_cap_ratio45 tb_tchannel_ron tb_tchannel_inj tb_tchannel_leak \
-                 tb_tchannel_iso tb_phasegap tb_nonoverlap_en tb_nonoverlap_power tb_nonoverlap_runt
+                 tb_tchannel_iso tb_phasegap tb_nonoverlap_en tb_nonoverlap_power tb_nonoverlap_runt tb_padcap \
+                 tb_apad_esd
 PRIMS_CELLS := cap_ratio3
 PRIMS_BENCHES := tb_cap_ratio3
 CONFIGS := signoff/amux4.toml signoff/prims.toml
 
-.PHONY: all venv amux4 prims $(AMUX4_CELLS) $(PRIMS_CELLS) test pytest signoff sizes study study-nonoverlap clean
+.PHONY: all venv amux4 prims $(AMUX4_CELLS) $(PRIMS_CELLS) test pytest rings signoff sizes study study-nonoverlap clean
 .DELETE_ON_ERROR:
 
 all: amux4 prims
@@ -37,14 +38,14 @@ $(VENV)/.installed: pyproject.toml
 
 # CELLS
 define cell_views
-$(1): $(BUILD)/gds/$(1).gds $(BUILD)/xschem/$(1).spice $(BUILD)/lef/$(1).lef
+$(1): $(BUILD)/gds/$(1).gds $(BUILD)/gds/$(1).rings $(BUILD)/xschem/$(1).spice $(BUILD)/lef/$(1).lef
 endef
 $(foreach c,$(AMUX4_CELLS) $(PRIMS_CELLS),$(eval $(call cell_views,$(c))))
 
 amux4: $(AMUX4_CELLS) $(AMUX4_BENCHES:%=$(BUILD)/xschem/%.spice)
 prims: $(PRIMS_CELLS) $(PRIMS_BENCHES:%=$(BUILD)/xschem/%.spice)
 
-$(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: $(SOURCES) | venv
+$(BUILD)/gds/%.gds $(BUILD)/gds/%.rings $(BUILD)/spice/%.spice: $(SOURCES) | venv
 	$(PYTHON) -m lonbar.build --pdk $(PDK) --out $(BUILD) $*
 
 # Typed-out schematics follow their generator.
@@ -65,11 +66,15 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds lonbar/magic/lef.tcl
 	@grep -q "^MACRO $*$$" $@ || { echo "no LEF macro for $* (see $(BUILD)/lef/$*.magic.log)"; exit 1; }
 
 # TESTS AND SIGN-OFF
-test: pytest signoff sizes
+test: pytest rings signoff sizes
 
 pytest: all | venv
 	@start=$$(date +%s); status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
 	echo "pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Every device that its generator declares must sit in a closed, contacted guard ring of its own.
+rings: all | venv
+	@$(PYTHON) -m lonbar.rings --pdk $(PDK) $(CONFIGS)
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

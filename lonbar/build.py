@@ -1,4 +1,4 @@
-"""Write the GDS and the generator's SPICE of the signed-off cells."""
+"""Write the GDS, the ring declaration and the generator's SPICE of the signed-off cells."""
 
 import argparse
 import sys
@@ -12,6 +12,7 @@ CELLS = {
     "cap_ratio3": lambda kit: prims.cap_ratio(3, prims.CAP_RATIO3_UNIT_UM, name="cap_ratio3", kit=kit),
     "tchannel": lambda kit: blocks.tchannel(kit=kit),
     "nonoverlap": lambda kit: blocks.nonoverlap(kit=kit),
+    "apad": lambda kit: blocks.apad(kit=kit),
 }
 
 
@@ -36,6 +37,7 @@ def main(argv=None):
     for name in args.cells:
         drawn = CELLS[name](args.pdk)
         drawn.write_gds(out / "gds" / f"{name}.gds")
+        drawn.write_rings(out / "gds" / f"{name}.rings")
         drawn.write_spice(out / "spice" / f"{name}.spice")
         print(f"{name}: {out / 'gds' / (name + '.gds')}")
     return 0

@@ -14,9 +14,14 @@ VIAS = {
     "Via1": ("Via1", "Metal1", "Metal2", 0.19, 0.22, (0.01, 0.05), (0.005, 0.05)),  # V1.a V1.b V1.c V1.c1 Mn.c Mn.c1
     "Via2": ("Via2", "Metal2", "Metal3", 0.19, 0.22, (0.005, 0.05), (0.005, 0.05)),  # Vn.a Vn.b Vn.c Vn.c1 Mn.c Mn.c1
     "Via3": ("Via3", "Metal3", "Metal4", 0.19, 0.22, (0.005, 0.05), (0.005, 0.05)),
+    "Via4": ("Via4", "Metal4", "Metal5", 0.19, 0.22, (0.005, 0.05), (0.005, 0.05)),
+    "TopVia1": ("TopVia1", "Metal5", "TopMetal1", 0.42, 0.42, (0.10, 0.10), (0.42, 0.42)),  # TV1.a TV1.b TV1.c TV1.d
+    "TopVia2": ("TopVia2", "TopMetal1", "TopMetal2", 0.90, 1.06, (0.50, 0.50), (0.50, 0.50)),  # TV2.a TV2.b TV2.c TV2.d
 }
+STACK = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
 
-METAL_MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20}  # M1.a Mn.a
+METAL_MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20,  # M1.a Mn.a
+                   "TopMetal1": 1.64, "TopMetal2": 2.00}  # TM1.a TM2.a
 
 
 class GridError(ValueError):
@@ -157,6 +162,18 @@ class Canvas:
         cx, cy = pdk.snap(cx), pdk.snap(cy)
         return self.via(name, Box(round(cx - size / 2, 6), round(cy - size / 2, 6), round(cx + size / 2, 6),
                                   round(cy + size / 2, 6)))
+
+    def stack(self, box, lower="Metal1", upper="TopMetal1"):
+        """Vias from one metal up to another, every cut layer filling the same box."""
+        names = [name for name in STACK if VIAS[name][1] == lower]
+        if not names:
+            raise ValueError(f"no via stack starts on {lower}")
+        start = STACK.index(names[0])
+        for name in STACK[start:]:
+            self.via(name, box)
+            if VIAS[name][2] == upper:
+                return
+        raise ValueError(f"no via stack reaches {upper} from {lower}")
 
     def normalise(self):
         """Move the cell so that its bounding box starts at the origin."""

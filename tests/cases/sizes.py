@@ -1,4 +1,4 @@
-"""Write tgate, ratio-array, inverter, logic-gate and phase-generator variants into build/sizes for a DRC and LVS run."""
+"""Write tgate, ratio-array, inverter, logic-gate, phase-generator and pad variants into build/sizes for a DRC and LVS run."""
 
 import sys
 from pathlib import Path
@@ -39,6 +39,12 @@ PHASES = {
     "nonoverlap_div2": dict(divide=2, delay_stages=1),
 }
 
+PADS = {
+    "apad_peer": dict(stripe_length=27.78, stripe_width=1.26),
+    "apad_small": dict(stripes=3, stripe_length=12.0, stripe_width=0.78, rppd_w=1.0, rppd_l=2.0, secondary_w=4.0,
+                       secondary_l=0.13, secondary_nf=4),
+}
+
 ARRAYS = {
     "cap_api": dict(ratio=4.5, unit_um=6.0),
     "cap_min": dict(ratio=3, unit_um=1.145),
@@ -56,6 +62,7 @@ if __name__ == "__main__":
     drawn += [prims.inverter(name=name, **size) for name, size in INVERTERS.items()]
     drawn += [generator(name=name, **size) for name, (generator, size) in LOGIC.items()]
     drawn += [blocks.nonoverlap(name=name, **options) for name, options in PHASES.items()]
+    drawn += [blocks.apad(blocks.PadSize(**size), name=name) for name, size in PADS.items()]
     for cell in drawn:
         cell.write_gds(out / "gds" / f"{cell.name}.gds")
         cell.write_spice(out / "spice" / f"{cell.name}.spice")

@@ -16,7 +16,7 @@ Two commands build every listed cell and run the tests and sign-off:
 
 ```sh
 make PDK=ihp-sg13g2 all      # xschem netlists, GDS and LEF of amux4's cells and the primitives into build/
-make test                    # own tests, then signoff on every configuration
+make test                    # own tests, the guard-ring check, then signoff on every configuration
 ```
 
 The Makefile makes a virtual environment in `.venv` with the package and its test dependencies. The kit is found under `$PDK_ROOT`, and `ihp-sg13g2` is the only kit known. Any other name given as `PDK=` or to the Python API is refused. Note that the shell's `PDK` variable is not read, because it often names the default kit of other tools.
@@ -52,6 +52,7 @@ The Makefile makes a virtual environment in `.venv` with the package and its tes
 | cap_ratio3 | `prims.cap_ratio(3, 6.0)` | clean in DRC, LVS, extraction and LEF, ratio3_error met at every corner |
 | tchannel | `blocks.tchannel` | clean in DRC, LVS, extraction and LEF; one amux4 channel with its drivers |
 | nonoverlap | `blocks.nonoverlap` | clean in DRC, LVS, extraction and LEF, phase_gap met at every corner at 1.08 V and 1.32 V with EN falling early in phase 1 |
+| apad | `blocks.apad` | clean in DRC, LVS, extraction and LEF, every device in its own guard ring; pad_capacitance (a stretch row) unmet at 269 to 283 fF |
 
 The other cells of amux4 and of the primitive set are on the pending list until they are drawn. amux4's cells are signed off by `signoff/amux4.toml` and the primitives by `signoff/prims.toml`.
 
@@ -59,8 +60,20 @@ The other cells of amux4 and of the primitive set are on the pending list until 
 c = prims.cap_ratio(ratio=4.5, unit_um=6.0)   # C1 one unit, C2 three units and a compensating rectangle
 ```
 
-`make test` also draws eight other tgate sizes, seven other ratio arrays, six inverters, six NAND and NOR gates and two other phase generators and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches (`tgate_ron`, `tgate_inj`, `tchannel_ron`, `tchannel_inj`, `tchannel_leak`, `tchannel_iso`, `en_stop`, `nonoverlap_power`, `runt`) are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`. Their figures are in `doc/tgate.rst`, `doc/switch_study.rst` and `doc/nonoverlap.rst`, and the arrays are described in `doc/cap_ratio.rst`.
+`make test` also draws eight other tgate sizes, seven other ratio arrays, six inverters, six NAND and NOR gates, two other phase generators and two other pads and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches (`tgate_ron`, `tgate_inj`, `tchannel_ron`, `tchannel_inj`, `tchannel_leak`, `tchannel_iso`, `en_stop`, `nonoverlap_power`, `runt`, `apad_esd`) are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`. Their figures are in `doc/tgate.rst`, `doc/switch_study.rst`, `doc/nonoverlap.rst` and `doc/apad.rst`, and the arrays are described in `doc/cap_ratio.rst`.
 
 `make study JOBS=N` runs the pre-layout switch and channel study (`study/switch.py`) on the kit's models, one thread per ngspice run, outside CI. It took about 10 minutes on three threads at commit dc089a6 and writes its CSV files under `build/study/switch`.
 
 `make study-nonoverlap JOBS=N` sweeps the delay chain before layout and runs the phasegap, runt, en_stop and nonoverlap_power testbenches on the extracted nonoverlap at every corner and both supplies (`study/nonoverlap.py`, outside CI). It took about 25 minutes on eight threads at commit 677c0ec. It writes its CSV files under `build/study/nonoverlap`.
+
+## Guard rings
+
+Every generator lists the devices that need a guard ring in `Drawn.ringed`, as `Ringed(name, ring, box)` entries. A `p` ring is a P+ substrate ring (for an n+ diode or an nmos) and an `n` ring is an N-well ring of N+ ties (for a p+ diode). The box holds the device's Activ and none of its ring, in the cell's final coordinates. Only merged Activ that lies wholly inside the box is taken as the device, so a box may cross the bar of a ring whose two holes hold one device. `lonbar.build` writes the list next to the GDS as `build/gds/CELL.rings`, one line `rings CELL` and then `NAME KIND X1 Y1 X2 Y2` in um per device.
+
+`make rings` runs `python -m lonbar.rings` on both configurations before sign-off in `make test`, and it reads only the built files. A device is counted as ringed when all of its Activ lies in the holes of one merged Activ polygon that:
+
+- is P+ outside NWell for a `p` ring, or N+ inside NWell for an `n` ring,
+- carries at least one contact under Metal1,
+- holds no other declared device.
+
+A gap of one grid step leaves the merged Activ without a hole, and poly across a ring cuts its diffusion, so both open the ring. A missing or unreadable GDS or `.rings` file, a declared device with no Activ in its box and a GDS without Activ fail the check, as does any open or shared ring.
