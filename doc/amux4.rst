@@ -1,7 +1,7 @@
 amux4
 =====
 
-amux4 is a clocked 4:1 sampling multiplexer. During phase 1 the selected channel connects its pad to OUT, and during phase 2 every channel is open and OUT holds its sample. So far the tgate, the ratio array cap_ratio45, one channel (tchannel) and the phase generator (nonoverlap) are drawn. The rules below bind the parts that are not drawn yet, and each stays on the pending list as a ``lonbar:miss`` row until a bench or row runs it.
+amux4 is a clocked 4:1 sampling multiplexer. During phase 1 the selected channel connects its pad to OUT, and during phase 2 every channel is open and OUT holds its sample. So far the tgate, the ratio array cap_ratio45, one channel (tchannel), the phase generator (nonoverlap) and the input pad (apad) are drawn. The rules below bind the parts that are not drawn yet, and each stays on the pending list as a ``lonbar:miss`` row until a bench or row runs it.
 
 Channel
 -------
