@@ -15,7 +15,7 @@ PAD = 70.0                # TopMetal2 square
 OPENING = 60.0            # passivation opening (Pad.aR 30, Pas.c 2.1)
 PAD_VIA_INSET = 1.5       # TopVia2 row from the pad edge (Pad.gR 1.4), outside the opening (Pad.kR)
 PAD_TO_ACTIV = 11.5       # opening to the nearest diffusion (Pad.d1R 11.2)
-EXIT = 10.0               # TopMetal1 exit from the pad towards the diodes (Pad.fR 7.0)
+EXIT = 10.0               # width of the TopMetal1 strap from the pad to the diodes, which runs past Pad.fR (7.0)
 
 # PRIMARY DIODES
 STRIPE_LENGTH = 28.0
@@ -227,7 +227,7 @@ def apad(size=PadSize(), name="apad", layout=None, kit=pdk.DEFAULT_KIT):
     # BOND PAD
     y_pad = round(top + PAD_TO_ACTIV - (PAD - OPENING) / 2, 6)
     pad = canvas.box("TopMetal2", 0.0, y_pad, width, round(y_pad + PAD, 6))
-    # TopMetal1 is a frame under the via rows only; a full plate under the opening would add about 20 fF.
+    # TopMetal1 lies only under the rim, where the vias are, because a full plate under the opening adds about 9 fF.
     opening = pad.grown(-(PAD - OPENING) / 2)
     for frame in (Box(pad.x1, pad.y1, pad.x2, opening.y1), Box(pad.x1, opening.y2, pad.x2, pad.y2),
                   Box(pad.x1, opening.y1, opening.x1, opening.y2), Box(opening.x2, opening.y1, pad.x2, opening.y2)):
@@ -245,7 +245,7 @@ def apad(size=PadSize(), name="apad", layout=None, kit=pdk.DEFAULT_KIT):
 
     # TOPMETAL1 FROM THE PAD TO THE DIODES AND THE RPPD
     canvas.box("TopMetal1", 0.0, round(y_diode - 0.5, 6), width, round(top + 0.5, 6))
-    canvas.box("TopMetal1", round(width / 2 - 5.0, 6), round(landing.y2 - 1.8, 6), round(width / 2 + 5.0, 6),
+    canvas.box("TopMetal1", round(width / 2 - EXIT / 2, 6), round(landing.y2 - 1.8, 6), round(width / 2 + EXIT / 2, 6),
                pad.y1)
 
     # PORTS
