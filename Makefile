@@ -16,10 +16,11 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SOURCES := $(wildcard lonbar/*.py lonbar/prims/*.py lonbar/blocks/*.py)
 
-AMUX4_CELLS := tgate cap_ratio45 tchannel nonoverlap apad
+AMUX4_CELLS := tgate cap_ratio45 tchannel nonoverlap apad select vcm_ref
 AMUX4_BENCHES := tb_tgate_ron tb_tgate_inj tb_cap_ratio45 tb_tchannel_ron tb_tchannel_inj tb_tchannel_leak \
                  tb_tchannel_iso tb_phasegap tb_nonoverlap_en tb_nonoverlap_power tb_nonoverlap_runt tb_padcap \
-                 tb_apad_esd
+                 tb_apad_esd tb_decode_inj tb_skew_sweep tb_decode_en \
+                 tb_decode_skew tb_vcm_ref
 PRIMS_CELLS := cap_ratio3
 PRIMS_BENCHES := tb_cap_ratio3
 CONFIGS := signoff/amux4.toml signoff/prims.toml
@@ -51,7 +52,16 @@ $(BUILD)/gds/%.gds $(BUILD)/gds/%.rings $(BUILD)/spice/%.spice: $(SOURCES) | ven
 # Typed-out schematics follow their generator.
 xschem/tchannel.sch: xschem/tchannel_sch.py xschem/typeout.py lonbar/blocks/tchannel.py lonbar/prims/logic.py lonbar/prims/tgate.py | venv
 	$(PYTHON) $<
-xschem/nonoverlap.sch: xschem/nonoverlap_sch.py xschem/typeout.py lonbar/blocks/nonoverlap.py lonbar/prims/logic.py | venv
+xschem/nonoverlap.sch: xschem/nonoverlap_sch.py xschem/typeout.py lonbar/blocks/nonoverlap.py lonbar/blocks/row.py \
+                      lonbar/prims/logic.py | venv
+	$(PYTHON) $<
+CONTROL_BENCHES := tb_decode_inj tb_skew_sweep tb_decode_en tb_decode_skew tb_vcm_ref
+$(CONTROL_BENCHES:%=xschem/%.sch): xschem/control_tb_sch.py | venv
+	$(PYTHON) $< $(notdir $(basename $@))
+xschem/vcm_ref.sch xschem/vcm_ref.sym &: xschem/vcm_ref_sch.py xschem/typeout.py lonbar/blocks/vcm_ref.py | venv
+	$(PYTHON) $<
+xschem/select.sch xschem/select.sym &: xschem/select_sch.py xschem/typeout.py lonbar/blocks/select.py lonbar/blocks/row.py \
+                                      lonbar/prims/logic.py | venv
 	$(PYTHON) $<
 
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym

@@ -13,6 +13,8 @@ CELLS = {
     "tchannel": lambda kit: blocks.tchannel(kit=kit),
     "nonoverlap": lambda kit: blocks.nonoverlap(kit=kit),
     "apad": lambda kit: blocks.apad(kit=kit),
+    "select": lambda kit: blocks.select(kit=kit),
+    "vcm_ref": lambda kit: blocks.vcm_ref(kit=kit),
 }
 
 

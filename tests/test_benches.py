@@ -29,7 +29,8 @@ def simulate(root, tmp_path, bench, stub, params=None, cell="tgate"):
     title, body = deck.split("\n", 1)
     body, end = re.match(r"(.*)^(\.end\s*)$", body, re.S | re.M | re.I).groups()
     # The last .param wins in ngspice, so the overrides go after the deck's own defaults.
-    lines = [title, ".param vdd=1.08", (root / CASES / stub).read_text(), body]
+    stubs = [stub] if isinstance(stub, str) else list(stub)
+    lines = [title, ".param vdd=1.08"] + [(root / CASES / name).read_text() for name in stubs] + [body]
     if "rppd" in body:
         lines.insert(1, kit_resistors(tmp_path))
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]

@@ -11,6 +11,7 @@ import pytest
 from conftest import ROOT, instances
 from test_phasegap import crossings
 from lonbar import blocks
+from lonbar.blocks import row
 
 sys.path.insert(0, str(ROOT / "study"))
 import switch  # noqa: E402
@@ -88,7 +89,7 @@ def test_ports_labelled_on_metal(drawn):
 
 def test_track_assignment_shares_tracks_only_apart():
     spans = [("a", 0.0, 5.0), ("b", 5.5, 9.0), ("c", 5.7, 6.0), ("d", 1.0, 2.0)]
-    tracks = nonoverlap._tracks(spans)
+    tracks = row.tracks(spans)
     assert tracks == {"a": 0, "d": 1, "b": 1, "c": 0}
 
 
@@ -136,7 +137,7 @@ def test_divider_function(tmp_path, divide, period, start):
 
 # The Makefile types the schematics out again when a generator changes, so a stale committed copy
 # would pass unnoticed through the netlist comparison above.
-@pytest.mark.parametrize("cell", ["nonoverlap", "tchannel"])
+@pytest.mark.parametrize("cell", ["nonoverlap", "tchannel", "select", "vcm_ref"])
 def test_committed_schematic_is_the_typed_out_one(cell):
     spec = importlib.util.spec_from_file_location(f"{cell}_sch", ROOT / "xschem" / f"{cell}_sch.py")
     script = importlib.util.module_from_spec(spec)
