@@ -25,7 +25,8 @@ PRIMS_CELLS := cap_ratio3
 PRIMS_BENCHES := tb_cap_ratio3
 CONFIGS := signoff/amux4.toml signoff/prims.toml
 
-.PHONY: all venv amux4 prims $(AMUX4_CELLS) $(PRIMS_CELLS) test pytest rings signoff sizes study study-nonoverlap clean
+.PHONY: all venv amux4 prims $(AMUX4_CELLS) $(PRIMS_CELLS) test pytest rings signoff sizes study study-nonoverlap \
+        study-control clean
 .DELETE_ON_ERROR:
 
 all: amux4 prims
@@ -106,6 +107,14 @@ study: | venv
 study-nonoverlap: amux4 | venv
 	$(PYTHON) study/nonoverlap.py chain --jobs $(or $(JOBS),2) --out $(BUILD)/study/nonoverlap
 	$(PYTHON) study/nonoverlap.py --jobs $(or $(JOBS),2) --out $(BUILD)/study/nonoverlap
+
+# amux4 control on the extracted cells, outside CI: pair candidates, the control benches and the bench costs.
+study-control: amux4 | venv
+	signoff extract signoff/amux4.toml tchannel select nonoverlap vcm_ref
+	$(PYTHON) study/pairs.py --kinds split --cross 4 --corners typ,ff_cold,ss_hot,sf_hot,sf_cold,fs_cold,fs_hot \
+	    --jobs $(or $(JOBS),2) --out $(BUILD)/study/pairs
+	$(PYTHON) study/control.py --jobs $(or $(JOBS),2) --out $(BUILD)/study/control
+	$(PYTHON) study/bench_cost.py --out $(BUILD)/study/cost
 
 clean:
 	rm -rf $(BUILD)

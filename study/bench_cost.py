@@ -37,9 +37,9 @@ def stand_in():
     return "\n".join(lines) + "\n"
 
 
-# Phase 1 with channel 0 selected, held by .ic on the latch nets while CLK is stopped.
-HOLD = """.ic v(xclock.f0_q)=0 v(xclock.f0_qb)={vdd} v(xclock.c)=0 v(xclock.cb)={vdd}
-.ic v(xselect.le)={vdd} v(xselect.leb)=0 v(xselect.l1)=0 v(xselect.l1b)={vdd} v(xselect.l0)=0 v(xselect.l0b)={vdd}
+# Phase 1 with channel 0 selected: .nodeset picks the state of each latch for the DC sweep with CLK stopped.
+HOLD = """.nodeset v(xclock.f0_q)=0 v(xclock.f0_qb)={vdd} v(xclock.c)=0 v(xclock.cb)={vdd} v(xclock.p1)={vdd} v(xclock.p2)=0
+.nodeset v(xselect.le)={vdd} v(xselect.leb)=0 v(xselect.l1)=0 v(xselect.l1b)={vdd} v(xselect.l0)=0 v(xselect.l0b)={vdd}
 Vclk clk 0 0
 Ven en 0 {vdd}
 Vsel1 sel1 0 0
@@ -52,7 +52,7 @@ def ron_deck():
     lines = [HOLD, "Vin in0 0 0.1"] + [f"Vin{k} in{k} 0 0.55" for k in (1, 2, 3)]
     lines += ["Iout out 0 10u", ".control", "dc Vin 0.1 1.0 0.01", "let drop_a = v(in0) - v(out)",
               "alter Iout dc = -10u", "dc Vin 0.1 1.0 0.01", "let drop_b = v(out) - v(in0)",
-              "let ron_max_ohm = max(max(dc1.drop_a), max(dc2.drop_b)) / 10u", "print ron_max_ohm", ".endc"]
+              "let ron_max_ohm = max(vecmax(dc1.drop_a), vecmax(dc2.drop_b)) / 10u", "print ron_max_ohm", ".endc"]
     return "\n".join(lines)
 
 

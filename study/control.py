@@ -27,7 +27,7 @@ REQUIRED = {
                    (("m", 30), ("m", 20), ("m", 10), ("p", 0), ("p", 10), ("p", 20), ("p", 30))],
     "decode_skew": ["skew_max_ps", "gap_min_ns"] + [f"skew_s_open_{k}_ps" for k in range(4)],
     "decode_en": ["moments_total", "s3_frac"],
-    "vcm_ref": ["vcm_error_mv", "droop_mv", "residual_mv", "settle_us"],
+    "vcm_ref": ["vcm_error_mv", "source_kohm", "droop_mv", "residual_mv", "settle_us"],
 }
 
 
@@ -167,6 +167,8 @@ def main(argv=None):
                     failed.append(f"decode_inj {corner} {vdd}: {figures['step_max_mv']} mV")
                 if bench == "decode_en" and figures["moments_total"] != 0:
                     failed.append(f"decode_en {corner} {vdd}: {figures['moments_total']:g} moments")
+                if bench == "vcm_ref" and figures["source_kohm"] > 100:
+                    failed.append(f"vcm_ref {corner} {vdd}: {figures['source_kohm']} kOhm")
                 if bench == "decode_skew" and figures["gap_min_ns"] <= 0:
                     failed.append(f"decode_skew {corner} {vdd}: gap {figures['gap_min_ns']} ns")
         print(f"wrote {out / (bench + '.csv')}")

@@ -163,6 +163,8 @@ def test_en_sequence_counts_moments(bench, params, sequence, each_en):
     for delay in (0, 200, 400, 600, 800, 1000):
         assert figures[f"moments_en{delay}"] == each_en
     assert figures["moments_total"] == sequence + 6 * each_en
+    # The stand-in's PH1 passes 10 % of VDD 2 ps into its 20 ps edge at 5 ns, after the 3 ns of tc.
+    assert figures["t_ph1"] == pytest.approx(5.002e-9, abs=1e-13)
 
 
 # VCM REFERENCE
@@ -178,6 +180,7 @@ def test_vcm_reference_against_hand_calculation(bench):
                                cell="(?:tchannel|vcm_ref)")
     assert figures["vcm_error_mv"] == pytest.approx(0, abs=1e-3), output
     assert figures["vcm_ratio"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["source_kohm"] == pytest.approx(50, rel=1e-4)
     assert figures["droop_mv"] == pytest.approx(0.1 * 0.44 / 20.4 * 1e3, rel=0.02)
     assert figures["residual_mv"] == pytest.approx(0.1 * 0.44 / 20.4 * 1e3 * math.exp(-0.497 / TAU_US), rel=0.02)
     assert figures["settle_us"] == pytest.approx(math.log(0.54 * (1 - math.exp(-1)) / 1e-3), rel=0.01)

@@ -91,13 +91,14 @@ def channel(sheet, name, x, y, k, pad, out, mid):
 
 
 # DECODE INJECTION
-# CLK rises at 1 ns and 15 ns, so phase 1 lasts 14 ns: the channel settles to well under 0.1 mV at
-# ss_cold from the middle node's jump at closing (about 7 time constants of 1.7 kOhm and 1 pF).
+# CLK rises at 1 ns and 11 ns, so phase 1 lasts about 8 ns from the first closing gate. OUT starts at the
+# level, and only the middle node's jump at closing settles through about 1.7 kOhm and 1 pF. A 20 ps
+# step read 0.02 mV off 5 ps at typ and 0.1 V, and 50 ps 0.29 mV off.
 INJ_LEVEL = """
 * CHANNEL 0 CLOSED IN THE FIRST PHASE 1, OPENED AT THE SECOND CLK EDGE, READ 5 NS AFTER ITS GATES ARE OFF
 alterparam level = {level}
 reset
-tran 5p 21n
+tran 20p 18n
 let half = 0.5 * mean(v(vdd))
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
@@ -154,7 +155,7 @@ def decode_inj():
     sheet.source("Vsel1", -460, 1200, "sel1", "0")
     sheet.source("Vsel0", -340, 1200, "sel0", "0")
     sheet.source("Ven", -220, 1200, "en", "pwl(0 0 0.3n 0 0.35n {vdd})")
-    sheet.source("Vclk", -100, 1200, "clk", "pwl(0 0 1n 0 1.05n {vdd} 8n {vdd} 8.05n 0 15n 0 15.05n {vdd})")
+    sheet.source("Vclk", -100, 1200, "clk", "pwl(0 0 1n 0 1.05n {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd})")
     levels = (("0p1", 0.1), ("0p55", 0.55), ("1p0", 1.0))
     # OUT starts at the level, so each run settles only the middle node's jump at closing.
     body = [".param level=0.1", "Vsrc src 0 {level}", ".ic v(out)={level}", ".control"]
@@ -272,13 +273,14 @@ def decode_en():
             count("sequence"),
             "* PHASE 1 SHORT WHEN SEL3 IS LATCHED, SO CHANNEL 3 MUST HAVE CLOSED AND OPENED",
             "meas tran s3_high max v(s3)",
-            "let s3_frac = s3_high / mean(v(vdd))",
+            "let s3_frac = s3_high / v(vdd)[length(v(vdd)) - 1]",
             "set s3_frac = $&s3_frac",
             "* EN FALL AFTER PH1 STARTS",
+            "* The supply steps up at the start of these runs, which can lift PH1 for a moment, so the edge is read after tc.",
             "alterparam tramp = 0.1n", "alterparam ton = 1n", "alterparam tc = 3n", "alterparam toff = 20n",
             "reset", "tran 10p 12n 0 200p",
-            "let lo = 0.1 * mean(v(vdd))",
-            "meas tran t_ph1 find time when v(ph1) = lo rise=1",
+            "let lo = 0.1 * v(vdd)[length(v(vdd)) - 1]",
+            "meas tran t_ph1 when v(ph1) = lo rise=1 td=3n",
             "set t_ph1 = $&t_ph1"]
     names = ["moments_sequence"]
     for delay in EN_DELAYS_PS:
@@ -365,11 +367,13 @@ def decode_skew():
 
 # VCM REFERENCE
 # Four channels, inputs alternately at 0.1 and 1.0 V, close in turn for 0.5 us of every 1 us with ideal
-# edges, shunt 1 ns after the series switches. A second vcm_ref, unloaded, powers up over 1 us.
+# edges, shunt 1 ns after the series switches. A second vcm_ref, unloaded, powers up over 1 us, and a third
+# takes 1 uA into VCM for its source resistance.
 def vcm_ref_bench():
     sheet = Sheet("control_tb_sch.py")
     sheet.block("vcm_ref.sym", "xref", -400, 0, {"VCM": "vcm", "VDD": "vdd", "VSS": "0"})
     sheet.block("vcm_ref.sym", "xup", -400, 400, {"VCM": "vcmup", "VDD": "vup", "VSS": "0"})
+    sheet.block("vcm_ref.sym", "xrs", -400, 800, {"VCM": "vcmrs", "VDD": "vdd", "VSS": "0"})
     for k in range(4):
         channel(sheet, f"xchannel{k}", 600 * k, 0, k, f"pad{k}", "out", f"mid{k}")
         sheet.rppd(f"Rpad{k}", 600 * k - 300, -40, f"src{k}", f"pad{k}")
@@ -382,8 +386,10 @@ def vcm_ref_bench():
     sheet.cap("Cout", 2400, 100, "out", "1p")
     sheet.source("Vdd", -700, 900, "vdd", "{vdd}")
     sheet.source("Vup", -580, 900, "vup", "pwl(0 0 1u {vdd})")
-    body = [".control", "tran 2n 24u 0 20n",
+    body = ["* 1 uA INTO A THIRD COPY GIVES THE SOURCE RESISTANCE", "Irs 0 vcmrs 1u",
+            ".control", "tran 2n 24u 0 20n",
             "let vcm0 = v(vcm)[0]",
+            "let source_kohm = (v(vcmrs)[0] - vcm0) * 1e3",
             "let vcm_error_mv = (vcm0 - v(vdd)[0] / 2) * 1000",
             "let vcm_ratio = vcm0 / v(vdd)[0]",
             "meas tran vcm_low min v(vcm) from=0 to=4.5u",
@@ -396,7 +402,7 @@ def vcm_ref_bench():
     body += ["let up_error = abs(v(vcmup) - v(vup) / 2)",
              "meas tran t_settle when up_error = 1m fall=last",
              "let settle_us = (t_settle - 1u) * 1e6",
-             "print vcm_error_mv vcm_ratio droop_mv residual_mv settle_us", ".endc"]
+             "print vcm_error_mv vcm_ratio source_kohm droop_mv residual_mv settle_us", ".endc"]
     sheet.code("\n".join(body))
     return sheet.text()
 

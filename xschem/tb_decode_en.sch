@@ -208,17 +208,18 @@ set moments_sequence = $&moments
 
 * PHASE 1 SHORT WHEN SEL3 IS LATCHED, SO CHANNEL 3 MUST HAVE CLOSED AND OPENED
 meas tran s3_high max v(s3)
-let s3_frac = s3_high / mean(v(vdd))
+let s3_frac = s3_high / v(vdd)[length(v(vdd)) - 1]
 set s3_frac = $&s3_frac
 * EN FALL AFTER PH1 STARTS
+* The supply steps up at the start of these runs, which can lift PH1 for a moment, so the edge is read after tc.
 alterparam tramp = 0.1n
 alterparam ton = 1n
 alterparam tc = 3n
 alterparam toff = 20n
 reset
 tran 10p 12n 0 200p
-let lo = 0.1 * mean(v(vdd))
-meas tran t_ph1 find time when v(ph1) = lo rise=1
+let lo = 0.1 * v(vdd)[length(v(vdd)) - 1]
+meas tran t_ph1 when v(ph1) = lo rise=1 td=3n
 set t_ph1 = $&t_ph1
 let toff = $t_ph1 + 0e-12
 alterparam toff = $&toff

@@ -113,7 +113,7 @@ value="pwl(0 0 0.3n 0 0.35n \{vdd\})" savecurrent=false
 C {devices/lab_pin.sym} -220 1170 0 0 {name=l63 sig_type=std_logic lab=en}
 C {devices/gnd.sym} -220 1230 0 0 {name=l64 lab=0}
 C {devices/vsource.sym} -100 1200 0 0 {name=Vclk
-value="pwl(0 0 1n 0 1.05n \{vdd\} 8n \{vdd\} 8.05n 0 15n 0 15.05n \{vdd\})" savecurrent=false
+value="pwl(0 0 1n 0 1.05n \{vdd\} 6n \{vdd\} 6.05n 0 11n 0 11.05n \{vdd\})" savecurrent=false
 }
 C {devices/lab_pin.sym} -100 1170 0 0 {name=l65 sig_type=std_logic lab=clk}
 C {devices/gnd.sym} -100 1230 0 0 {name=l66 lab=0}
@@ -126,7 +126,7 @@ Vsrc src 0 \{level\}
 * CHANNEL 0 CLOSED IN THE FIRST PHASE 1, OPENED AT THE SECOND CLK EDGE, READ 5 NS AFTER ITS GATES ARE OFF
 alterparam level = 0.1
 reset
-tran 5p 21n
+tran 20p 18n
 let half = 0.5 * mean(v(vdd))
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
@@ -153,7 +153,7 @@ set skew_gate_0p1_ps = $&skew
 * CHANNEL 0 CLOSED IN THE FIRST PHASE 1, OPENED AT THE SECOND CLK EDGE, READ 5 NS AFTER ITS GATES ARE OFF
 alterparam level = 0.55
 reset
-tran 5p 21n
+tran 20p 18n
 let half = 0.5 * mean(v(vdd))
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
@@ -180,7 +180,7 @@ set skew_gate_0p55_ps = $&skew
 * CHANNEL 0 CLOSED IN THE FIRST PHASE 1, OPENED AT THE SECOND CLK EDGE, READ 5 NS AFTER ITS GATES ARE OFF
 alterparam level = 1.0
 reset
-tran 5p 21n
+tran 20p 18n
 let half = 0.5 * mean(v(vdd))
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))

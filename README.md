@@ -53,6 +53,8 @@ The Makefile makes a virtual environment in `.venv` with the package and its tes
 | tchannel | `blocks.tchannel` | clean in DRC, LVS, extraction and LEF; one amux4 channel with its drivers |
 | nonoverlap | `blocks.nonoverlap` | clean in DRC, LVS, extraction and LEF, phase_gap met at every corner at 1.08 V and 1.32 V with EN falling early in phase 1 |
 | apad | `blocks.apad` | clean in DRC, LVS, extraction and LEF, every device in its own guard ring; pad_capacitance (a stretch row) unmet at 269 to 283 fF |
+| select | `blocks.select` | clean in DRC, LVS, extraction and LEF; latch of SEL1, SEL0 and EN, decode, and the S, SB, H and HB pairs of the four channels |
+| vcm_ref | `blocks.vcm_ref` | clean in DRC, LVS, extraction and LEF; rhigh divider with 22.8 pF of cmim at cap bcs, source resistance at most 86.7 kOhm |
 
 The other cells of amux4 and of the primitive set are on the pending list until they are drawn. amux4's cells are signed off by `signoff/amux4.toml` and the primitives by `signoff/prims.toml`.
 
@@ -60,11 +62,13 @@ The other cells of amux4 and of the primitive set are on the pending list until 
 c = prims.cap_ratio(ratio=4.5, unit_um=6.0)   # C1 one unit, C2 three units and a compensating rectangle
 ```
 
-`make test` also draws eight other tgate sizes, seven other ratio arrays, six inverters, six NAND and NOR gates, two other phase generators and two other pads and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches (`tgate_ron`, `tgate_inj`, `tchannel_ron`, `tchannel_inj`, `tchannel_leak`, `tchannel_iso`, `en_stop`, `nonoverlap_power`, `runt`, `apad_esd`) are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`. Their figures are in `doc/tgate.rst`, `doc/switch_study.rst`, `doc/nonoverlap.rst` and `doc/apad.rst`, and the arrays are described in `doc/cap_ratio.rst`.
+`make test` also draws eight other tgate sizes, seven other ratio arrays, six inverters, six NAND and NOR gates, two other phase generators and two other pads and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches (`tgate_ron`, `tgate_inj`, `tchannel_ron`, `tchannel_inj`, `tchannel_leak`, `tchannel_iso`, `en_stop`, `nonoverlap_power`, `runt`, `apad_esd`, `decode_inj`, `skew_sweep`, `decode_skew`, `decode_en`, `vcm_ref`) are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`. Their figures are in `doc/tgate.rst`, `doc/switch_study.rst`, `doc/nonoverlap.rst`, `doc/apad.rst` and `doc/amux4.rst`, and the arrays are described in `doc/cap_ratio.rst`.
 
 `make study JOBS=N` runs the pre-layout switch and channel study (`study/switch.py`) on the kit's models, one thread per ngspice run, outside CI. It took about 10 minutes on three threads at commit dc089a6 and writes its CSV files under `build/study/switch`.
 
 `make study-nonoverlap JOBS=N` sweeps the delay chain before layout and runs the phasegap, runt, en_stop and nonoverlap_power testbenches on the extracted nonoverlap at every corner and both supplies (`study/nonoverlap.py`, outside CI). It took about 25 minutes on eight threads at commit 677c0ec. It writes its CSV files under `build/study/nonoverlap`.
+
+`make study-control JOBS=N` runs the pair candidates before layout (`study/pairs.py`), the five control testbenches on the extracted channel, select cell, nonoverlap and vcm_ref at every corner and both supplies (`study/control.py`), and times one run of each planned amux4 bench shape on a stand-in of extracted cells (`study/bench_cost.py`), all outside CI. It writes under `build/study/`.
 
 ## Guard rings
 
