@@ -37,10 +37,19 @@ def stand_in():
     return "\n".join(lines) + "\n"
 
 
-# Phase 1 with channel 0 selected: .nodeset picks the state of each latch for the DC sweep with CLK stopped.
-HOLD = """.nodeset v(xclock.f0_q)=0 v(xclock.f0_qb)={vdd} v(xclock.c)=0 v(xclock.cb)={vdd} v(xclock.p1)={vdd} v(xclock.p2)=0
-.nodeset v(xselect.le)={vdd} v(xselect.leb)=0 v(xselect.l1)=0 v(xselect.l1b)={vdd} v(xselect.l0)=0 v(xselect.l0b)={vdd}
-Vclk clk 0 0
+# Phase 1 with channel 0 selected: .nodeset puts every latch of the divider, the NOR generator, both delay
+# chains and the select latch in that state, because a DC sweep has no history to choose it with CLK stopped.
+def hold():
+    high = ["f0_qb", "f0_n1", "f0_n2", "f0_n3", "cb", "p1", "d1", "setb"] + [f"t1_{k}o" for k in range(3)]
+    high += [f"t2_{k}" for k in range(4)]
+    low = ["f0_q", "f0_n4", "c", "p2", "d2", "en_b"] + [f"t1_{k}" for k in range(4)] + [f"t2_{k}o" for k in range(3)]
+    lines = [".nodeset " + " ".join([f"v(xclock.{n})={{vdd}}" for n in high] + [f"v(xclock.{n})=0" for n in low])]
+    lines.append(".nodeset " + " ".join(f"v(xselect.{n})={v}" for n, v in (("le", "{vdd}"), ("leb", "0"), ("l1", "0"),
+                                                                        ("l1b", "{vdd}"), ("l0", "0"), ("l0b", "{vdd}"))))
+    return "\n".join(lines) + "\n"
+
+
+HOLD = hold() + """Vclk clk 0 0
 Ven en 0 {vdd}
 Vsel1 sel1 0 0
 Vsel0 sel0 0 0
@@ -70,19 +79,20 @@ def iso_deck():
 
 
 def gap_deck():
-    """One settling period and one period for each channel at 5 ns phases, SEL stepping in phase 1."""
+    """One settling period and one period for each channel at 5 ns phases, SEL stepping in phase 1, at the
+    20 ps steps of the control benches."""
     edges = " ".join(f"{1 + 5 * e}n 0 {1.05 + 5 * e:g}n {{vdd}} {3.5 + 5 * e:g}n {{vdd}} {3.55 + 5 * e:g}n 0"
                       for e in range(10))
     lines = [f"Vclk clk 0 pwl(0 0 {edges})", "Ven en 0 pwl(0 0 0.3n 0 0.35n {vdd})",
              "Vsel0 sel0 0 pwl(0 0 13.5n 0 13.55n {vdd} 23.5n {vdd} 23.55n 0 33.5n 0 33.55n {vdd})",
              "Vsel1 sel1 0 pwl(0 0 23.5n 0 23.55n {vdd})"] + [f"Vin{k} in{k} 0 0.55" for k in range(4)]
-    lines += [".control", "tran 5p 54n", "meas tran t_last find time when v(s3) = 0.5 fall=1", "print t_last", ".endc"]
+    lines += [".control", "tran 20p 54n", "meas tran t_last find time when v(s3) = 0.5 fall=1", "print t_last", ".endc"]
     return "\n".join(lines)
 
 
 def inj_deck():
     """Twelve closings in one run: each level in turn on channels 0 to 3, the other inputs at 0.55 V, 7 ns
-    phases, OUT preset to the first level."""
+    phases, OUT preset to the first level, 20 ps steps."""
     closings = [(level, k) for level in LEVELS for k in range(4)]
     phase = 7.0
     edges = []
@@ -106,7 +116,7 @@ def inj_deck():
     lines += [f"Vsel{bit} sel{bit} 0 pwl({' '.join(points)})" for bit, points in sel.items()]
     lines += [f"Vin{k} in{k} 0 pwl({' '.join(points)})" for k, points in inputs.items()]
     stop = 1 + phase * 2 * len(closings) + 1
-    lines += [".ic v(out)=0.1", ".control", f"tran 5p {stop:g}n", "meas tran v_end find v(out) at=" + f"{stop - 0.1:g}n",
+    lines += [".ic v(out)=0.1", ".control", f"tran 20p {stop:g}n", "meas tran v_end find v(out) at=" + f"{stop - 0.1:g}n",
               "print v_end", ".endc"]
     return "\n".join(lines)
 

@@ -295,6 +295,8 @@ def decode_en():
 
 
 # DECODE SKEW
+# The run takes 20 ps steps: on decode_inj at typ and 1.08 V they moved the pin skew by 2.1 ps against 5 ps
+# steps, where four channels at 5 ps did not finish in 30 minutes.
 # Every measure has a name of its own, because a failed meas leaves an earlier vector of its name in place.
 # CLK edges every 5 ns from 1 ns; SEL steps in the middle of each phase 1, so channel k closes in the
 # phase 1 that starts at edge 2k and each pair switches once each way in the run.
@@ -346,7 +348,7 @@ def decode_skew():
     sheet.source("Vclk", -220, 1200, "clk", "pwl(0 0 " + " ".join(edges) + ")")
     sheet.source("Vsel0", -100, 1200, "sel0", "pwl(0 0 3.5n 0 3.55n {vdd} 13.5n {vdd} 13.55n 0 23.5n 0 23.55n {vdd})")
     sheet.source("Vsel1", 20, 1200, "sel1", "pwl(0 0 13.5n 0 13.55n {vdd})")
-    body = [".control", "tran 5p 44n", "let half = 0.5 * mean(v(vdd))", "let lo = 0.1 * mean(v(vdd))",
+    body = [".control", "tran 20p 44n", "let half = 0.5 * mean(v(vdd))", "let lo = 0.1 * mean(v(vdd))",
             "let hi = 0.9 * mean(v(vdd))"]
     skews, gaps = [], []
     for k in range(4):
