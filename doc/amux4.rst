@@ -1,7 +1,7 @@
 amux4
 =====
 
-amux4 is a clocked 4:1 sampling multiplexer. During phase 1 the selected channel connects its pad to OUT, and during phase 2 every channel is open and OUT holds its sample. So far the tgate, the ratio array cap_ratio45, one channel (tchannel), the phase generator (nonoverlap) and the input pad (apad) are drawn. The rules below bind the parts that are not drawn yet, and each stays on the pending list as a ``lonbar:miss`` row until a bench or row runs it.
+amux4 is a clocked 4:1 sampling multiplexer. During phase 1 the selected channel connects its pad to OUT, and during phase 2 every channel is open and OUT holds its sample. So far the tgate, the ratio array cap_ratio45, one channel (tchannel), the phase generator (nonoverlap), the input pad (apad), the control (select) and the mid-supply reference (vcm_ref) are drawn. The rules below bind the parts that are not assembled yet, and each stays on the pending list as a ``lonbar:miss`` row until a bench or row runs it.
 
 Channel
 -------
@@ -9,9 +9,9 @@ Channel
 Each channel is the cell tchannel (switch study notes). The switch study leaves these requirements on the rest of amux4.
 
 - The phase generator and the decode give S and H of a channel at least 0.3 ns apart at the cell's pins plus what the channel's drivers take, which before layout is 0.035 ns (ff_cold, 1.32 V) to 0.164 ns (ss_hot, 1.08 V) at S falling. Pending row: ``lonbar:miss:channel_gap_loss``.
-- S and SB, and H and HB, arrive within about -5 ps to +25 ps of each other at the cell's pins. 30 ps between S and SB gives +3.8 mV at fs_cold and 1.32 V. Pending row: ``lonbar:miss:control_skew``.
+- S and SB arrive at the cell's pins inside the skew window of section Skew window below. The select cell answers this on the extracted cells (section Control).
 - S and H are never high together, including at power-up, and the shunt is closed (H high) in every state except phase 1 of the selected channel.
-- vcm_ref has a Thevenin resistance of at most about 100 kOhm and at least 20 pF of decoupling. Each opening takes up to 323 fC from VCM.
+- vcm_ref has a source resistance of at most 100 kOhm and at least 20 pF of decoupling. Each opening takes up to 323 fC from VCM (section VCM reference).
 - The apad carries an rppd of w = 2 um and l = 1.1 um (177 Ohm at typ), and its secondary protection is sized for the ESD current that so small a resistor lets through.
 - The supply grid from each channel to the pads stays below about 1 Ohm; one channel draws 10 mA to 15 mA at its gate edges.
 
@@ -23,7 +23,7 @@ The corners of the specification are at VDD 1.08 V, while the supply port allows
 EN
 --
 
-Raw EN low sets the clock divider to its phase 2 state at once. The NOR generator then ends phase 1 with its normal gap, every series switch opens, and the select latch takes EN low in the phase 2 that follows. Only EN rising waits for phase 2, so a new channel never closes inside a phase 1. With CLK stopped in phase 1 (as in the Ron testbench) or at power-up before CLK runs, EN low must still open every channel. nonoverlap does its part at every corner and both supplies, however early in phase 1 EN falls (nonoverlap notes, sections EN falling early in phase 1 and EN sequence). The select latch and the decode are not drawn yet.
+Raw EN low sets the clock divider to its phase 2 state at once. The NOR generator then ends phase 1 with its normal gap, every series switch opens, and the select latch takes EN low in the phase 2 that follows. Only EN rising waits for phase 2, so a new channel never closes inside a phase 1. With CLK stopped in phase 1 (as in the Ron testbench) or at power-up before CLK runs, EN low must still open every channel. nonoverlap does its part at every corner and both supplies, however early in phase 1 EN falls (nonoverlap notes, sections EN falling early in phase 1 and EN sequence). The select latch takes EN with SEL1 and SEL0, and the decode_en bench below runs the whole sequence on the extracted nonoverlap and select cell.
 
 Phase outputs
 -------------

@@ -205,14 +205,14 @@ Before the channel was signed off, its proposal (the sizes in the switch study n
      - S and H both high push 0.3 mA to 1.08 mA from the source into VCM (simulated), which a real vcm_ref would take microseconds to recover from.
      - minor
      - The decode holds every S low and every H high until VDD and EN are valid.
-     - a power-up bench of amux4 and a logic test of the decode
-     - open, amux4
+     - ``tests/test_select.py`` (every latch state with EN low, every input state in the phase order), and decode_en on the extracted select cell and nonoverlap at every corner and both supplies (amux4 notes, section EN and power-up)
+     - settled on the extracted cells
    * - T10
      - S and H both low leave MID floating; at ff_hot it drifts towards IN and isolation falls to the single-switch level.
      - minor
-     - The decode closes the shunt in every state except phase 1 of the selected channel.
-     - logic test of the decode
-     - open, amux4
+     - The decode closes the shunt in every state except phase 1 of the selected channel and the gaps on either side of it, which last a gap each.
+     - ``tests/test_select.py``, with the gate list evaluated in every input state
+     - settled
    * - T11
      - One channel opening draws 10 mA to 15 mA from its rails at 1.32 V; through 2 Ohm of rail the step rises from 0.34 mV to 0.59 mV (simulated).
      - minor
@@ -245,7 +245,7 @@ The fourth reading of the plan (*Design review of the architecture*, fourth roun
      - The injection row closes 4 channels at 3 levels at 11 corners and 2 supplies (264 closings). At 80 core-seconds for a 14 ns transient of four extracted channels that is about 21,000 core-seconds, and the yield rows and a fault that runs the row again bring the amux4 benches to at least 89,000 core-seconds against 28,800.
      - blocking
      - Each amux4 bench is costed from its counts and a timed run on a stand-in before the block is assembled, and gets a ceiling per run. Only structural cuts are allowed.
-     - a timed run on the stand-in, the step times that ``.ci/run`` prints
+     - The bench cost table of the amux4 notes (section Bench cost), from one timed run of each shape on a stand-in of four extracted tchannels, the extracted select cell and nonoverlap (``study/bench_cost.py``). The measured shapes do not close the budget, and the remainder stands as ``lonbar:miss:ci_budget``.
      - open, amux4
    * - 19
      - EN falling early in phase 1 lets the phases overlap. On the extracted nonoverlap at typ and 1.08 V, EN falling from 0.1 ns before to 0.8 ns after PH1 passes 10 % of VDD let PH2 start 0.14 ns before phase 1 was off, and PH2 pulsed a second time, because d1 was still low when EN set the divider.
@@ -257,14 +257,14 @@ The fourth reading of the plan (*Design review of the architecture*, fourth roun
      - At 0.083 mV/ps, SB 5 ps early gives 1.36 + 0.42 = 1.78 mV, above the 1.5 mV injection budget, and an inverter against a tgate drifts by -18.3 ps to +11.6 ps over the corners.
      - major
      - The step is tabulated against skew at every corner, both supplies and all levels, and the skew is closed on the extracted amux4.
-     - the injection row on the extracted amux4, the skew table
-     - open, lonbar:miss:control_skew
+     - The skew table of skew_sweep at every corner and both supplies, and decode_inj on the extracted tchannel, select cell and nonoverlap at every corner and both supplies (amux4 notes, sections Skew window and Decode injection). The select cell makes each pair from one node with a cross-coupled pair across the outputs, which leaves SB a few ps late, the cheap side of the window. The injection row on the extracted amux4 with its top-level routes follows with amux4.
+     - settled on the extracted cells; open for amux4
    * - 21
      - The pad-capacitance budget predates the 60/120 um input side, which adds 90 fF to 105 fF, so the pad comes to 247 fF to 265 fF against 200 fF.
      - minor
      - The budget line is updated, and the stretch row is printed unmet with its figure unless the diodes come down to about 50 fF.
-     - pad_capacitance stretch row
-     - open, apad
+     - pad_capacitance stretch row, measured by padcap at every corner on the extracted apad and tchannel: 269 fF to 283 fF, worst at ss_hot and 1.0 V (apad notes)
+     - measured, unmet (stretch)
 
 .. list-table:: Cases against the repaired phase generator
    :header-rows: 1

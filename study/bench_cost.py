@@ -124,11 +124,12 @@ def inj_deck():
 SHAPES = {"ron": ron_deck, "iso": iso_deck, "gap": gap_deck, "inj": inj_deck}
 
 
-def run(shape, corner, vdd, out):
+def run(shape, corner, vdd, out, klu=False):
     folder = out / shape
     folder.mkdir(parents=True, exist_ok=True)
     header = switch.header(switch.corners()[corner], vdd)
-    (folder / "deck.sp").write_text(f"* {shape} stand-in\n{header}{stand_in()}{SHAPES[shape]()}\n.end\n")
+    (folder / "deck.sp").write_text(f"* {shape} stand-in\n{header}{'.option klu' + chr(10) if klu else ''}{stand_in()}"
+                                    f"{SHAPES[shape]()}\n.end\n")
     (folder / ".spiceinit").write_text(switch.spiceinit())
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
@@ -148,13 +149,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--vdd", type=float, default=1.08)
     parser.add_argument("--out", default=str(ROOT / "build" / "study" / "cost"))
+    parser.add_argument("--klu", action="store_true", help="the KLU solver instead of ngspice's default")
     args = parser.parse_args(argv)
     missing = [cell for cell in CELLS if not (ROOT / "build" / "extracted" / f"{cell}.spice").is_file()]
     if missing:
         raise CostError(f"no extracted netlist of {', '.join(missing)}: run signoff extract first")
     for shape in args.shapes:
-        seconds, values = run(shape, args.corner, args.vdd, Path(args.out))
-        print(f"{shape} {args.corner} {args.vdd:g}: {seconds:.1f} core-s, " +
+        seconds, values = run(shape, args.corner, args.vdd, Path(args.out) / ("klu" if args.klu else "sparse"), args.klu)
+        print(f"{shape} {args.corner} {args.vdd:g}{' klu' if args.klu else ''}: {seconds:.1f} core-s, " +
               ", ".join(f"{k}={v}" for k, v in values.items()), flush=True)
     return 0
 

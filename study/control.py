@@ -18,6 +18,8 @@ LINE = re.compile(r"^(\w+) (\w+) vdd=([\d.]+): (.*)$")
 FIGURE = re.compile(r"^(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)$", re.I)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
 RANGE = re.compile(rf"^\w+={NUMBER}\.\.{NUMBER}$", re.I)
+MORE = re.compile(r"^(.*) and \d+ more$")
+LOGGED = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$", re.I | re.M)
 SWEEP = re.compile(r"^step_(0p1|0p55|1p0)_([mp])(\d+)_mv$")
 
 
@@ -55,6 +57,9 @@ def parse(text, bench):
             continue
         figures = {}
         for item in match.group(4).split(", "):
+            more = MORE.match(item.strip())
+            if more:
+                item = more.group(1)      # signoff cuts a long summary short; run_figures reads the rest
             figure = FIGURE.match(item.strip())
             if not figure and RANGE.match(item.strip()):
                 continue      # a measure taken in several runs of one deck, which no table reads
@@ -65,17 +70,28 @@ def parse(text, bench):
     return found
 
 
-def sim(bench, corner, out):
+def run_figures(log):
+    """Every figure that a run printed as name = number, the last one of each name."""
+    return {name: float(value) for name, value in LOGGED.findall(log.read_text())}
+
+
+def sim(bench, corner, out, reuse=False):
+    """Figures of one bench at one corner; with reuse, those of an earlier run in the same folder."""
     folder = out / bench / corner
-    command = ["signoff", "sim", "signoff/amux4.toml", bench, "--corner", corner,
-               "--at", "vdd=" + ",".join(f"{v:g}" for v in VDDS), "--out", str(folder)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=6 * 3600)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sim.log").write_text(result.stdout + result.stderr)
-    figures = parse(result.stdout, bench)
-    if result.returncode != 0 or set(figures) != set(VDDS):
+    if reuse and (folder / "sim.log").is_file():
+        stdout, returncode = (folder / "sim.log").read_text(), 0
+    else:
+        command = ["signoff", "sim", "signoff/amux4.toml", bench, "--corner", corner,
+                   "--at", "vdd=" + ",".join(f"{v:g}" for v in VDDS), "--out", str(folder)]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=6 * 3600)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "sim.log").write_text(result.stdout + result.stderr)
+        stdout, returncode = result.stdout, result.returncode
+    figures = parse(stdout, bench)
+    if returncode != 0 or set(figures) != set(VDDS):
         raise StudyError(f"{bench} at {corner} gave no figures for every supply (see {folder / 'sim.log'})")
     for vdd in VDDS:
+        figures[vdd].update(run_figures(folder / "spec" / bench / f"{corner}_vdd_{vdd:g}" / "run.log"))
         check_figures(bench, figures[vdd])
     return figures
 
@@ -146,11 +162,12 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(corners()))
     parser.add_argument("--out", default=str(ROOT / "build" / "study" / "control"))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in --out instead of running")
     args = parser.parse_args(argv)
     out = Path(args.out)
     jobs = [(bench, corner) for bench in args.benches for corner in args.corners.split(",")]
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: sim(*job, out), jobs))
+        results = list(pool.map(lambda job: sim(*job, out, args.reuse), jobs))
 
     # TABLES
     failed = []
@@ -176,12 +193,13 @@ def main(argv=None):
             low, high, worst = common_window(rows)
             print(f"skew window: SB {-low:.1f} ps early ({' '.join(map(str, worst['lead']))}) to "
                   f"{high:.1f} ps late ({' '.join(map(str, worst['lag']))})")
-            windows = (low, high)
+            windows = {(corner, vdd): common_window([(corner, vdd, figures)])[:2] for corner, vdd, figures in rows}
+    # Each pair is held to the window of its own corner and supply, where the channel sees that skew.
     if "skew_sweep" in args.benches and "decode_skew" in args.benches:
         for (bench, corner), found in zip(jobs, results):
             if bench == "decode_skew":
                 failed += [f"decode_skew {corner} {vdd}: {name} = {figures[name]} ps outside the window"
-                           for vdd, figures in found.items() for name in skews_outside(figures, *windows)]
+                           for vdd, figures in found.items() for name in skews_outside(figures, *windows[corner, vdd])]
     for line in failed:
         print(f"fails: {line}")
     return 1 if failed else 0

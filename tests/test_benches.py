@@ -24,8 +24,10 @@ def kit_resistors(tmp_path):
     return f".lib {kit / 'models' / 'cornerRES.lib'} res_typ"
 
 
-def simulate(root, tmp_path, bench, stub, params=None, cell="tgate"):
+def simulate(root, tmp_path, bench, stub, params=None, cell="tgate", edit=None):
     deck = strip_cell((root / "build" / "xschem" / f"{bench}.spice").read_text(), cell)
+    if edit:
+        deck = edit(deck)
     title, body = deck.split("\n", 1)
     body, end = re.match(r"(.*)^(\.end\s*)$", body, re.S | re.M | re.I).groups()
     # The last .param wins in ngspice, so the overrides go after the deck's own defaults.

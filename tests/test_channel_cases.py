@@ -1,5 +1,6 @@
 """Cases found against the T channel before amux4 exists, each listed until it holds."""
 
+import subprocess
 import sys
 
 import pytest
@@ -8,6 +9,8 @@ from conftest import ROOT
 from test_review_cases import pending_reason
 
 sys.path.insert(0, str(ROOT / "study"))
+import bench_cost  # noqa: E402
+import pairs  # noqa: E402
 import switch  # noqa: E402
 
 
@@ -27,9 +30,23 @@ def test_phase_gap_reaches_the_switch_gates(root, tmp_path):
     assert figures["shunt_gap_ns"] >= 0.3
 
 
-@pytest.mark.xfail(strict=False, reason="lonbar:miss:control_skew: 30 ps between S and SB at the cell's pins "
-                   "moves the step past 2 mV")
-def test_injection_with_skewed_controls(root, tmp_path):
-    pending_reason(root, "lonbar:miss:control_skew")
-    figures = inject(tmp_path, "fs_cold", 1.32, 0.1, switch.Timing(skew=-0.03))
-    assert abs(figures["step_mv"]) <= 2.0
+# The select cell's pair at fs_cold and 1.32 V, where the channel's window is narrowest (SB at most 4.4 ps
+# early), before layout on the extracted channel.
+def test_injection_through_the_select_pairs(root, tmp_path):
+    result = subprocess.run(["signoff", "extract", "signoff/amux4.toml", "tchannel"], cwd=root, capture_output=True,
+                            text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = pairs.run(("split", 4, "fs_cold", 1.32, 0.1), tmp_path)
+    assert abs(values["step_mv"]) <= 2.0
+    assert -4.4 <= values["skew_open_ps"] <= 29.6
+
+
+@pytest.mark.xfail(strict=False, reason="lonbar:miss:ci_budget: the amux4 bench shapes cost 25 to 48 times the "
+                   "4.5 core-s a yield run may take (amux4 notes, Bench cost)")
+def test_ron_shape_fits_the_yield_ceiling(root, tmp_path):
+    pending_reason(root, "lonbar:miss:ci_budget")
+    result = subprocess.run(["signoff", "extract", "signoff/amux4.toml", "tchannel", "select", "nonoverlap"], cwd=root,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    seconds, _ = bench_cost.run("ron", "typ", 1.08, tmp_path, klu=True)
+    assert 4 * seconds <= 4.5       # four channels a run

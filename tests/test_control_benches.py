@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 import sys
 
 import pytest
@@ -74,12 +75,44 @@ def test_decode_skew_with_a_missing_edge_gives_no_figure(bench):
     assert "skew_s_open_2_ps" not in figures and "skew_max_ps" not in figures, output
 
 
+def crossing(times, values, level, rising):
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise AssertionError("no crossing")
+
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file by name."""
+    header, values = path.read_text().split("Values:")
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+$", header, re.M)
+    tokens = values.split()
+    step = len(names) + 1
+    columns = {name: [] for name in names}
+    for start in range(0, len(tokens), step):
+        for name, value in zip(names, tokens[start + 1:start + step]):
+            columns[name].append(float(value))
+    return columns
+
+
 def test_decode_skew_read_again_from_the_waveform(root, tmp_path, built):
-    """The skew of one pair read from the simulated waveform by linear interpolation, not by the bench."""
+    """One pair's skews read from the written waveform by linear interpolation, beside the bench's figures."""
     built("xschem/tb_decode_skew.spice")
-    figures, output, _ = simulate(root, tmp_path, "tb_decode_skew", CONTROL, {"os1": 13.0, "cs1": -7.0}, DECODE)
-    assert figures["skew_s_open_1_ps"] == pytest.approx(13.0, abs=0.1), output
-    assert figures["skew_s_close_1_ps"] == pytest.approx(-7.0, abs=0.1)
+    def write_waves(deck):
+        return deck.replace("print skew_max_ps", "set filetype=ascii\nwrite tb.raw v(s1) v(sb1) v(vdd)\nprint skew_max_ps", 1)
+
+    figures, output, _ = simulate(root, tmp_path, "tb_decode_skew", CONTROL, {"os1": 13.0, "cs1": -7.0}, DECODE,
+                                  edit=write_waves)
+    waves = read_raw(tmp_path / "tb.raw")
+    half = waves["v(vdd)"][0] / 2
+    times = waves["time"]
+    s_rise = crossing(times, waves["v(s1)"], half, True)
+    s_fall = crossing(times, waves["v(s1)"], half, False)
+    sb_fall = crossing(times, waves["v(sb1)"], half, False)
+    sb_rise = crossing(times, waves["v(sb1)"], half, True)
+    assert (sb_rise - s_fall) * 1e12 == pytest.approx(figures["skew_s_open_1_ps"], abs=0.05), output
+    assert (sb_fall - s_rise) * 1e12 == pytest.approx(figures["skew_s_close_1_ps"], abs=0.05)
+    assert figures["skew_s_open_1_ps"] == pytest.approx(13.0, abs=0.1)
 
 
 # SKEW WINDOW
@@ -133,6 +166,14 @@ def test_window_refuses_a_missing_level_or_point():
         control.sweep_curves(sweep({"0p1": FLAT, "0p55": FLAT, "1p0": FLAT[1:]}))
     with pytest.raises(control.StudyError):
         control.window([(-10, 0.5), (10, 0.5)])
+
+
+def test_a_cut_summary_is_completed_from_the_run_log(tmp_path):
+    found = control.parse("decode_skew typ vdd=1.08: skew_s_open_0_ps=12.5, gap_open_0_ns=0.5 and 30 more", "decode_skew")
+    assert found == {1.08: {"skew_s_open_0_ps": 12.5, "gap_open_0_ns": 0.5}}
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 4232\nskew_max_ps = -1.827000000e+01\nt_s = 1e-9\nt_s = 2e-9\ngap_min_ns = 0.9\n")
+    assert control.run_figures(log) == {"skew_max_ps": -18.27, "t_s": 2e-9, "gap_min_ns": 0.9}
 
 
 def test_garbled_print_is_refused():

@@ -55,6 +55,8 @@ class Sheet:
                      f"w={w}\nl={l}\nmodel=rppd\nbody=0\nspiceprefix=X\nb=0\nm=1")
 
     def code(self, text):
+        # KLU gave the same step and edges as the default solver on decode_inj at typ in half the time.
+        text = ".option klu\n" + text
         self.lines.append(f'C {{devices/code_shown.sym}} 0 -1400 0 0 {{name=NGSPICE only_toplevel=true\n'
                           f'value="{escape(text)}"}}')
 
@@ -168,13 +170,14 @@ def decode_inj():
 
 # SKEW SWEEP
 # The channel is closed at the operating point and opens at 1 ns with 100 ps edges; SB rises skew
-# after S falls (a positive skew is a late SB) and the shunt closes 0.5 ns later.
+# after S falls (a positive skew is a late SB) and the shunt closes 0.5 ns later. Steps of 20 ps, as in
+# decode_inj.
 SKEWS_PS = (-30, -20, -10, 0, 10, 20, 30)
 SWEEP_RUN = """
 alterparam level = {level}
 alterparam skew = {skew}
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last

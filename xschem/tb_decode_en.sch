@@ -166,7 +166,8 @@ value="pwl(0 0 \{tc + 45e-9\} 0 \{tc + 45.05e-9\} \{vdd\})" savecurrent=false
 C {devices/lab_pin.sym} -220 870 0 0 {name=l81 sig_type=std_logic lab=sel1}
 C {devices/gnd.sym} -220 930 0 0 {name=l82 lab=0}
 C {devices/code_shown.sym} 0 -1400 0 0 {name=NGSPICE only_toplevel=true
-value=".param tramp=40n ton=60n tc=70n
+value=".option klu
+.param tramp=40n ton=60n tc=70n
 .param toff=155n
 .control
 tran 10p 170n 0 200p

@@ -118,7 +118,8 @@ value="pwl(0 0 1n 0 1.05n \{vdd\} 6n \{vdd\} 6.05n 0 11n 0 11.05n \{vdd\})" save
 C {devices/lab_pin.sym} -100 1170 0 0 {name=l65 sig_type=std_logic lab=clk}
 C {devices/gnd.sym} -100 1230 0 0 {name=l66 lab=0}
 C {devices/code_shown.sym} 0 -1400 0 0 {name=NGSPICE only_toplevel=true
-value=".param level=0.1
+value=".option klu
+.param level=0.1
 Vsrc src 0 \{level\}
 .ic v(out)=\{level\}
 .control

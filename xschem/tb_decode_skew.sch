@@ -189,7 +189,8 @@ value="pwl(0 0 13.5n 0 13.55n \{vdd\})" savecurrent=false
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l103 sig_type=std_logic lab=sel1}
 C {devices/gnd.sym} 20 1230 0 0 {name=l104 lab=0}
 C {devices/code_shown.sym} 0 -1400 0 0 {name=NGSPICE only_toplevel=true
-value=".control
+value=".option klu
+.control
 tran 20p 44n
 let half = 0.5 * mean(v(vdd))
 let lo = 0.1 * mean(v(vdd))

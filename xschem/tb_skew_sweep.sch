@@ -64,7 +64,8 @@ value="pwl(0 \{vdd\} 1.5n \{vdd\} 1.6n 0)" savecurrent=false
 C {devices/lab_pin.sym} -100 570 0 0 {name=l25 sig_type=std_logic lab=hb0}
 C {devices/gnd.sym} -100 630 0 0 {name=l26 lab=0}
 C {devices/code_shown.sym} 0 -1400 0 0 {name=NGSPICE only_toplevel=true
-value=".param level=0.1 skew=0
+value=".option klu
+.param level=0.1 skew=0
 Vsrc src 0 \{level\}
 .ic v(out)=\{level\}
 .control
@@ -72,7 +73,7 @@ Vsrc src 0 \{level\}
 alterparam level = 0.1
 alterparam skew = -30
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -88,7 +89,7 @@ set step_0p1_m30_mv = $&step
 alterparam level = 0.1
 alterparam skew = -20
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -104,7 +105,7 @@ set step_0p1_m20_mv = $&step
 alterparam level = 0.1
 alterparam skew = -10
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -120,7 +121,7 @@ set step_0p1_m10_mv = $&step
 alterparam level = 0.1
 alterparam skew = 0
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -136,7 +137,7 @@ set step_0p1_p0_mv = $&step
 alterparam level = 0.1
 alterparam skew = 10
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -152,7 +153,7 @@ set step_0p1_p10_mv = $&step
 alterparam level = 0.1
 alterparam skew = 20
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -168,7 +169,7 @@ set step_0p1_p20_mv = $&step
 alterparam level = 0.1
 alterparam skew = 30
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -184,7 +185,7 @@ set step_0p1_p30_mv = $&step
 alterparam level = 0.55
 alterparam skew = -30
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -200,7 +201,7 @@ set step_0p55_m30_mv = $&step
 alterparam level = 0.55
 alterparam skew = -20
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -216,7 +217,7 @@ set step_0p55_m20_mv = $&step
 alterparam level = 0.55
 alterparam skew = -10
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -232,7 +233,7 @@ set step_0p55_m10_mv = $&step
 alterparam level = 0.55
 alterparam skew = 0
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -248,7 +249,7 @@ set step_0p55_p0_mv = $&step
 alterparam level = 0.55
 alterparam skew = 10
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -264,7 +265,7 @@ set step_0p55_p10_mv = $&step
 alterparam level = 0.55
 alterparam skew = 20
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -280,7 +281,7 @@ set step_0p55_p20_mv = $&step
 alterparam level = 0.55
 alterparam skew = 30
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -296,7 +297,7 @@ set step_0p55_p30_mv = $&step
 alterparam level = 1.0
 alterparam skew = -30
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -312,7 +313,7 @@ set step_1p0_m30_mv = $&step
 alterparam level = 1.0
 alterparam skew = -20
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -328,7 +329,7 @@ set step_1p0_m20_mv = $&step
 alterparam level = 1.0
 alterparam skew = -10
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -344,7 +345,7 @@ set step_1p0_m10_mv = $&step
 alterparam level = 1.0
 alterparam skew = 0
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -360,7 +361,7 @@ set step_1p0_p0_mv = $&step
 alterparam level = 1.0
 alterparam skew = 10
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -376,7 +377,7 @@ set step_1p0_p10_mv = $&step
 alterparam level = 1.0
 alterparam skew = 20
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
@@ -392,7 +393,7 @@ set step_1p0_p20_mv = $&step
 alterparam level = 1.0
 alterparam skew = 30
 reset
-tran 5p 7n
+tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
 meas tran t_go find time when v(xchannel.go) = lo fall=last
