@@ -15,6 +15,1085 @@ Each channel is the cell tchannel (switch study notes). The switch study leaves 
 - The apad carries an rppd of w = 2 um and l = 1.1 um (177 Ohm at typ), and its secondary protection is sized for the ESD current that so small a resistor lets through.
 - The supply grid from each channel to the pads stays below about 1 Ohm; one channel draws 10 mA to 15 mA at its gate edges.
 
+Control
+-------
+
+The cell select (``blocks.select()``) latches SEL1, SEL0 and EN while PH2 is high and drives the four pairs of each channel. With A_k the latched EN and the latched select equal to k, it gives
+
+- S_k = A_k and PH1, and SB_k its complement, for the series tgates,
+- H_k = not (A_k and PH2B), and HB_k its complement, for the shunt.
+
+The shunt of the selected channel therefore opens when phase 2 ends and closes when phase 2 begins again, and an unselected channel keeps its shunt closed. Each latch is four NAND2 gates and an inverter, A_k is a NAND3 and an inverter, and all 63 gates sit in one row drawn by the same row generator as nonoverlap (``lonbar/blocks/row.py``). The inputs are PH1, PH2 and PH2B of nonoverlap, so the decode gates lie between the generator and the channels and their delays enter the gap.
+
+.. list-table:: Ports of select
+   :header-rows: 1
+
+   * - port
+     - layer
+     - function
+   * - SEL1, SEL0, EN
+     - Metal3
+     - channel select and enable, taken while PH2 is high
+   * - PH1, PH2, PH2B
+     - Metal3
+     - phases from nonoverlap
+   * - S0 to S3, SB0 to SB3
+     - Metal3
+     - series pair of each channel, S high closes
+   * - H0 to H3, HB0 to HB3
+     - Metal3
+     - shunt pair of each channel, H high closes
+   * - VDD, VSS
+     - Metal2
+     - rails along the row
+
+Every figure of this section and of the two after it comes from the cells of commit 90ae2d3, which later commits did not change, extracted by signoff with wire resistance (select, tchannel, nonoverlap) or coupling capacitance (vcm_ref). They were made outside CI by ``make study-control`` in its parts: ``study/pairs.py`` at d00dc8e, ``study/control.py`` with the bench decks of d00dc8e (decode_inj, decode_en), f90ca08 (decode_skew, and skew_sweep at ff_cold, ff_hot, ss_hot, sf_cold, sf_hot and fs_cold) and 90ae2d3 (skew_sweep at 5 ps steps at typ, tt_cold, tt_hot, ss_cold and fs_hot), the vcm_ref deck of the commit that adds this text, and ``study/bench_cost.py`` at f90ca08.
+
+Pair structure
+~~~~~~~~~~~~~~
+
+The channel's injection step moves with the skew between S and SB at its pins, and more for SB early than for SB late (section Skew window). Every pair is made from one node: x = NAND2(PH1, A_k) drives the true output through one 8/16 um inverter and the complement through a 4/8 um and an 8/16 um inverter, and a cross-coupled pair of 4/8 um inverters across the two outputs pulls their edges together. The complement is then slightly late, which is the cheap side of the window. The H pair is built the same way from NAND2(PH2B, A_k), with HB as the true output, so H comes a few ps after HB. The shunt's edges fall while the series switches are open on both sides of the gaps, and no sweep holds the H pair to a window.
+
+The plan prefers the complement made inside the channel from one pin. We kept it in the select cell, because one node split into one and two inverters with a cross-coupled pair tracks over the corners (the complement's path has one stage more, and the cross-coupled pair takes up most of it at every corner), because the decode then keeps SB inside the window of every corner and supply on the extracted cells with at least 8 ps to spare, and because tchannel and its switch study figures stay as signed off. An inverter against an always-on tgate inside the channel was the structure that did not track in the plan's trial.
+
+Other structures were tried before layout (``study/pairs.py``, the extracted tchannel as load, ideal latch outputs with 100 ps edges buffered as in nonoverlap, 0.1 V input). Taking S from PH1B through a NOR2 and SB from PH1 through a NAND2 (two inverters after each) left SB 46 ps to 67 ps early at typ and gave +2.4 mV and +3.3 mV. Taking S from PH1 through a NAND2 and an inverter and SB from PH1B through a NOR2 and an inverter left SB 42 ps to 62 ps late (-0.95 mV and -1.8 mV at typ), because PH1B itself lags PH1 by one inverter in nonoverlap. The split node without the cross-coupled pair left SB 38 ps to 58 ps late. The cross-coupled pair at 4/8 um brought it to 3.5 ps to 18 ps late over seven corners and both supplies, and 6/12 um overshot to 4 ps early at sf_hot.
+
+.. list-table:: The split node with cross-coupled pairs before layout (study/pairs.py, 0.1 V input)
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - 4/8 um pair: SB late (ps)
+     - step (mV)
+     - 6/12 um pair: SB late (ps)
+     - step (mV)
+   * - typ
+     - 1.08
+     - 13.05
+     - 0.13
+     - 4.04
+     - 0.46
+   * - typ
+     - 1.32
+     - 8.64
+     - 0.09
+     - 2.48
+     - 0.55
+   * - ff_cold
+     - 1.08
+     - 9.32
+     - -0.05
+     - 2.16
+     - 0.33
+   * - ff_cold
+     - 1.32
+     - 6.43
+     - -0.11
+     - 1.43
+     - 0.41
+   * - ss_hot
+     - 1.08
+     - 15.57
+     - 0.24
+     - 4.40
+     - 0.50
+   * - ss_hot
+     - 1.32
+     - 9.91
+     - 0.21
+     - 2.20
+     - 0.57
+   * - sf_hot
+     - 1.08
+     - 4.93
+     - 0.25
+     - -4.06
+     - 0.51
+   * - sf_hot
+     - 1.32
+     - 3.55
+     - 0.26
+     - -2.70
+     - 0.63
+   * - sf_cold
+     - 1.08
+     - 6.39
+     - 0.01
+     - -2.74
+     - 0.34
+   * - sf_cold
+     - 1.32
+     - 4.71
+     - 0.00
+     - -1.31
+     - 0.51
+   * - fs_cold
+     - 1.08
+     - 18.36
+     - 0.05
+     - 9.66
+     - 0.42
+   * - fs_cold
+     - 1.32
+     - 11.51
+     - -0.06
+     - 5.52
+     - 0.46
+   * - fs_hot
+     - 1.08
+     - 17.73
+     - 0.24
+     - 8.87
+     - 0.52
+   * - fs_hot
+     - 1.32
+     - 11.97
+     - 0.22
+     - 5.58
+     - 0.58
+
+Skew window
+~~~~~~~~~~~
+
+The skew_sweep bench drives the extracted tchannel with ideal S, SB, H and HB edges of 100 ps, the rppd in the source path and 1 pF on OUT, and reads the step 5 ns after the gates are off, with SB moved from 30 ps early to 30 ps late in 10 ps steps. ``study/control.py`` takes the window from it as the skew range around zero inside which the step stays within 2 mV at every level, linear between the steps, and intersects it over every corner and both supplies.
+
+.. list-table:: Skew window from skew_sweep, and the pin skew of decode_inj
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - steps (ps)
+     - step at 0.1 V, no skew (mV)
+     - SB 30 ps early (mV)
+     - SB 30 ps late (mV)
+     - SB early allowed (ps)
+     - SB late allowed (ps)
+     - SB late at the pins in decode_inj (ps)
+   * - typ
+     - 1.08
+     - 5
+     - 0.70
+     - 2.61
+     - -0.95
+     - 17.8
+     - 30.0 or more
+     - 15.3
+   * - typ
+     - 1.32
+     - 5
+     - 0.86
+     - 3.55
+     - -1.68
+     - 8.4
+     - 30.0 or more
+     - 11.8
+   * - tt_cold
+     - 1.08
+     - 5
+     - 0.60
+     - 2.78
+     - -1.09
+     - 16.6
+     - 30.0 or more
+     - 15.9
+   * - tt_cold
+     - 1.32
+     - 5
+     - 0.79
+     - 3.74
+     - -2.04
+     - 7.6
+     - 28.8
+     - 11.9
+   * - tt_hot
+     - 1.08
+     - 5
+     - 0.65
+     - 2.28
+     - -0.98
+     - 23.7
+     - 30.0 or more
+     - 13.7
+   * - tt_hot
+     - 1.32
+     - 5
+     - 0.80
+     - 3.17
+     - -1.20
+     - 11.7
+     - 30.0 or more
+     - 10.8
+   * - ss_cold
+     - 1.08
+     - 5
+     - 0.66
+     - 2.58
+     - -0.83
+     - 19.2
+     - 30.0 or more
+     - 19.5
+   * - ss_cold
+     - 1.32
+     - 5
+     - 0.84
+     - 3.77
+     - -1.72
+     - 8.2
+     - 30.0 or more
+     - 13.5
+   * - ss_hot
+     - 1.08
+     - 20
+     - 0.68
+     - 2.11
+     - -0.62
+     - 27.5
+     - 30.0 or more
+     - 17.6
+   * - ss_hot
+     - 1.32
+     - 20
+     - 0.79
+     - 3.12
+     - -0.94
+     - 12.9
+     - 30.0 or more
+     - 13.5
+   * - ff_cold
+     - 1.08
+     - 20
+     - 0.43
+     - 2.91
+     - -1.75
+     - 16.2
+     - 30.0 or more
+     - 12.0
+   * - ff_cold
+     - 1.32
+     - 20
+     - 0.47
+     - 3.98
+     - -1.89
+     - 8.7
+     - 19.1
+     - 9.7
+   * - ff_hot
+     - 1.08
+     - 20
+     - 0.51
+     - 2.41
+     - -1.47
+     - 21.5
+     - 30.0 or more
+     - 10.4
+   * - ff_hot
+     - 1.32
+     - 20
+     - 0.58
+     - 3.10
+     - -1.43
+     - 12.6
+     - 30.0 or more
+     - 8.1
+   * - sf_cold
+     - 1.08
+     - 20
+     - 0.10
+     - 2.54
+     - -1.55
+     - 22.2
+     - 30.0 or more
+     - 9.3
+   * - sf_cold
+     - 1.32
+     - 20
+     - 0.26
+     - 3.89
+     - -1.84
+     - 11.0
+     - 30.0 or more
+     - 8.1
+   * - sf_hot
+     - 1.08
+     - 20
+     - 0.32
+     - 2.05
+     - -1.33
+     - 29.2
+     - 30.0 or more
+     - 6.9
+   * - sf_hot
+     - 1.32
+     - 20
+     - 0.37
+     - 3.14
+     - -1.37
+     - 16.3
+     - 30.0 or more
+     - 6.5
+   * - fs_cold
+     - 1.08
+     - 20
+     - 1.06
+     - 2.96
+     - -1.10
+     - 11.4
+     - 30.0 or more
+     - 22.0
+   * - fs_cold
+     - 1.32
+     - 20
+     - 1.40
+     - 3.93
+     - -2.02
+     - 4.4
+     - 29.6
+     - 14.9
+   * - fs_hot
+     - 1.08
+     - 5
+     - 0.98
+     - 2.41
+     - -0.68
+     - 18.3
+     - 30.0 or more
+     - 20.5
+   * - fs_hot
+     - 1.32
+     - 5
+     - 1.19
+     - 3.16
+     - -1.22
+     - 8.1
+     - 30.0 or more
+     - 15.9
+
+Over every corner and both supplies the window is SB at most 4.4 ps early (fs_cold, 1.32 V) to 19.1 ps late (ff_cold, 1.32 V). The decode's pin skew lies outside that common window at fs_cold and fs_hot at 1.08 V (22.0 ps and 20.5 ps late), where those corners' own windows reach past 30 ps, so ``study/control.py`` holds each pair to the window of its own corner and supply. Every pair is then inside with at least 8.0 ps to spare. Five corners were swept at 5 ps steps and six at 20 ps. At typ, where both were run, the steps differed by at most 0.20 mV and the window's early end by 0.19 ps.
+
+Decode injection
+~~~~~~~~~~~~~~~~
+
+The decode_inj bench closes one extracted tchannel from the extracted select cell and nonoverlap, with 0.25 pF on every phase output, the rppd in the source path, 1 pF on OUT preset to the input and the other pairs of the select cell unloaded. EN rises in phase 2, the first CLK edge starts phase 1, and the channel opens at the second edge, 10 ns later. The step is read 5 ns after the channel's gates are off, at 0.1 V, 0.55 V and 1.0 V. The bench runs at 20 ps steps, which read 0.02 mV off 5 ps steps at typ and 1.08 V (0.151 mV against 0.131 mV) where 50 ps steps read 0.29 mV off.
+
+.. list-table:: decode_inj on the extracted cells
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - step at 0.1 V (mV)
+     - at 0.55 V (mV)
+     - at 1.0 V (mV)
+     - SB after S, opening (ps)
+     - SB after S, closing (ps)
+     - GOB after GO (ps)
+   * - typ
+     - 1.08
+     - 0.13
+     - 0.27
+     - 0.23
+     - 15.3
+     - 5.2
+     - 1.1
+   * - typ
+     - 1.32
+     - 0.08
+     - 0.35
+     - 0.26
+     - 11.8
+     - 4.3
+     - 1.5
+   * - tt_cold
+     - 1.08
+     - 0.00
+     - 0.27
+     - 0.34
+     - 15.9
+     - 7.2
+     - 1.1
+   * - tt_cold
+     - 1.32
+     - -0.37
+     - 0.29
+     - 0.37
+     - 11.9
+     - 5.5
+     - 3.6
+   * - tt_hot
+     - 1.08
+     - 0.25
+     - 0.27
+     - 0.17
+     - 13.7
+     - 5.2
+     - 1.9
+   * - tt_hot
+     - 1.32
+     - 0.15
+     - 0.34
+     - 0.28
+     - 10.8
+     - 4.5
+     - 5.9
+   * - ss_cold
+     - 1.08
+     - 0.02
+     - 0.28
+     - 0.30
+     - 19.5
+     - 8.2
+     - 0.7
+   * - ss_cold
+     - 1.32
+     - -0.26
+     - 0.36
+     - 0.32
+     - 13.5
+     - 5.7
+     - 5.0
+   * - ss_hot
+     - 1.08
+     - 0.25
+     - 0.27
+     - 0.17
+     - 17.6
+     - 5.7
+     - 2.3
+   * - ss_hot
+     - 1.32
+     - 0.15
+     - 0.38
+     - 0.29
+     - 13.5
+     - 4.2
+     - 7.5
+   * - ff_cold
+     - 1.08
+     - 0.01
+     - 0.25
+     - 0.22
+     - 12.0
+     - 6.7
+     - 1.7
+   * - ff_cold
+     - 1.32
+     - -0.20
+     - 0.24
+     - 0.19
+     - 9.7
+     - 4.9
+     - 3.4
+   * - ff_hot
+     - 1.08
+     - 0.25
+     - 0.25
+     - 0.10
+     - 10.4
+     - 6.6
+     - 2.3
+   * - ff_hot
+     - 1.32
+     - 0.26
+     - 0.35
+     - 0.24
+     - 8.1
+     - 5.4
+     - 5.2
+   * - sf_cold
+     - 1.08
+     - 0.03
+     - 0.29
+     - 0.32
+     - 9.3
+     - 12.8
+     - 2.9
+   * - sf_cold
+     - 1.32
+     - -0.31
+     - 0.33
+     - 0.44
+     - 8.1
+     - 7.9
+     - 1.3
+   * - sf_hot
+     - 1.08
+     - 0.28
+     - 0.29
+     - 0.19
+     - 6.9
+     - 11.2
+     - 2.0
+   * - sf_hot
+     - 1.32
+     - 0.19
+     - 0.40
+     - 0.36
+     - 6.5
+     - 9.3
+     - 4.8
+   * - fs_cold
+     - 1.08
+     - -0.03
+     - 0.24
+     - 0.31
+     - 22.0
+     - 1.6
+     - 2.2
+   * - fs_cold
+     - 1.32
+     - -0.54
+     - 0.22
+     - 0.28
+     - 14.9
+     - 2.2
+     - 4.1
+   * - fs_hot
+     - 1.08
+     - 0.21
+     - 0.24
+     - 0.12
+     - 20.5
+     - -0.2
+     - 4.0
+   * - fs_hot
+     - 1.32
+     - 0.18
+     - 0.31
+     - 0.16
+     - 15.9
+     - 0.8
+     - 3.0
+
+The largest step is -0.54 mV (fs_cold, 1.32 V, 0.1 V) against the 2 mV of the injection row, so ``lonbar:miss:control_skew`` is dropped. The injection row itself, on the extracted amux4 with its top-level routes, comes with amux4.
+
+A skew of the bench was read again from its written waveform: at typ and 1.08 V with the input at 0.1 V, linear interpolation of S0 and SB0 at half VDD gives 15.33 ps, against 15.32 ps printed by the bench.
+
+Decode skew
+~~~~~~~~~~~
+
+The decode_skew bench drives four extracted tchannels from the extracted select cell and nonoverlap, with 0.25 pF on every phase output, the inputs at 0.55 V through their rppd and 1 pF on OUT. CLK has 5 ns phases, and SEL steps in the middle of each phase 1, so each channel closes in a phase 1 of its own and every pair switches once each way. It prints the skew of every pair at the channel pins at both edges, and at the switch gates the gap from the series gates being off (nmos gate below 10 % and pmos gate above 90 % of VDD, the later) to the shunt gates starting (the earlier of the two crossings), and back. The run takes 20 ps steps, which moved the pin skew of decode_inj by 2.1 ps at typ against 5 ps steps. Each S pair is held to the window of its own corner and supply.
+
+.. list-table:: decode_skew on the extracted cells
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - SB after S, opening (ps)
+     - SB after S, closing (ps)
+     - HB after H (ps)
+     - smallest gap at the switch gates (ns)
+   * - typ
+     - 1.08
+     - 15.1 to 15.3
+     - 5.2 to 5.7
+     - -18.3 to -6.5
+     - 0.907
+   * - typ
+     - 1.32
+     - 11.4 to 12.0
+     - 4.2 to 4.3
+     - -14.2 to -5.0
+     - 0.619
+   * - tt_cold
+     - 1.08
+     - 15.8 to 16.0
+     - 6.6 to 7.2
+     - -17.7 to -7.5
+     - 0.866
+   * - tt_cold
+     - 1.32
+     - 11.7 to 11.9
+     - 5.0 to 5.5
+     - -12.1 to -5.6
+     - 0.564
+   * - tt_hot
+     - 1.08
+     - 13.4 to 13.7
+     - 4.9 to 5.3
+     - -15.9 to -7.0
+     - 0.957
+   * - tt_hot
+     - 1.32
+     - 10.8 to 10.9
+     - 4.4 to 4.5
+     - -12.5 to -5.2
+     - 0.689
+   * - ss_cold
+     - 1.08
+     - 19.2 to 19.5
+     - 8.1 to 8.3
+     - -20.9 to -8.8
+     - 1.100
+   * - ss_cold
+     - 1.32
+     - 13.1 to 13.5
+     - 5.6 to 5.7
+     - -15.2 to -7.0
+     - 0.682
+   * - ss_hot
+     - 1.08
+     - 17.3 to 17.6
+     - 5.4 to 5.8
+     - -18.6 to -6.8
+     - 1.204
+   * - ss_hot
+     - 1.32
+     - 13.3 to 13.5
+     - 4.0 to 4.2
+     - -15.6 to -5.7
+     - 0.828
+   * - ff_cold
+     - 1.08
+     - 11.9 to 12.1
+     - 6.3 to 6.7
+     - -13.3 to -7.1
+     - 0.677
+   * - ff_cold
+     - 1.32
+     - 9.7 to 9.8
+     - 4.9 to 5.3
+     - -11.3 to -5.8
+     - 0.460
+   * - ff_hot
+     - 1.08
+     - 10.3 to 10.5
+     - 6.4 to 6.6
+     - -11.2 to -7.7
+     - 0.768
+   * - ff_hot
+     - 1.32
+     - 8.0 to 8.1
+     - 5.3 to 5.4
+     - -9.3 to -6.5
+     - 0.569
+   * - sf_cold
+     - 1.08
+     - 9.1 to 9.3
+     - 11.6 to 12.8
+     - -13.5 to -10.7
+     - 0.823
+   * - sf_cold
+     - 1.32
+     - 8.1 to 8.2
+     - 7.5 to 7.9
+     - -10.4 to -8.2
+     - 0.545
+   * - sf_hot
+     - 1.08
+     - 6.8 to 6.9
+     - 11.2 to 11.6
+     - -13.0 to -7.9
+     - 0.915
+   * - sf_hot
+     - 1.32
+     - 6.5 to 6.5
+     - 9.0 to 9.3
+     - -8.9 to -7.3
+     - 0.660
+   * - fs_cold
+     - 1.08
+     - 21.7 to 22.0
+     - 1.6 to 1.7
+     - -22.6 to -2.9
+     - 0.910
+   * - fs_cold
+     - 1.32
+     - 14.9 to 15.9
+     - 1.5 to 2.2
+     - -16.4 to -3.0
+     - 0.589
+   * - fs_hot
+     - 1.08
+     - 20.3 to 20.5
+     - -0.4 to -0.2
+     - -21.8 to -1.2
+     - 1.005
+   * - fs_hot
+     - 1.32
+     - 15.7 to 15.9
+     - 0.6 to 0.8
+     - -16.8 to -2.3
+     - 0.717
+
+Every S pair lies inside the window of its own corner and supply. The smallest gap at the switch gates, from the series gates being off to the shunt gates starting and back, is 0.460 ns (ff_cold, 1.32 V). HB runs 1.2 ps to 22.6 ps ahead of H.
+
+EN and power-up
+~~~~~~~~~~~~~~~
+
+The decode_en bench drives the extracted select cell and nonoverlap, with 40 fF on every S and SB pin and 15 fF on every H and HB pin in place of the channels' first inverters and wiring. One run ramps VDD over 40 ns with CLK stopped and EN low, raises EN with CLK still stopped, runs CLK at 100 MHz while SEL steps through the four channels in the middle of phases, stops CLK just after the edge that starts phase 1 of channel 3 and takes EN low. Six short runs then take EN low 0 ns to 1 ns after PH1 passes 10 % of VDD with CLK running. A moment is the start of an interval in which S_k and H_k, or two channels' S, are above half of VDD, counted while VDD is above 0.3 V. The bench also checks that S3 reached VDD (s3_frac).
+
+.. list-table:: decode_en on the extracted cells
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - moments in the sequence
+     - moments after EN falls 0 to 1 ns into phase 1
+     - S3 high over VDD
+   * - typ
+     - 1.08
+     - 0
+     - 0 0 0 0 0 0
+     - 1.009
+   * - typ
+     - 1.32
+     - 0
+     - 0 0 0 0 0 0
+     - 1.009
+   * - tt_cold
+     - 1.08
+     - 0
+     - 0 0 0 0 0 0
+     - 1.013
+   * - tt_cold
+     - 1.32
+     - 0
+     - 0 0 0 0 0 0
+     - 1.011
+   * - tt_hot
+     - 1.08
+     - 0
+     - 0 0 0 0 0 0
+     - 1.008
+   * - tt_hot
+     - 1.32
+     - 0
+     - 0 0 0 0 0 0
+     - 1.007
+   * - ss_cold
+     - 1.08
+     - 0
+     - 0 0 0 0 0 0
+     - 1.016
+   * - ss_cold
+     - 1.32
+     - 0
+     - 0 0 0 0 0 0
+     - 1.011
+   * - ss_hot
+     - 1.08
+     - 0
+     - 0 0 0 0 0 0
+     - 1.010
+   * - ss_hot
+     - 1.32
+     - 0
+     - 0 0 0 0 0 0
+     - 1.007
+   * - ff_cold
+     - 1.08
+     - 0
+     - 0 0 0 0 0 0
+     - 1.004
+   * - ff_cold
+     - 1.32
+     - 0
+     - 0 0 0 0 0 0
+     - 1.010
+   * - ff_hot
+     - 1.08
+     - 0
+     - 0 0 0 0 0 0
+     - 1.007
+   * - ff_hot
+     - 1.32
+     - 0
+     - 0 0 0 0 0 0
+     - 1.006
+   * - sf_cold
+     - 1.08
+     - 0
+     - 0 0 0 0 0 0
+     - 1.009
+   * - sf_cold
+     - 1.32
+     - 0
+     - 0 0 0 0 0 0
+     - 1.010
+   * - sf_hot
+     - 1.08
+     - 0
+     - 0 0 0 0 0 0
+     - 1.005
+   * - sf_hot
+     - 1.32
+     - 0
+     - 0 0 0 0 0 0
+     - 1.005
+   * - fs_cold
+     - 1.08
+     - 0
+     - 0 0 0 0 0 0
+     - 1.012
+   * - fs_cold
+     - 1.32
+     - 0
+     - 0 0 0 0 0 0
+     - 1.009
+   * - fs_hot
+     - 1.08
+     - 0
+     - 0 0 0 0 0 0
+     - 1.006
+   * - fs_hot
+     - 1.32
+     - 0
+     - 0 0 0 0 0 0
+     - 1.007
+
+No moment was counted at any corner or supply, and S3 reached VDD in every run, so channel 3 closed in the phase after SEL3 was latched.
+
+VCM reference
+-------------
+
+vcm_ref (``blocks.vcm_ref()``) is a divider of two equal halves of eight straight rhigh segments (w 1 um, l 10 um) in series, joined by Metal1 and enclosed by a P+ substrate ring, with three 75 by 75 um cmim pieces from VCM to VSS. Each piece holds the 5625 um2 that MIM.g allows a device, so the decoupling is 25.3 pF at typ and 22.8 pF at cap bcs by the kit's area and perimeter terms. The halves are not interleaved, so a gradient across the 31 um divider moves VCM.
+
+The vcm_ref bench loads the extracted vcm_ref with four extracted tchannels whose inputs sit at 0.1 V and 1.0 V in turn and which close for 0.5 us of every 1 us with ideal edges, the shunt 1 ns after the series switches. It prints VCM against VDD/2 at the operating point, the source resistance (1 uA into a second copy), the largest droop over the four openings, the residual just before each next opening, and the time that an unloaded third copy takes after a 1 us supply ramp to settle within 1 mV.
+
+.. list-table:: vcm_ref on the extracted cells
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - VCM - VDD/2 (mV)
+     - source (kOhm)
+     - droop (mV)
+     - residual (mV)
+     - settling (us)
+   * - typ
+     - 1.08
+     - -0.031
+     - 59.8
+     - 7.77
+     - 5.78
+     - 9.1
+   * - typ
+     - 1.32
+     - -0.031
+     - 59.8
+     - 10.78
+     - 8.02
+     - 9.4
+   * - tt_cold
+     - 1.08
+     - 0.002
+     - 69.5
+     - 7.66
+     - 5.96
+     - 10.6
+   * - tt_cold
+     - 1.32
+     - 0.005
+     - 69.5
+     - 10.65
+     - 8.26
+     - 11.0
+   * - tt_hot
+     - 1.08
+     - 0.402
+     - 47.1
+     - 8.29
+     - 6.05
+     - 7.1
+   * - tt_hot
+     - 1.32
+     - 0.067
+     - 47.4
+     - 11.20
+     - 8.05
+     - 7.4
+   * - ss_cold
+     - 1.08
+     - 0.000
+     - 86.7
+     - 6.66
+     - 5.54
+     - 14.8
+   * - ss_cold
+     - 1.32
+     - -0.002
+     - 86.7
+     - 9.20
+     - 7.64
+     - 15.3
+   * - ss_hot
+     - 1.08
+     - 3.025
+     - 56.2
+     - 7.53
+     - 5.82
+     - 9.9
+   * - ss_hot
+     - 1.32
+     - 3.463
+     - 55.8
+     - 10.10
+     - 7.76
+     - 10.3
+   * - ff_cold
+     - 1.08
+     - 0.010
+     - 52.3
+     - 9.45
+     - 6.52
+     - 7.1
+   * - ff_cold
+     - 1.32
+     - 0.037
+     - 52.3
+     - 12.10
+     - 8.35
+     - 7.3
+   * - ff_hot
+     - 1.08
+     - -4.498
+     - 40.3
+     - 9.91
+     - 5.99
+     - 4.7
+   * - ff_hot
+     - 1.32
+     - -6.381
+     - 42.1
+     - 12.02
+     - 7.74
+     - 4.9
+   * - sf_cold
+     - 1.08
+     - -0.015
+     - 69.6
+     - 8.16
+     - 6.34
+     - 10.6
+   * - sf_cold
+     - 1.32
+     - -0.040
+     - 69.6
+     - 10.52
+     - 8.16
+     - 11.0
+   * - sf_hot
+     - 1.08
+     - 2.747
+     - 44.8
+     - 8.31
+     - 5.91
+     - 7.1
+   * - sf_hot
+     - 1.32
+     - 2.144
+     - 45.4
+     - 11.27
+     - 7.94
+     - 7.4
+   * - fs_cold
+     - 1.08
+     - 0.021
+     - 69.5
+     - 7.85
+     - 6.09
+     - 10.6
+   * - fs_cold
+     - 1.32
+     - 0.058
+     - 69.5
+     - 10.68
+     - 8.28
+     - 11.0
+   * - fs_hot
+     - 1.08
+     - -2.786
+     - 50.3
+     - 8.16
+     - 6.16
+     - 7.1
+   * - fs_hot
+     - 1.32
+     - -3.182
+     - 50.7
+     - 11.02
+     - 8.12
+     - 7.4
+
+The source resistance is at most 86.7 kOhm (ss_cold, res wcs and -40 C) against 100 kOhm. VCM stays within 0.05 mV of VDD/2 at the cold corners and moves by up to -6.4 mV at ff_hot and 1.32 V, where the four channels' junctions leak into it through the divider. Each shunt closing takes VCM down or up by at most 12.1 mV (ff_cold, 1.32 V), and with a time constant of about 2 us at ss_cold it recovers only to within 8.3 mV before the next opening 0.5 us later. No channel figure depends on VCM to that precision: the clamp only has to keep both devices of the open output-side tgate reverse biased. From a 1 us supply ramp VCM settles within 1 mV in 4.7 us (ff_hot) to 15.3 us (ss_cold, 1.32 V).
+
+Bench cost
+----------
+
+Each amux4 bench was costed before the block is assembled, by one timed run of its shape on a stand-in of four extracted tchannels behind the pad's rppd, the extracted select cell and the extracted nonoverlap with 0.25 pF on every phase output (``study/bench_cost.py``, typ at 1.08 V, CPU time of the ngspice process). The machine ran about as many other ngspice runs as it has cores while these were timed, so the figures are upper bounds. The shapes are:
+
+- ron: a DC sweep of IN0 from 0.1 V to 1.0 V in 10 mV steps, with 10 uA drawn from and then driven into OUT. The row takes every channel in turn, so a run costs four of these.
+- iso: EN low, one AC point at 1 MHz for each channel at 0.1 V, 0.55 V and 1.0 V (twelve operating points).
+- gap: one settling period and one period for each channel at 5 ns phases, SEL stepping in phase 1 (54 ns).
+- inj: all twelve closings in one transient, each level on channels 0 to 3 in turn with the other inputs at 0.55 V, 7 ns phases and OUT preset to the first level (170 ns).
+
+Two cuts were measured against the full form on one corner. ngspice's KLU solver gave the same step and edges as its default solver on decode_inj (0.1309 mV in both, typ, 1.08 V, 0.1 V) and the same ron and iso figures, in 6.4 times (ron), 8.4 times (iso), 2.9 times (inj, the same OUT at the end) and about 1.9 times (decode_inj) less time, though the machine was less loaded in the KLU runs of ron and iso. Steps of 20 ps in place of 5 ps read the decode_inj step 0.02 mV off (0.131 mV against 0.151 mV) and the pin skew 2.1 ps off, in 2.9 times less time, where 50 ps steps read 0.29 mV off. KLU is in every control bench except vcm_ref, whose operating point failed gmin and source stepping with it at tt_cold, and 20 ps steps are in decode_inj, decode_skew and the later skew_sweep runs. The costs below are with both.
+
+.. list-table:: Bench cost against the CI budget (core-seconds)
+   :header-rows: 1
+
+   * - bench
+     - runs in CI
+     - count
+     - per run, measured
+     - total
+     - ceiling per row or fault run
+     - ceiling per yield run
+   * - ron
+     - ron 11, ron_yield 440, ron_yield_1v0 440, halved_switch_nmos 11
+     - 902
+     - 112 (4 x the shape (one channel, 91 points each way))
+     - 100,663
+     - 40
+     - 4.5
+   * - gap
+     - gap 22, gap_yield 440, gap_yield_1v0 440
+     - 902
+     - 217 (the shape)
+     - 195,373
+     - 60
+     - 4.5
+   * - iso
+     - isolation 22
+     - 22
+     - 58 (the shape)
+     - 1,269
+     - 60
+     - no yield runs
+   * - inj
+     - injection 22, deleted_dummies 22
+     - 44
+     - 822 (the shape)
+     - 36,190
+     - 180
+     - no yield runs
+   * - leak
+     - off_leakage 10 (hot corners, both supplies)
+     - 10
+     - not timed (DC, about eight operating points)
+     - 
+     - 30
+     - no yield runs
+   * - scres
+     - sc_resistor 11
+     - 11
+     - not timed (needs the arrays and sc_switch)
+     - 
+     - 250
+     - no yield runs
+
+The budget of the plan gives the amux4 rows about 10,000, the faults that run a row again about 6,000 and the yield rows about 8,000 core-seconds. The ceilings above meet those shares: 11 x 40 + 22 x 60 + 22 x 60 + 22 x 180 + 10 x 30 + 11 x 250 = 10,090 for the rows, 22 x 180 + 11 x 40 = 4,400 for the two faults, and 1,760 yield runs at 4.5 each for 7,920.
+
+The measured shapes do not fit. With KLU and 20 ps steps a Ron run costs about 112 and a gap run 217 core-seconds, 25 to 48 times the 4.5 that the yield rows allow. Of the rows only iso fits its ceiling, and the 44 injection runs alone (36,000) take more than the whole CI. The cuts that remain open to us, each structural:
+
+- Ron on a grid of 50 mV with 10 mV steps only around the peak (about 28 points in place of 91, by count 3.2 times less), and both directions in one sweep of the current source.
+- The gap run at the shortest phases that still outlast the chain, and its step grown where no gate switches.
+- The injection run with phase 1 only as long as the channel needs to settle from the level before it, which the table of decode_inj shows is well under 7 ns once OUT starts at the level.
+- The yield runs of Ron and gap on one channel each, if the mismatch of the other channels is shown not to move the figure (this needs a study of its own).
+
+Even with the first two the yield rows stay about ten times over. The shortfall stands as ``lonbar:miss:ci_budget`` until amux4 is assembled and its benches are timed on the real block. Corners, samples, levels and channels are not cut.
+
+The stand-in's DC sweep did not hold phase 1: .nodeset on every latch net of nonoverlap and select still gave an operating point in phase 2 with every channel open (the printed 126 kOhm is the open channel), so the ron figure is the cost of the shape only. The ron bench of amux4 needs another way to hold the state with CLK stopped.
+
 Supply range
 ------------
 

@@ -54,9 +54,10 @@ class Sheet:
         self.two_pin("sg13g2_pr/rppd.sym", name, x, y, plus, minus,
                      f"w={w}\nl={l}\nmodel=rppd\nbody=0\nspiceprefix=X\nb=0\nm=1")
 
-    def code(self, text):
+    def code(self, text, klu=True):
         # KLU gave the same step and edges as the default solver on decode_inj at typ in half the time.
-        text = ".option klu\n" + text
+        if klu:
+            text = ".option klu\n" + text
         self.lines.append(f'C {{devices/code_shown.sym}} 0 -1400 0 0 {{name=NGSPICE only_toplevel=true\n'
                           f'value="{escape(text)}"}}')
 
@@ -408,7 +409,8 @@ def vcm_ref_bench():
              "meas tran t_settle when up_error = 1m fall=last",
              "let settle_us = (t_settle - 1u) * 1e6",
              "print vcm_error_mv vcm_ratio source_kohm droop_mv residual_mv settle_us", ".endc"]
-    sheet.code("\n".join(body))
+    # With KLU the operating point of this deck failed gmin and source stepping at tt_cold.
+    sheet.code("\n".join(body), klu=False)
     return sheet.text()
 
 

@@ -222,8 +222,7 @@ value="pwl(0 0 1u \{vdd\})" savecurrent=false
 C {devices/lab_pin.sym} -580 870 0 0 {name=l102 sig_type=std_logic lab=vup}
 C {devices/gnd.sym} -580 930 0 0 {name=l103 lab=0}
 C {devices/code_shown.sym} 0 -1400 0 0 {name=NGSPICE only_toplevel=true
-value=".option klu
-* 1 uA INTO A THIRD COPY GIVES THE SOURCE RESISTANCE
+value="* 1 uA INTO A THIRD COPY GIVES THE SOURCE RESISTANCE
 Irs 0 vcmrs 1u
 .control
 tran 2n 24u 0 20n
