@@ -97,6 +97,16 @@ def channel(sheet, name, x, y, k, pad, out, mid):
 # CLK rises at 1 ns and 11 ns, so phase 1 lasts about 8 ns from the first closing gate. OUT starts at the
 # level, and only the middle node's jump at closing settles through about 1.7 kOhm and 1 pF. A 20 ps
 # step read 0.02 mV off 5 ps at typ and 0.1 V, and 50 ps 0.29 mV off.
+# The step 5 ns after the series gates are off, the later of the nmos gates below 10 % and the pmos above 90 %
+READ = """meas tran t_go find time when v(xchannel.go) = lo fall=last
+meas tran t_gob find time when v(xchannel.gob) = hi rise=last
+meas tran t_gi find time when v(xchannel.gi) = lo fall=last
+meas tran t_gib find time when v(xchannel.gib) = hi rise=last
+let t_off = max(max(t_go, t_gob), max(t_gi, t_gib))
+meas tran v_read find v(out) at=t_off+5n
+let step = (v_read - {level}) * 1000
+set step_{tag}_mv = $&step
+"""
 INJ_LEVEL = """
 * CHANNEL 0 CLOSED IN THE FIRST PHASE 1, OPENED AT THE SECOND CLK EDGE, READ 5 NS AFTER ITS GATES ARE OFF
 alterparam level = {level}
@@ -109,15 +119,7 @@ meas tran t_s find time when v(s0) = half fall=last
 meas tran t_sb find time when v(sb0) = half rise=last
 meas tran t_sr find time when v(s0) = half rise=last
 meas tran t_sbf find time when v(sb0) = half fall=last
-meas tran t_go find time when v(xchannel.go) = lo fall=last
-meas tran t_gob find time when v(xchannel.gob) = hi rise=last
-meas tran t_gi find time when v(xchannel.gi) = lo fall=last
-meas tran t_gib find time when v(xchannel.gib) = hi rise=last
-let t_off = max(max(t_go, t_gob), max(t_gi, t_gib))
-meas tran v_read find v(out) at=t_off+5n
-let step = (v_read - {level}) * 1000
-set step_{tag}_mv = $&step
-let skew = (t_sb - t_s) * 1e12
+{read}let skew = (t_sb - t_s) * 1e12
 set skew_open_{tag}_ps = $&skew
 let skew = (t_sbf - t_sr) * 1e12
 set skew_close_{tag}_ps = $&skew
@@ -163,7 +165,7 @@ def decode_inj():
     # OUT starts at the level, so each run settles only the middle node's jump at closing.
     body = [".param level=0.1", "Vsrc src 0 {level}", ".ic v(out)={level}", ".control"]
     for tag, level in levels:
-        body.append(INJ_LEVEL.format(level=level, tag=tag))
+        body.append(INJ_LEVEL.replace("{read}", READ).format(level=level, tag=tag))
     body += [INJ_TAIL, ".endc"]
     sheet.code("\n".join(body))
     return sheet.text()
@@ -181,15 +183,7 @@ reset
 tran 20p 7n
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
-meas tran t_go find time when v(xchannel.go) = lo fall=last
-meas tran t_gob find time when v(xchannel.gob) = hi rise=last
-meas tran t_gi find time when v(xchannel.gi) = lo fall=last
-meas tran t_gib find time when v(xchannel.gib) = hi rise=last
-let t_off = max(max(t_go, t_gob), max(t_gi, t_gib))
-meas tran v_read find v(out) at=t_off+5n
-let step = (v_read - {level}) * 1000
-set step_{tag}_mv = $&step
-"""
+{read}"""
 
 
 def skew_tag(level_tag, skew):
@@ -212,7 +206,7 @@ def skew_sweep():
     for level_tag, level in (("0p1", 0.1), ("0p55", 0.55), ("1p0", 1.0)):
         for skew in SKEWS_PS:
             tag = skew_tag(level_tag, skew)
-            body.append(SWEEP_RUN.format(level=level, skew=skew, tag=tag))
+            body.append(SWEEP_RUN.replace("{read}", READ).format(level=level, skew=skew, tag=tag))
             names.append(f"step_{tag}_mv")
     body += [f"let {name} = ${name}" for name in names]
     for start in range(0, len(names), 7):
