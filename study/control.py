@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ("decode_inj", "skew_sweep", "decode_skew", "decode_en", "vcm_ref")
 VDDS = (1.08, 1.32)
 STEP_MV = 2.0             # injection limit
+GAP_NS = 0.3              # gap limit
 LEVELS = ("0p1", "0p55", "1p0")
 LINE = re.compile(r"^(\w+) (\w+) vdd=([\d.]+): (.*)$")
 FIGURE = re.compile(r"^(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)$", re.I)
@@ -186,7 +187,7 @@ def main(argv=None):
                     failed.append(f"decode_en {corner} {vdd}: {figures['moments_total']:g} moments")
                 if bench == "vcm_ref" and figures["source_kohm"] > 100:
                     failed.append(f"vcm_ref {corner} {vdd}: {figures['source_kohm']} kOhm")
-                if bench == "decode_skew" and figures["gap_min_ns"] <= 0:
+                if bench == "decode_skew" and figures["gap_min_ns"] < GAP_NS:
                     failed.append(f"decode_skew {corner} {vdd}: gap {figures['gap_min_ns']} ns")
         print(f"wrote {out / (bench + '.csv')}")
         if bench == "skew_sweep":

@@ -14,8 +14,8 @@ PORTS = (("SEL1", "SEL0", "EN", "PH1", "PH2", "PH2B")
 LOGIC = Size(2.0, 4.0)
 # Each pair is one NAND2 node split into its two outputs, the true output one inverter from it and the
 # complement two, and a cross-coupled inverter pair across the outputs that pulls their edges together.
-# In a pre-layout trial on the extracted tchannel (doc/amux4.rst, control) this left the complement
-# 3.5 to 18 ps late at the pins over seven corners and both supplies, inside the channel's window.
+# In a pre-layout trial on the extracted tchannel (amux4 notes, section Pair structure) this left the
+# complement 3.5 to 18 ps late at the pins over seven corners and both supplies, inside the channel's window.
 DRIVER = Size(8.0, 16.0)
 SPLIT = Size(4.0, 8.0)
 CROSS = Size(4.0, 8.0)
