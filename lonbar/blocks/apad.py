@@ -5,7 +5,8 @@ from dataclasses import dataclass
 from .. import pdk
 from ..cell import Drawn, Ringed
 from ..draw import Box, Canvas
-from ..mos import CNT, CNT_ACT_ENC, CNT_SPACE, M1_ENDCAP, draw_mos, spice_line
+from ..mos import CNT, CNT_ACT_ENC, CNT_SPACE, draw_mos, spice_line
+from ..prims.polyres import PolyRes, draw_poly_resistor
 from ..prims.ring import RING_WIDTH, draw_ring
 
 PORTS = ("PAD", "CORE", "VDD", "VSS")
@@ -40,6 +41,7 @@ RPPD_POLY_CONT = 0.07     # Cnt.d
 RPPD_PSD = 0.18           # Rppd.b
 RPPD_EXTB = 0.18          # Rppd.d
 RPPD_SAL_SIDE = 0.20      # Sal.c
+RPPD_KIND = PolyRes(RPPD_SAL_CONT, RPPD_POLY_CONT, RPPD_SAL_SIDE, (("pSD", RPPD_PSD),), RPPD_EXTB)
 
 # WIRING
 RAIL = 3.0                # Metal2 supply rails along the core edge
@@ -133,22 +135,6 @@ def _diode(canvas, kind, x, y, size):
     return ring, area
 
 
-def _rppd(canvas, x, y, w, l):
-    """A straight rppd with its body from (x, y) to (x + w, y + l); returns the two heads' Metal1."""
-    head = round(RPPD_SAL_CONT + CNT + RPPD_POLY_CONT, 6)
-    poly = canvas.box("GatPoly", x, round(y - head, 6), round(x + w, 6), round(y + l + head, 6))
-    canvas.box("PolyRes", x, y, round(x + w, 6), round(y + l, 6))
-    canvas.box("SalBlock", round(x - RPPD_SAL_SIDE, 6), y, round(x + w + RPPD_SAL_SIDE, 6), round(y + l, 6))
-    canvas.rect("pSD", poly.grown(RPPD_PSD))
-    canvas.rect("EXTBlock", poly.grown(RPPD_EXTB))
-    heads = []
-    for y1 in (round(y - RPPD_SAL_CONT - CNT, 6), round(y + l + RPPD_SAL_CONT, 6)):
-        row = Box(round(x + RPPD_POLY_CONT, 6), y1, round(x + w - RPPD_POLY_CONT, 6), round(y1 + CNT, 6))
-        canvas.cuts("Cont", CNT, CNT_SPACE, row)
-        heads.append(canvas.rect("Metal1", row.grown(M1_ENDCAP)))
-    return heads
-
-
 def apad(size=PadSize(), name="apad", layout=None, kit=pdk.DEFAULT_KIT):
     check_size(size)
     canvas = Canvas.new(name, layout, kit)
@@ -184,7 +170,7 @@ def apad(size=PadSize(), name="apad", layout=None, kit=pdk.DEFAULT_KIT):
     # RPPD
     x_res = pdk.snap(width / 2 - size.rppd_w / 2)
     y_res = round(mos_ring.outer.y2 + ROW_SPACE + 1.0, 6)
-    core_head, pad_head = _rppd(canvas, x_res, y_res, size.rppd_w, size.rppd_l)
+    core_head, pad_head = draw_poly_resistor(canvas, RPPD_KIND, x_res, y_res, size.rppd_w, size.rppd_l)
 
     # CORE
     bus_y = round(mos_ring.outer.y2 + 0.8, 6)

@@ -5,9 +5,10 @@ import klayout.db as kdb
 from .. import pdk
 from ..cell import Drawn
 from ..draw import Box, Canvas
-from ..mos import CNT, CNT_SPACE, M1_ENDCAP
+from ..mos import CNT
 from ..prims.cap_ratio import (GAP as MIM_GAP, MIM_MAX_AREA, PLATE_INSET, VIA_TM1_ENC, Piece, dbu,
                                top_plate)
+from ..prims.polyres import PolyRes, draw_poly_resistor
 from ..prims.ring import RING_WIDTH, draw_ring
 
 PORTS = ("VCM", "VDD", "VSS")
@@ -32,6 +33,8 @@ RHIGH_POLY_CONT = 0.07    # Cnt.d
 RHIGH_IMPLANT = 0.18      # Rhi.c, pSD and nSD drawn identical for Rhi.b
 RHIGH_EXTB = 0.18         # Rhi.e
 RHIGH_SAL_SIDE = 0.20     # Sal.c
+RHIGH_KIND = PolyRes(RHIGH_SAL_CONT, RHIGH_POLY_CONT, RHIGH_SAL_SIDE, (("pSD", RHIGH_IMPLANT), ("nSD", RHIGH_IMPLANT)),
+                     RHIGH_EXTB)
 PLATE_MARGIN = 2.0        # Metal5 beyond the MIM (MIM.c 0.6)
 
 # LAYOUT
@@ -116,23 +119,6 @@ def spice(name="vcm_ref", segments=SEGMENTS, rhigh_w=RHIGH_W, rhigh_l=RHIGH_L, p
     return "\n".join(lines) + "\n"
 
 
-def _rhigh(canvas, x, y, w, l):
-    """A straight rhigh with its body from (x, y) to (x + w, y + l); returns the two heads' Metal1, lower first."""
-    head = round(RHIGH_SAL_CONT + CNT + RHIGH_POLY_CONT, 6)
-    poly = canvas.box("GatPoly", x, round(y - head, 6), round(x + w, 6), round(y + l + head, 6))
-    canvas.box("PolyRes", x, y, round(x + w, 6), round(y + l, 6))
-    canvas.box("SalBlock", round(x - RHIGH_SAL_SIDE, 6), y, round(x + w + RHIGH_SAL_SIDE, 6), round(y + l, 6))
-    canvas.rect("pSD", poly.grown(RHIGH_IMPLANT))
-    canvas.rect("nSD", poly.grown(RHIGH_IMPLANT))
-    canvas.rect("EXTBlock", poly.grown(RHIGH_EXTB))
-    heads = []
-    for y1 in (round(y - RHIGH_SAL_CONT - CNT, 6), round(y + l + RHIGH_SAL_CONT, 6)):
-        row = Box(round(x + RHIGH_POLY_CONT, 6), y1, round(x + w - RHIGH_POLY_CONT, 6), round(y1 + CNT, 6))
-        canvas.cuts("Cont", CNT, CNT_SPACE, row)
-        heads.append(canvas.rect("Metal1", row.grown(M1_ENDCAP)))
-    return heads
-
-
 def _drop(canvas, head, cx):
     """Metal1 below a bottom head with a Via1 pair; returns the Metal2 over the vias."""
     canvas.box("Metal1", round(cx - 0.35, 6), round(head.y1 - PAD_DROP, 6), round(cx + 0.35, 6), head.y2)
@@ -154,7 +140,7 @@ def vcm_ref(name="vcm_ref", layout=None, kit=pdk.DEFAULT_KIT, segments=SEGMENTS,
     # Half A takes the left strips and half B the right, mirrored, so both see the same ends.
     pitch = _pitch(rhigh_w)
     strips = 2 * segments
-    heads = [_rhigh(canvas, round(k * pitch, 6), 0.0, rhigh_w, rhigh_l) for k in range(strips)]
+    heads = [draw_poly_resistor(canvas, RHIGH_KIND, round(k * pitch, 6), 0.0, rhigh_w, rhigh_l) for k in range(strips)]
     for k in range(strips - 1):
         which = 1 if k % 2 == 0 else 0
         left, right = heads[k][which], heads[k + 1][which]
