@@ -136,7 +136,7 @@ class Canvas:
         nx = max(0, int(math.floor((box.width - size) / pitch + 1e-9)) + 1) if box.width >= size - 1e-9 else 0
         ny = max(0, int(math.floor((box.height - size) / pitch + 1e-9)) + 1) if box.height >= size - 1e-9 else 0
         if nx == 0 or ny == 0:
-            raise GridError(f"no {cut} fits in {box.width} x {box.height} um")
+            raise GridError(f"no {cut} fits in {box.width:g} x {box.height:g} um")
         span_x = nx * size + (nx - 1) * space
         span_y = ny * size + (ny - 1) * space
         x0 = pdk.snap(box.cx - span_x / 2)

@@ -34,6 +34,13 @@ BAR_GAP = GAT_ENDCAP                                # diffusion edge to the poly
 TIE_HEIGHT = CNT + 2 * CNT_ACT_ENC
 MIN_FINGER = CNT + 2 * CNT_ACT_ENC                  # a finger must hold a contact
 
+# GENERATOR LIMITS
+# A unit slip (1e6 for 1e-6, nm for um) must be refused before anything is drawn. The largest device of
+# amux4 is the 120 um, 30-finger pmos of the channel's input side.
+MAX_FINGERS = 100         # fingers of one device
+MAX_WIDTH = 500.0         # total width of one device, um
+MAX_L = 10.0              # gate length, um
+
 MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 
 
@@ -58,21 +65,32 @@ def mos_length(l, nf):
     return round(2 * SD_END + nf * l + (nf - 1) * SD_MID, 6)
 
 
-def check_size(kind, w, l, nf):
+def check_size(kind, w, l, nf, device=None):
+    """Finger width of a device, after refusing any size the generator cannot draw."""
+    where = f"{device}: " if device else ""
     if kind not in MODELS:
-        raise ValueError(f"device kind {kind!r} is not 'n' or 'p'")
+        raise ValueError(f"{where}device kind {kind!r} is not 'n' or 'p'")
     for name, value in (("w", w), ("l", l)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"{name} = {value!r} is not a finite number of um")
+            raise ValueError(f"{where}{name} = {value!r} is not a finite number of um")
     if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
-        raise ValueError(f"finger count {nf!r} must be a whole number of at least 1")
+        raise ValueError(f"{where}finger count {nf!r} must be a whole number of at least 1")
+
+    # largest sizes first, so that a unit slip is named as one
+    if w > MAX_WIDTH + 1e-9:
+        raise ValueError(f"{where}w = {w:g} um is above the largest device width, {MAX_WIDTH:g} um")
+    if nf > MAX_FINGERS:
+        raise ValueError(f"{where}{nf} fingers are above the largest finger count, {MAX_FINGERS} per device")
+    if l > MAX_L + 1e-9:
+        raise ValueError(f"{where}l = {l:g} um is above the largest gate length, {MAX_L:g} um")
+
     if l < GAT_MIN_L - 1e-9 or not pdk.on_grid(l):
-        raise GridError(f"l = {l} um must be at least {GAT_MIN_L} um (Gat.a1) and on the 5 nm grid")
+        raise GridError(f"{where}l = {l:g} um must be at least {pdk.um(GAT_MIN_L)} um (Gat.a1) and on the 5 nm grid")
     finger = w / nf
     if finger < MIN_FINGER - 1e-9:
-        raise GridError(f"finger width {finger:.3f} um is below {MIN_FINGER} um, which a contact needs")
+        raise GridError(f"{where}finger width {finger:.3f} um is below {pdk.um(MIN_FINGER)} um, which a contact needs")
     if not pdk.on_grid(finger):
-        raise GridError(f"finger width {w}/{nf} um is off the 5 nm grid")
+        raise GridError(f"{where}finger width {w:g}/{nf} um is off the 5 nm grid")
     return round(finger, 6)
 
 
@@ -121,7 +139,8 @@ def draw_mos(canvas, kind, w, l, nf, x, y, gate_side="bottom", well=True, stagge
         column_y1, column_y2 = round(y + CNT_ACT_ENC, 6), round(y + finger - CNT_ACT_ENC, 6)
         if stagger is not None:
             if stagger < CNT - 1e-9 or stagger > column_y2 - column_y1 + 1e-9 or not pdk.on_grid(stagger):
-                raise GridError(f"stagger {stagger} um must hold a contact ({CNT} um), fit the finger and lie on the grid")
+                raise GridError(f"stagger {stagger:g} um must hold a contact ({pdk.um(CNT)} um), fit the finger "
+                                "and lie on the grid")
             if index % 2 == 0:
                 column_y1 = round(column_y2 - stagger, 6)
             else:

@@ -78,3 +78,11 @@ def snap(value_um):
 
 def snap_up(value_um):
     return round(math.ceil(value_um / GRID_UM - 1e-9) * GRID_UM, 6)
+
+
+def um(value_um):
+    """A length as the layout rules print it: two decimals, three on a 5 nm step (0.30, 0.205)."""
+    hundredths = value_um * 100
+    if math.isclose(hundredths, round(hundredths), abs_tol=1e-6):
+        return f"{value_um:.2f}"
+    return f"{value_um:.3f}"

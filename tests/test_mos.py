@@ -4,8 +4,8 @@ import klayout.db as kdb
 import pytest
 
 from lonbar.draw import Canvas, GridError
-from lonbar.mos import (CNT, CNT_ACT_ENC, NW_PACT_ENC, SD_END, SD_MID, check_size, draw_mos, mos_length,
-                        spice_line)
+from lonbar.mos import (CNT, CNT_ACT_ENC, MAX_FINGERS, MAX_L, MAX_WIDTH, NW_PACT_ENC, SD_END, SD_MID, check_size,
+                        draw_mos, mos_length, spice_line)
 
 
 def region(canvas, key):
@@ -59,6 +59,28 @@ def test_nmos_has_no_implant_or_well():
 def test_bad_device_refused(kind, w, l, nf, error, message):
     with pytest.raises(error, match=message):
         check_size(kind, w, l, nf)
+
+
+# LARGEST SIZES
+@pytest.mark.parametrize("w, l, nf, message", [
+    (MAX_WIDTH + 0.005, 0.13, 100, "w = 500.005 um is above the largest device width, 500 um"),
+    (1e6, 0.13, 1, "largest device width, 500 um"),
+    (101.0, 0.13, MAX_FINGERS + 1, "101 fingers are above the largest finger count, 100 per device"),
+    (10.0, MAX_L + 0.005, 1, "l = 10.005 um is above the largest gate length, 10 um"),
+])
+def test_size_past_the_largest_refused(w, l, nf, message):
+    with pytest.raises(ValueError, match=message):
+        check_size("n", w, l, nf)
+
+
+def test_largest_sizes_accepted():
+    assert check_size("n", MAX_WIDTH, 0.13, MAX_FINGERS) == 5.0
+    assert check_size("p", 10.0, MAX_L, 1) == 10.0
+
+
+def test_device_named_in_refusal():
+    with pytest.raises(ValueError, match=r"^MN \(wn\): w = 1e\+06 um"):
+        check_size("n", 1e6, 0.13, 1, device="MN (wn)")
 
 
 def test_smallest_device_accepted():

@@ -35,10 +35,22 @@ def drawn():
     ({"divide": -1}, "divide = -1 must be at least 0"),
     ({"divide": False}, "whole number"),
     ({"divide": None}, "whole number"),
+    ({"delay_stages": 17}, "delay_stages = 17 is above the largest, 16"),
+    ({"divide": 9}, "divide = 9 is above the largest, 8"),
+    ({"fast": nonoverlap.Size(1e6, 2e6)}, "nor2 is drawn only at wn 2 um and wp 4 um"),
+    ({"slow": nonoverlap.Size(1e6, 2e6)}, "largest device width, 500 um"),
+    ({"final": nonoverlap.Size(202.0, 404.0)}, "101 fingers are above the largest finger count, 100"),
 ])
 def test_refusals(options, message):
     with pytest.raises(ValueError, match=message):
         blocks.nonoverlap(**options)
+
+
+def test_largest_options_drawn():
+    drawn = blocks.nonoverlap(delay_stages=16, divide=8, name="nonoverlap_largest")
+    names = set(instances(drawn.spice))
+    assert len([n for n in names if re.match(r"MN0ID1_\d+A$", n)]) == 16
+    assert "MN0F7N1" in names and "MN0F8N1" not in names
 
 
 @pytest.mark.parametrize("stages", [1, 2, 4, 7])

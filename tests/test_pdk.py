@@ -96,3 +96,9 @@ def test_every_tgate_coordinate_on_grid():
                 count += 1
     assert count > 1000
     assert drawn.layout.dbu == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("value, text", [(0.16 + 2 * 0.07, "0.30"), (1.2, "1.20"), (0.205, "0.205"), (500.0, "500.00"),
+                                         (0.005, "0.005")])
+def test_rule_value_text(value, text):
+    assert pdk.um(value) == text

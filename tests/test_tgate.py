@@ -82,6 +82,24 @@ def test_bad_sizes_refused(options, error, message):
         prims.tgate(**options)
 
 
+# A unit slip is refused before anything is drawn.
+@pytest.mark.parametrize("options, message", [
+    ({"wn": 1e6}, r"MN \(wn\): w = 1e\+06 um is above the largest device width, 500 um"),
+    ({"wp": 1e6}, r"MP \(wp\): w = 1e\+06 um is above the largest device width, 500 um"),
+    ({"wn": 500.005, "finger": 5.0}, "largest device width"),
+    ({"wn": 404.0, "wp": 404.0, "finger": 4.0}, "101 fingers are above the largest finger count, 100"),
+    ({"l": 10.005}, "largest gate length, 10 um"),
+])
+def test_size_past_the_largest_refused(options, message):
+    with pytest.raises(ValueError, match=message):
+        prims.tgate(**options)
+
+
+def test_largest_finger_count_drawn():
+    drawn = prims.tgate(wn=400.0, wp=400.0, finger=4.0, name="tgate_largest")
+    assert devices(drawn.spice)["XMN"][4] == 100 and devices(drawn.spice)["XMP"][4] == 100
+
+
 def test_sizes_just_inside_limits():
     drawn = prims.tgate(wn=1.2, wp=1.2, l=0.13, finger=1.2, name="tgate_min")
     assert devices(drawn.spice)["XMN"][2:5] == (1.2, 0.13, 1)

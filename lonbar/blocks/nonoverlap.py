@@ -10,6 +10,8 @@ PORTS = ("CLK", "EN", "PH1", "PH1B", "PH2", "PH2B", "VDD", "VSS")
 
 DELAY_STAGES = 4         # non-inverting pairs in each feedback path
 DIVIDE = 1               # CLK is divided by 2^DIVIDE
+MAX_DELAY_STAGES = 16    # about 4 ns of gap at ss_hot, far beyond any amux4 clock
+MAX_DIVIDE = 8
 PHASE_LOAD_FF = 250      # each phase output is specified for this load
 LOGIC = Size(2.0, 4.0)
 DELAY_FAST = Size(2.0, 4.0)
@@ -21,11 +23,14 @@ FINAL = Size(16.0, 32.0)
 
 
 def check_options(delay_stages, divide):
-    for label, value, least in (("delay_stages", delay_stages, 1), ("divide", divide, 0)):
+    for label, value, least, most in (("delay_stages", delay_stages, 1, MAX_DELAY_STAGES),
+                                      ("divide", divide, 0, MAX_DIVIDE)):
         if isinstance(value, bool) or not isinstance(value, int):
             raise ValueError(f"{label} = {value!r} must be a whole number")
         if value < least:
             raise ValueError(f"{label} = {value} must be at least {least}")
+        if value > most:
+            raise ValueError(f"{label} = {value} is above the largest, {most}")
 
 
 def flip_flop(prefix, clock, data, setb):

@@ -34,6 +34,10 @@ def gate_devices(gate):
     if gate.kind == "inv":
         return logic.inverter_devices(size.wn, size.wp, size.l, size.lp)
     if gate.kind in ("nand2", "nand3", "nor2"):
+        # NAND and NOR cells have one drawn size; any other would be dropped from the netlist unseen
+        if (size.wn, size.wp, size.lp) != (logic.WIDTHS["n"], logic.WIDTHS["p"], None):
+            raise ValueError(f"gate {gate.name}: {gate.kind} is drawn only at wn {logic.WIDTHS['n']:g} um and "
+                             f"wp {logic.WIDTHS['p']:g} um, with one gate length")
         maker = logic.nand_devices if gate.kind.startswith("nand") else logic.nor_devices
         return [(dev, kind, d, g, s, width, nf) for dev, kind, d, g, s, _, width, nf in maker(int(gate.kind[-1]), size.l)]
     raise ValueError(f"gate {gate.name} has an unknown kind {gate.kind!r}")
@@ -161,7 +165,8 @@ def draw(canvas, rows, ports, prefix):
     xs = sorted(pdk.snap(pad.cx) for pads in nets.values() for pad in pads)
     crowded = [(a, b) for a, b in zip(xs, xs[1:]) if b - a < COLUMN_PITCH - 1e-9]
     if crowded:
-        raise ValueError(f"pin columns at x {crowded[0][0]} and {crowded[0][1]} um are closer than {COLUMN_PITCH} um")
+        raise ValueError(f"pin columns at x {crowded[0][0]:g} and {crowded[0][1]:g} um are closer than "
+                         f"{pdk.um(COLUMN_PITCH)} um")
 
     # TIES TO THE RAILS
     for rail_net, rail in (("VSS", vss_rail), ("VDD", vdd_rail)):

@@ -36,8 +36,8 @@ def inverter_devices(wn, wp, l, lp=None):
     if not math.isclose(wp, 2 * wn, rel_tol=1e-9):
         raise ValueError(f"wp = {wp} um must be twice wn = {wn} um, which the row's pmos fingers assume")
     lengths = inverter_lengths(l, lp)
-    check_size("n", wn, lengths["n"], fingers)
-    check_size("p", wp, lengths["p"], fingers)
+    check_size("n", wn, lengths["n"], fingers, device="MN (wn)")
+    check_size("p", wp, lengths["p"], fingers, device="MP (wp)")
     return [("MN", "n", "Y", "A", "VSS", wn, fingers), ("MP", "p", "Y", "A", "VDD", wp, fingers)]
 
 

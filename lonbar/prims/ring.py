@@ -34,7 +34,8 @@ def draw_ring(canvas, kind, inner, width=RING_WIDTH, bars=()):
     if kind not in KINDS:
         raise ValueError(f"ring kind {kind!r} is not 'p' or 'n'")
     if width < CNT + 2 * CNT_ACT_ENC - 1e-9 or not pdk.on_grid(width):
-        raise GridError(f"ring width {width} um must hold a contact ({CNT + 2 * CNT_ACT_ENC:.2f} um) on the 5 nm grid")
+        raise GridError(f"ring width {width:g} um must hold a contact ({pdk.um(CNT + 2 * CNT_ACT_ENC)} um) "
+                        "on the 5 nm grid")
     outer = inner.grown(width)
     sides = [Box(outer.x1, inner.y2, outer.x2, outer.y2), Box(outer.x1, outer.y1, outer.x2, inner.y1),
              Box(outer.x1, inner.y1, inner.x1, inner.y2), Box(inner.x2, inner.y1, outer.x2, inner.y2)]

@@ -63,12 +63,14 @@ def devices(wn, wp, l, finger, dummies):
     if "B" in sides:
         rows["n"].append(("MNDB", "n", "B", "GB", "B", wn / 2, dn))
         rows["p"].append(("MPDB", "p", "B", "G", "B", wp / 2, dp))
+    check_size("n", wn, l, nn, device="MN (wn)")
+    check_size("p", wp, l, npf, device="MP (wp)")
     for row in rows.values():
         for name, kind, _, _, _, width, nf in row:
-            check_size(kind, round(width, 6), l, nf)
+            check_size(kind, round(width, 6), l, nf, device=name)
         widest = max(width / nf for _, _, _, _, _, width, nf in row)
         if widest < MIN_ROW_FINGER - 1e-9:
-            raise GridError(f"finger width {widest:.3f} um is below {MIN_ROW_FINGER} um, "
+            raise GridError(f"finger width {widest:.3f} um is below {pdk.um(MIN_ROW_FINGER)} um, "
                             "which the two terminal buses over the diffusion need")
     return rows
 
