@@ -25,7 +25,7 @@ PRIMS_CELLS := cap_ratio3
 PRIMS_BENCHES := tb_cap_ratio3
 CONFIGS := signoff/amux4.toml signoff/prims.toml
 
-.PHONY: all venv amux4 prims $(AMUX4_CELLS) $(PRIMS_CELLS) test pytest rings signoff sizes study study-nonoverlap \
+.PHONY: all venv amux4 prims $(AMUX4_CELLS) $(PRIMS_CELLS) test pytest rings lefread signoff sizes study study-nonoverlap \
         study-control clean
 .DELETE_ON_ERROR:
 
@@ -77,7 +77,7 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds lonbar/magic/lef.tcl
 	@grep -q "^MACRO $*$$" $@ || { echo "no LEF macro for $* (see $(BUILD)/lef/$*.magic.log)"; exit 1; }
 
 # TESTS AND SIGN-OFF
-test: pytest rings signoff sizes
+test: pytest rings lefread signoff sizes
 
 pytest: all | venv
 	@start=$$(date +%s); status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
@@ -86,6 +86,10 @@ pytest: all | venv
 # Every device that its generator declares must sit in a closed, contacted guard ring of its own.
 rings: all | venv
 	@$(PYTHON) -m lonbar.rings --pdk $(PDK) $(CONFIGS)
+
+# OpenROAD, a user's first reader of our LEF, must take the kit's technology LEF and every built LEF without a warning.
+lefread: all | venv
+	@$(PYTHON) -m lonbar.lefread --pdk $(PDK) $(CONFIGS)
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

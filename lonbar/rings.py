@@ -2,9 +2,7 @@
 
 import argparse
 import math
-import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,14 +10,10 @@ import klayout.db as kdb
 
 from . import pdk
 from .cell import RING_KINDS
+from .configs import ConfigError, read_config
 
 LAYERS = ("Activ", "pSD", "NWell", "Cont", "GatPoly", "Metal1")
-CELL_NAME = re.compile(r"\w[\w.-]*")
 GDS_HEADER = b"\x00\x06\x00\x02"      # first record of a GDS stream: HEADER, 6 bytes
-
-
-class ConfigError(ValueError):
-    pass
 
 
 class CannotCheck(ValueError):
@@ -63,37 +57,6 @@ class Verdict:
         else:
             figures = f"{self.declared} devices need a ring, {self.enclosed} in a closed ring of their own"
         return [head + figures] + [head + fault for fault in self.faults]
-
-
-# CONFIGURATION
-
-def read_config(path):
-    """(cell, layout path) of every cell in [library] cells and [[cell]], a [[cell]] layout taking precedence."""
-    try:
-        config = tomllib.loads(Path(path).read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise ConfigError(f"{path}: {error}") from None
-    library = config.get("library", {})
-    entries = config.get("cell", [])
-    if not isinstance(library, dict) or not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
-        raise ConfigError(f"{path}: [library] must be a table and [[cell]] an array of tables")
-    names = library.get("cells", [])
-    if not isinstance(names, list):
-        raise ConfigError(f"{path}: library.cells must be a list of names")
-
-    layouts = {name: library.get("layout") for name in names}
-    for entry in entries:
-        layouts[entry.get("name")] = entry.get("layout", library.get("layout"))
-    if not layouts:
-        raise ConfigError(f"{path} names no cell")
-    found = []
-    for name, layout in layouts.items():
-        if not isinstance(name, str) or not CELL_NAME.fullmatch(name):
-            raise ConfigError(f"{path}: cell name {name!r} may hold only letters, digits and _ . -")
-        if not isinstance(layout, str) or not layout:
-            raise ConfigError(f"{path}: {name} has no layout: set it in [library] or its [[cell]]")
-        found.append((name, Path(layout.replace("{cell}", name))))
-    return found
 
 
 # DECLARATION AND LAYOUT

@@ -29,6 +29,7 @@ The Makefile makes a virtual environment in `.venv` with the package and its tes
 | KLayout (Python module `klayout`) | layout generation |
 | xschem | schematics, symbols and testbenches, netlisted headless |
 | Magic | LEF abstracts |
+| OpenROAD | reads every built LEF with the kit's technology LEF, as a place-and-route flow would |
 | ngspice | simulation, run by `signoff` |
 
 `signoff` is a tool that the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which CI prints on every run. A release is cut only when that list is empty.
@@ -62,6 +63,8 @@ The other cells of amux4 and of the primitive set are on the pending list until 
 c = prims.cap_ratio(ratio=4.5, unit_um=6.0)   # C1 one unit, C2 three units and a compensating rectangle
 ```
 
+The MOS generator draws at most 100 fingers and 500 um of total width per device, with gates up to 10 um long, and every generator that draws MOS devices refuses a larger size before it draws anything. A unit slip such as `prims.tgate(wn=1e6)` therefore fails at once with the limit in its message. Refusals print rule values as the layout rules give them (0.30 um).
+
 `make test` also draws eight other tgate sizes, seven other ratio arrays, six inverters, six NAND and NOR gates, two other phase generators and two other pads and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches (`tgate_ron`, `tgate_inj`, `tchannel_ron`, `tchannel_inj`, `tchannel_leak`, `tchannel_iso`, `en_stop`, `nonoverlap_power`, `runt`, `apad_esd`, `decode_inj`, `skew_sweep`, `decode_skew`, `decode_en`, `vcm_ref`) are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`. Their figures are in `doc/tgate.rst`, `doc/switch_study.rst`, `doc/nonoverlap.rst`, `doc/apad.rst` and `doc/amux4.rst`, and the arrays are described in `doc/cap_ratio.rst`.
 
 `make study JOBS=N` runs the pre-layout switch and channel study (`study/switch.py`) on the kit's models, one thread per ngspice run, outside CI. It took about 10 minutes on three threads at commit dc089a6 and writes its CSV files under `build/study/switch`.
@@ -81,3 +84,7 @@ Every generator lists the devices that need a guard ring in `Drawn.ringed`, as `
 - holds no other declared device.
 
 A gap of one grid step leaves the merged Activ without a hole, and poly across a ring cuts its diffusion, so both open the ring. A missing or unreadable GDS or `.rings` file, a declared device with no Activ in its box and a GDS without Activ fail the check, as does any open or shared ring.
+
+## LEF
+
+Magic writes the LEF abstracts, and `lonbar/magic/lef.tcl` drops the NOWIREEXTENSIONATPIN statement that Magic still puts in a version 5.7 header, since LEF 5.6 made it obsolete. `make lefread` (part of `make test`) runs `python -m lonbar.lefread` on both configurations. It reads the kit's `sg13g2_tech.lef` and then each listed cell's LEF into OpenROAD, one run per cell, and fails on any warning or error, on any line of OpenROAD's output that it does not know, on a missing file or reader, and on a LEF that holds no MACRO of the cell's name. This is a reading of the LEF as a user's flow takes it, beside signoff's own lef check.
