@@ -25,7 +25,7 @@ PRIMS_CELLS := cap_ratio3
 PRIMS_BENCHES := tb_cap_ratio3
 CONFIGS := signoff/amux4.toml signoff/prims.toml
 
-.PHONY: all venv amux4 prims $(AMUX4_CELLS) $(PRIMS_CELLS) test pytest rings lefread signoff sizes study study-nonoverlap \
+.PHONY: all venv amux4 prims $(AMUX4_CELLS) $(PRIMS_CELLS) test pytest rings lefread own-checks signoff sizes study study-nonoverlap \
         study-control clean
 .DELETE_ON_ERROR:
 
@@ -77,7 +77,7 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds lonbar/magic/lef.tcl
 	@grep -q "^MACRO $*$$" $@ || { echo "no LEF macro for $* (see $(BUILD)/lef/$*.magic.log)"; exit 1; }
 
 # TESTS AND SIGN-OFF
-test: pytest rings lefread signoff sizes
+test: pytest rings lefread own-checks signoff sizes
 
 pytest: all | venv
 	@start=$$(date +%s); status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
@@ -91,6 +91,10 @@ rings: all | venv
 lefread: all | venv
 	@$(PYTHON) -m lonbar.lefread --pdk $(PDK) $(CONFIGS)
 
+# LU.b and the wide-metal spacings measured in our own scripts, beside signoff's DRC.
+own-checks: all | venv
+	@$(PYTHON) -m lonbar.rules --pdk $(PDK) $(CONFIGS)
+
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	    start=$$(date +%s); signoff run $$config || status=1; \
@@ -100,6 +104,8 @@ signoff: all
 # Other tgate and array sizes through DRC and LVS, so that a resized default is drawn clean too.
 sizes: | venv
 	$(PYTHON) tests/cases/sizes.py $(BUILD)/sizes
+	@$(PYTHON) -m lonbar.rules --pdk $(PDK) tests/cases/sizes.toml > $(BUILD)/sizes/rules.txt || \
+	    { cat $(BUILD)/sizes/rules.txt; exit 1; }; echo "own checks on $(BUILD)/sizes: $$(tail -1 $(BUILD)/sizes/rules.txt)"
 	@start=$$(date +%s); status=0; signoff run tests/cases/sizes.toml --only drc,lvs || status=$$?; \
 	echo "signoff tests/cases/sizes.toml: $$(( $$(date +%s) - start )) s"; exit $$status
 

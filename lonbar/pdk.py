@@ -1,5 +1,6 @@
 """Process kit selection and the kit's own layer table."""
 
+import json
 import math
 import os
 import re
@@ -86,3 +87,30 @@ def um(value_um):
     if math.isclose(hundredths, round(hundredths), abs_tol=1e-6):
         return f"{value_um:.2f}"
     return f"{value_um:.3f}"
+
+
+def drc_rules_path(name=DEFAULT_KIT):
+    return kit_root(name) / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+
+
+@lru_cache(maxsize=None)
+def drc_rules(name=DEFAULT_KIT):
+    """Rule values of the kit's KLayout deck, by the deck's own keys (LU_b, Mn_e_w)."""
+    path = drc_rules_path(name)
+    try:
+        table = json.loads(path.read_text())["drc_rules"]
+    except FileNotFoundError:
+        raise KitError(f"rule table {path} is missing") from None
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
+        raise KitError(f"rule table {path} cannot be read ({error})") from None
+    if not isinstance(table, dict):
+        raise KitError(f"rule table {path} has no drc_rules table")
+    return table
+
+
+def rule(key, name=DEFAULT_KIT):
+    """One rule value in um from the kit's deck."""
+    value = drc_rules(name).get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise KitError(f"rule {key} is not a number in the rule table of {name}: {value!r}")
+    return float(value)
