@@ -95,6 +95,19 @@ def test_size_past_the_largest_refused(options, message):
         prims.tgate(**options)
 
 
+# The substrate tie runs below the nmos row only, so the finger width is bounded by LU.b.
+def test_widest_finger_meets_lub(tmp_path):
+    from lonbar.rings import read_layout
+    from lonbar.rules import latchup
+    drawn = prims.tgate(wn=18.5, wp=37.0, finger=18.5, name="tgate_lub")
+    path = tmp_path / "tgate_lub.gds"
+    drawn.layout.write(str(path))
+    layout, top = read_layout(path, "tgate_lub")
+    assert latchup.measure("tgate_lub", layout, top, path).worst == pytest.approx(20.0, abs=0.002)
+    with pytest.raises(GridError, match="N\\+ 20.005 um from the substrate tie, beyond the 20.00 um of LU.b"):
+        prims.tgate(wn=18.505, wp=37.01, finger=18.505, dummies=False)
+
+
 def test_largest_finger_count_drawn():
     drawn = prims.tgate(wn=400.0, wp=400.0, finger=4.0, name="tgate_largest")
     assert devices(drawn.spice)["XMN"][4] == 100 and devices(drawn.spice)["XMP"][4] == 100

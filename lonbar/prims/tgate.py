@@ -25,6 +25,8 @@ CUT = 0.19
 MIN_ROW_FINGER = 1.2      # room for both terminal buses over the widest finger of a row
 STAGGER = 0.40            # share of a switch finger that each terminal's contacts cover
 MIN_STAGGER_FINGER = 2.0  # below this the switch is contacted over the whole finger
+LU_B = 20.00              # LU.b, N+ to a substrate tie
+TIE_TO_NMOS = 1.50        # the only substrate tie runs this far below the nmos diffusion
 
 
 def _fingers(width, finger):
@@ -69,6 +71,9 @@ def devices(wn, wp, l, finger, dummies):
         for name, kind, _, _, _, width, nf in row:
             check_size(kind, round(width, 6), l, nf, device=name)
         widest = max(width / nf for _, _, _, _, _, width, nf in row)
+        if row is rows["n"] and widest + TIE_TO_NMOS > LU_B + 1e-9:
+            raise GridError(f"finger width {widest:.3f} um puts N+ {widest + TIE_TO_NMOS:.3f} um from the substrate "
+                            f"tie, beyond the {pdk.um(LU_B)} um of LU.b")
         if widest < MIN_ROW_FINGER - 1e-9:
             raise GridError(f"finger width {widest:.3f} um is below {pdk.um(MIN_ROW_FINGER)} um, "
                             "which the two terminal buses over the diffusion need")

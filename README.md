@@ -85,6 +85,10 @@ Every generator lists the devices that need a guard ring in `Drawn.ringed`, as `
 
 A gap of one grid step leaves the merged Activ without a hole, and poly across a ring cuts its diffusion, so both open the ring. A missing or unreadable GDS or `.rings` file, a declared device with no Activ in its box and a GDS without Activ fail the check, as does any open or shared ring.
 
+## Own layout checks
+
+`make own-checks` (part of `make test`) runs `python -m lonbar.rules` on both configurations, and `make sizes` runs it on the other sizes. It measures two of the kit's rules in our own scripts beside signoff's DRC: LU.b, the worst distance from N+ outside an N-well to a substrate tie (at most 20 um), and the spacing beside wide metal (M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5, TM2.bR on TopMetal2), as the worst margin per rule. Each figure is printed with its place, and the figures of the listed cells are in `doc/own_checks.rst`.
+
 ## LEF
 
 Magic writes the LEF abstracts, and `lonbar/magic/lef.tcl` drops the NOWIREEXTENSIONATPIN statement that Magic still puts in a version 5.7 header, since LEF 5.6 made it obsolete. `make lefread` (part of `make test`) runs `python -m lonbar.lefread` on both configurations. It reads the kit's `sg13g2_tech.lef` and then each listed cell's LEF into OpenROAD, one run per cell, and fails on any warning or error, on any line of OpenROAD's output that it does not know, on a missing file or reader, and on a LEF that holds no MACRO of the cell's name. This is a reading of the LEF as a user's flow takes it, beside signoff's own lef check.
