@@ -16,7 +16,7 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SOURCES := $(wildcard lonbar/*.py lonbar/prims/*.py lonbar/blocks/*.py)
 
-AMUX4_CELLS := tgate cap_ratio45 tchannel nonoverlap apad select vcm_ref
+AMUX4_CELLS := tgate cap_ratio45 tchannel nonoverlap apad select vcm_ref amux4
 AMUX4_BENCHES := tb_tgate_ron tb_tgate_inj tb_cap_ratio45 tb_tchannel_ron tb_tchannel_inj tb_tchannel_leak \
                  tb_tchannel_iso tb_phasegap tb_nonoverlap_en tb_nonoverlap_power tb_nonoverlap_runt tb_padcap \
                  tb_apad_esd tb_decode_inj tb_skew_sweep tb_decode_en \
@@ -61,12 +61,17 @@ $(CONTROL_BENCHES:%=xschem/%.sch): xschem/control_tb_sch.py | venv
 	$(PYTHON) $< $(notdir $(basename $@))
 xschem/vcm_ref.sch xschem/vcm_ref.sym &: xschem/vcm_ref_sch.py xschem/typeout.py lonbar/blocks/vcm_ref.py | venv
 	$(PYTHON) $<
+xschem/amux4.sch xschem/amux4.sym &: xschem/amux4_sch.py xschem/typeout.py lonbar/blocks/amux.py | venv
+	$(PYTHON) $<
 xschem/select.sch xschem/select.sym &: xschem/select_sch.py xschem/typeout.py lonbar/blocks/select.py lonbar/blocks/row.py \
                                       lonbar/prims/logic.py | venv
 	$(PYTHON) $<
 
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	bash xschem/netlist.sh $* $(BUILD)/xschem
+
+# amux4's netlist carries its cells' schematics.
+$(BUILD)/xschem/amux4.spice: $(filter-out xschem/tb_% xschem/amux4.sch,$(wildcard xschem/*.sch))
 
 $(BUILD)/xschem/tb_%.spice: xschem/tb_%.sch $(wildcard xschem/*.sym) $(filter-out xschem/tb_%,$(wildcard xschem/*.sch))
 	bash xschem/netlist.sh tb_$* $(BUILD)/xschem

@@ -1,7 +1,47 @@
 amux4
 =====
 
-amux4 is a clocked 4:1 sampling multiplexer. During phase 1 the selected channel connects its pad to OUT, and during phase 2 every channel is open and OUT holds its sample. So far the tgate, the ratio array cap_ratio45, one channel (tchannel), the phase generator (nonoverlap), the input pad (apad), the control (select) and the mid-supply reference (vcm_ref) are drawn. The rules below bind the parts that are not assembled yet, and each stays on the pending list as a ``lonbar:miss`` row until a bench or row runs it.
+amux4 is a clocked 4:1 sampling multiplexer. During phase 1 the selected channel connects its pad to OUT, and during phase 2 every channel is open and OUT holds its sample. ``blocks.amux()`` assembles it from the signed-off cells: four apad, four tchannel, the control (select), the phase generator (nonoverlap) and the mid-supply reference (vcm_ref). The rules below bind the parts whose rows are not run yet, and each stays on the pending list as a ``lonbar:miss`` row until a bench or row runs it.
+
+Floor plan
+----------
+
+.. image:: amux4_floorplan.png
+   :alt: amux4 layout, pads along the top, channels below them, the control row, and vcm_ref at the bottom
+
+The block is 401.1 by 295.0 um. The four pads stand in a row along the top edge at a pitch of 88 um, and each channel sits 4 um into its pad's column just below it. Below the channels lies the control channel, a set of Metal4 tracks with Metal3 risers, and below it the control row, nonoverlap and select side by side and mirrored, so that their pins face the channels. vcm_ref is at the bottom, mirrored in the same way, with its capacitors at the far edge.
+
+- IN k leaves its pad's CORE on Metal3, crosses to the channel's input rail on a Metal4 jog 1.5 um above the channels and drops onto the rail. The pad sits straight above its channel, with the jog as the only bend.
+- OUT is one Metal5 bus 7 um above the channels, reached from every channel's output rail by a Metal3 riser, and it ends at the right edge as the port. The VCM bus runs on Metal5 at 4 um, and a Metal5 line 8 um left of the pad row takes it down to vcm_ref.
+- The control channel has one track for each net. A riser from a channel pin and a drop to a control-row pin that share an x would overlap, so the track order is found from those pairs (``amux.tracks``). Every one of the 16 channel control nets (S_k, SB_k, H_k and HB_k) is 148.43 um long along its centre line, the longest of them, and the shorter ones reach that length with a stub at the end of their track. The pair skew of the extracted block is not measured yet.
+- SEL1, SEL0, EN, CLK and the four phases leave at the left edge on their Metal4 tracks.
+- Every gap between pads, and the right edge, carries a 4 um TopMetal2 VDD strap and a 4 um TopMetal1 VSS strap from vcm_ref to the pads' rails, and the left edge a VSS strap for the first pad. Each cell's Metal2 rails reach a strap through a stack at a 3 um landing beyond their end, with a short top-metal link where the strap does not pass over the landing. The thin-metal vias of a stack keep to three by three cuts (V2.b1 to V4.b1). An 8 um trunk of each net joins the straps between the OUT bus and the pads, and the VDD and VSS ports sit in its middle. The resistance from any cell's rail to the ports is not measured yet.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - metal
+     - place
+   * - IN0 to IN3
+     - TopMetal2
+     - pad openings
+   * - OUT
+     - Metal5
+     - right edge
+   * - VCM
+     - Metal5
+     - left edge, the line down to vcm_ref
+   * - SEL1, SEL0, EN, CLK, PH1, PH1B, PH2, PH2B
+     - Metal4
+     - left edge
+   * - VDD, VSS
+     - TopMetal2, TopMetal1
+     - middle of the trunks
+
+The cells keep their own shapes, and amux4 is flat. Their pin labels are taken off, and the block names the nets that a testbench sets or probes with text on the metal's text purpose, which the extraction keeps as net names: S_k, SB_k, H_k, HB_k and CORE k on the control and IN routes, and MID k on each channel's middle-node track. The gate pairs of the channels and the latch states of select and nonoverlap are not named yet.
+
+signoff passes amux4 in drc, lvs, pex and lef, and the own checks measure LU.b at 5.500 um and the closest wide-metal margin at +0.020 um (M2.e, inside a channel). Magic's resistance extraction ends with signal 11 on every dantenna device; a cut of the pad that holds only the Activ and Recog.diode of one diode stripe does it. amux4 is therefore extracted with coupling capacitance only, as apad is, and ``lonbar:tool:amux4_rc`` holds the place of its wire resistance on the pending list. The same extraction with Recog.diode taken out of the GDS finishes in about a minute.
 
 Channel
 -------

@@ -15,6 +15,7 @@ CELLS = {
     "apad": lambda kit: blocks.apad(kit=kit),
     "select": lambda kit: blocks.select(kit=kit),
     "vcm_ref": lambda kit: blocks.vcm_ref(kit=kit),
+    "amux4": lambda kit: blocks.amux(kit=kit),
 }
 
 

@@ -149,7 +149,7 @@ def test_divider_function(tmp_path, divide, period, start):
 
 # The Makefile types the schematics out again when a generator changes, so a stale committed copy
 # would pass unnoticed through the netlist comparison above.
-@pytest.mark.parametrize("cell", ["nonoverlap", "tchannel", "select", "vcm_ref"])
+@pytest.mark.parametrize("cell", ["nonoverlap", "tchannel", "select", "vcm_ref", "amux4"])
 def test_committed_schematic_is_the_typed_out_one(cell):
     spec = importlib.util.spec_from_file_location(f"{cell}_sch", ROOT / "xschem" / f"{cell}_sch.py")
     script = importlib.util.module_from_spec(spec)

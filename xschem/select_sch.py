@@ -34,39 +34,7 @@ def schematic():
 
 
 def symbol():
-    """A box with the inputs on the left, the channel outputs on the right, VDD on top and VSS below."""
-    outputs = [port for port in select.PORTS if port not in INPUTS + ("VDD", "VSS")]
-    half = 20 * len(outputs) + 20
-    lines = ["v {xschem version=3.4.7 file_version=1.2", "}", "G {}",
-             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}",
-             f"L 4 -100 {-half} 100 {-half} {{}}", f"L 4 100 {-half} 100 {half} {{}}",
-             f"L 4 100 {half} -100 {half} {{}}", f"L 4 -100 {half} -100 {-half} {{}}"]
-    places = {}
-    for index, port in enumerate(INPUTS):
-        places[port] = (-120, -half + 40 + 40 * index, "in")
-    for index, port in enumerate(outputs):
-        places[port] = (120, -half + 40 + 40 * index, "out")
-    places["VDD"] = (0, -half - 20, "inout")
-    places["VSS"] = (0, half + 20, "inout")
-    for port in select.PORTS:
-        x, y, direction = places[port]
-        if direction == "in":
-            lines.append(f"L 4 -120 {y} -100 {y} {{}}")
-        elif direction == "out":
-            lines.append(f"L 4 100 {y} 120 {y} {{}}")
-        else:
-            lines.append(f"L 4 0 {y} 0 {y + (20 if y < 0 else -20)} {{}}")
-        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={direction}}}")
-    for port in select.PORTS:
-        x, y, direction = places[port]
-        if direction == "in":
-            lines.append(f"T {{{port}}} -95 {y - 4} 0 0 0.2 0.2 {{}}")
-        elif direction == "out":
-            lines.append(f"T {{{port}}} 95 {y - 4} 0 1 0.2 0.2 {{}}")
-        else:
-            lines.append(f"T {{{port}}} 0 {y + (4 if y < 0 else -16)} 0 0 0.2 0.2 {{hcenter=true}}")
-    lines += ["T {@symname} 0 -20 0 0 0.2 0.2 {hcenter=true}", "T {@name} 0 -6 0 0 0.2 0.2 {hcenter=true}"]
-    return "\n".join(lines) + "\n"
+    return typeout.symbol(select.PORTS, INPUTS)
 
 
 if __name__ == "__main__":

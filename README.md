@@ -56,12 +56,19 @@ The Makefile makes a virtual environment in `.venv` with the package and its tes
 | apad | `blocks.apad` | clean in DRC, LVS, extraction and LEF, every device in its own guard ring; pad_capacitance (a stretch row) unmet at 269 to 283 fF |
 | select | `blocks.select` | clean in DRC, LVS, extraction and LEF; latch of SEL1, SEL0 and EN, decode, and the S, SB, H and HB pairs of the four channels |
 | vcm_ref | `blocks.vcm_ref` | clean in DRC, LVS, extraction and LEF; rhigh divider with 22.8 pF of cmim at cap bcs, source resistance at most 86.7 kOhm |
+| amux4 | `blocks.amux` | clean in DRC, LVS, extraction (coupling capacitance only, see the pending list) and LEF; four pads and channels, select, nonoverlap and vcm_ref in one flat cell, with its typed-out schematic and symbol |
 
-The other cells of amux4 and of the primitive set are on the pending list until they are drawn. amux4's cells are signed off by `signoff/amux4.toml` and the primitives by `signoff/prims.toml`.
+The rows of amux4 and the other cells of the primitive set are on the pending list until they are measured or drawn. amux4's cells are signed off by `signoff/amux4.toml` and the primitives by `signoff/prims.toml`.
 
 ```python
 c = prims.cap_ratio(ratio=4.5, unit_um=6.0)   # C1 one unit, C2 three units and a compensating rectangle
 ```
+
+```python
+mux = blocks.amux(channels=4, switch=Switch(12.0, 24.0, finger=4.0), clock=Clock(delay_stages=4, divide=1))
+```
+
+`blocks.amux` assembles amux4 from its cells (`from lonbar.blocks.tchannel import Switch` and `from lonbar.blocks import Clock`). `switch` is the output-side tgate of every channel, and the input side (`inside`) and the shunt (`shunt`) follow the switch study unless given. Its defaults give the signed-off amux4, and another channel count is refused in this release.
 
 The MOS generator draws at most 100 fingers and 500 um of total width per device, with gates up to 10 um long, and every generator that draws MOS devices refuses a larger size before it draws anything. A unit slip such as `prims.tgate(wn=1e6)` therefore fails at once with the limit in its message. Refusals print rule values as the layout rules give them (0.30 um).
 
