@@ -1,4 +1,4 @@
-"""Drawing in um on the kit's layers, with every coordinate held to the 5 nm grid."""
+"""Drawing on the kit's layers in um or in database units, with every coordinate held to the 5 nm grid."""
 
 import math
 from dataclasses import dataclass, field
@@ -34,6 +34,26 @@ def to_dbu(value_um):
     if not pdk.on_grid(value_um):
         raise GridError(f"coordinate {value_um} um is off the {pdk.GRID_UM * 1000:.0f} nm grid")
     return int(round(value_um / pdk.DBU_UM))
+
+
+GRID = to_dbu(pdk.GRID_UM)
+
+# Via stacks in database units, each metal with one enclosure on every side
+VIA_SHAPES = {name: (cut, lower, upper, to_dbu(size), to_dbu(space), to_dbu(max(lower_enclosure)),
+                     to_dbu(max(upper_enclosure)))
+              for name, (cut, lower, upper, size, space, lower_enclosure, upper_enclosure) in VIAS.items()}
+
+
+def middle(low, high):
+    """The grid coordinate nearest the middle of low and high, in database units.
+
+    A middle on the half grid goes to the even grid step."""
+    return GRID * round((low + high) / (2 * GRID))
+
+
+def centre(box):
+    """The grid point nearest the centre of a klayout.db Box."""
+    return kdb.Point(middle(box.left, box.right), middle(box.bottom, box.top))
 
 
 @dataclass
@@ -75,10 +95,14 @@ class Box:
         d = pdk.DBU_UM
         return cls(round(box.left * d, 6), round(box.bottom * d, 6), round(box.right * d, 6), round(box.top * d, 6))
 
+    def to_dbu(self):
+        """This box as a klayout.db Box in database units."""
+        return kdb.Box(to_dbu(self.x1), to_dbu(self.y1), to_dbu(self.x2), to_dbu(self.y2))
+
 
 @dataclass
 class Canvas:
-    """A cell of a layout with shape drawing in um on named kit layers."""
+    """A cell of a layout with shape drawing on named kit layers, in um or in database units."""
 
     layout: kdb.Layout
     cell: kdb.Cell
@@ -113,19 +137,24 @@ class Canvas:
         """Insert a klayout.db Box given in database units."""
         if box.empty() or box.width() <= 0 or box.height() <= 0:
             raise GridError(f"empty box on {key}: {box}")
-        grid = to_dbu(pdk.GRID_UM)
-        if any(value % grid for value in (box.left, box.bottom, box.right, box.top)):
+        if any(value % GRID for value in (box.left, box.bottom, box.right, box.top)):
             raise GridError(f"box {box} on {key} is off the {pdk.GRID_UM * 1000:.0f} nm grid")
         self.cell.shapes(self.layer_index(key)).insert(box)
         return box
 
     def pin_shape(self, metal, name, box):
-        """A port given in database units, over metal the caller has drawn."""
-        self.pin(metal, name, Box.from_dbu(box))
+        """A port given as a klayout.db Box, over metal the caller has drawn; pins holds it in um."""
+        self.shape(f"{metal}.pin", box)
+        self._label(metal, name, Box.from_dbu(box))
 
     def pin(self, metal, name, box):
         """A port: pin shape and label on the metal's pin purpose, over metal the caller has drawn."""
         self.rect(f"{metal}.pin", box)
+        self._label(metal, name, box)
+
+    def _label(self, metal, name, box):
+        # Both kinds of pin place the label from the um box. A centre on the half grid then rounds as
+        # the float does, not always to even, which keeps the labels of cap_ratio where they are.
         text = kdb.Text(name, kdb.Trans(to_dbu(pdk.snap(box.cx)), to_dbu(pdk.snap(box.cy))))
         self.cell.shapes(self.layer_index(f"{metal}.pin")).insert(text)
         self.pins.setdefault(name, []).append((metal, box))
@@ -162,6 +191,37 @@ class Canvas:
         cx, cy = pdk.snap(cx), pdk.snap(cy)
         return self.via(name, Box(round(cx - size / 2, 6), round(cy - size / 2, 6), round(cx + size / 2, 6),
                                   round(cy + size / 2, 6)))
+
+    def cut_shapes(self, cut, size, space, box):
+        """Fill a klayout.db Box with square cuts of the given size and space in database units, centred,
+        as many as fit; returns the count."""
+        pitch = size + space
+        nx = (box.width() - size) // pitch + 1 if box.width() >= size else 0
+        ny = (box.height() - size) // pitch + 1 if box.height() >= size else 0
+        if nx == 0 or ny == 0:
+            d = pdk.DBU_UM
+            raise GridError(f"no {cut} fits in {box.width() * d:g} x {box.height() * d:g} um")
+        x0 = middle(box.left, box.right - nx * pitch + space)
+        y0 = middle(box.bottom, box.top - ny * pitch + space)
+        for i in range(nx):
+            for j in range(ny):
+                x = x0 + i * pitch
+                y = y0 + j * pitch
+                self.shape(cut, kdb.Box(x, y, x + size, y + size))
+        return nx * ny
+
+    def via_shape(self, name, box):
+        """A via array filling a klayout.db Box, with both metals enclosing it as via does."""
+        cut, lower, upper, size, space, lower_enclosure, upper_enclosure = VIA_SHAPES[name]
+        count = self.cut_shapes(cut, size, space, box)
+        self.shape(lower, box.enlarged(lower_enclosure, lower_enclosure))
+        self.shape(upper, box.enlarged(upper_enclosure, upper_enclosure))
+        return count
+
+    def via_point(self, name, point):
+        """One cut of a via centred on a klayout.db Point, with both metals."""
+        half = VIA_SHAPES[name][3] // 2
+        return self.via_shape(name, kdb.Box(point.x - half, point.y - half, point.x + half, point.y + half))
 
     def stack(self, box, lower="Metal1", upper="TopMetal1"):
         """Vias from one metal up to another, every cut layer filling the same box."""

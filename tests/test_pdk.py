@@ -1,10 +1,11 @@
 import math
 import re
 
+import klayout.db as kdb
 import pytest
 
 from lonbar import pdk, prims
-from lonbar.draw import Canvas, GridError
+from lonbar.draw import Box, Canvas, GridError
 
 from conftest import run
 
@@ -79,6 +80,46 @@ def test_off_grid_coordinates_refused():
         canvas.box("Metal1", 0, 0, 1.002, 0.5)
     with pytest.raises(GridError, match="not a number"):
         canvas.box("Metal1", 0, 0, math.nan, 0.5)
+
+
+def drawn_shapes(canvas):
+    return sorted((canvas.layout.get_info(index).to_s(), str(shape))
+                  for index in canvas.layout.layer_indexes() for shape in canvas.cell.shapes(index).each())
+
+
+@pytest.mark.parametrize("name, box", [("Via1", kdb.Box(0, 0, 190, 190)), ("Via2", kdb.Box(-1000, 200, 300, 1010)),
+                                       ("Via4", kdb.Box(5, 5, 1255, 605)), ("TopVia1", kdb.Box(0, 0, 2100, 1260)),
+                                       ("TopVia2", kdb.Box(-3000, 0, 3000, 4000))])
+def test_via_in_database_units_draws_as_in_um(name, box):
+    in_um, in_dbu = Canvas.new("um"), Canvas.new("dbu")
+    count = in_um.via(name, Box.from_dbu(box))
+    assert in_dbu.via_shape(name, box) == count
+    assert drawn_shapes(in_dbu) == drawn_shapes(in_um)
+
+    in_um, in_dbu = Canvas.new("um"), Canvas.new("dbu")
+    in_um.via_at(name, box.left * pdk.DBU_UM, box.top * pdk.DBU_UM)
+    in_dbu.via_point(name, kdb.Point(box.left, box.top))
+    assert drawn_shapes(in_dbu) == drawn_shapes(in_um)
+
+
+def test_pin_in_database_units_stored_in_um():
+    in_um, in_dbu = Canvas.new("um"), Canvas.new("dbu")
+    in_um.pin("Metal2", "A", Box(0.1, 0.2, 1.1, 0.5))
+    in_dbu.pin_shape("Metal2", "A", kdb.Box(100, 200, 1100, 500))
+    assert drawn_shapes(in_dbu) == drawn_shapes(in_um)
+    assert in_dbu.pins == in_um.pins == {"A": [("Metal2", Box(0.1, 0.2, 1.1, 0.5))]}
+
+
+def test_off_grid_database_units_refused():
+    canvas = Canvas.new("grid")
+    with pytest.raises(GridError, match="grid"):
+        canvas.shape("Metal1", kdb.Box(0, 0, 1002, 500))
+    with pytest.raises(GridError, match="grid"):
+        canvas.via_shape("Via1", kdb.Box(0, 0, 192, 190))
+    with pytest.raises(GridError, match="grid"):
+        canvas.via_point("Via1", kdb.Point(2, 0))
+    with pytest.raises(GridError, match="no Via1 fits in 0.185 x 0.19 um"):
+        canvas.via_shape("Via1", kdb.Box(0, 0, 185, 190))
 
 
 def test_every_tgate_coordinate_on_grid():
