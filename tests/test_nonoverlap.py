@@ -100,7 +100,7 @@ def test_ports_labelled_on_metal(drawn):
 
 
 def test_track_assignment_shares_tracks_only_apart():
-    spans = [("a", 0.0, 5.0), ("b", 5.5, 9.0), ("c", 5.7, 6.0), ("d", 1.0, 2.0)]
+    spans = [("a", 0, 5000), ("b", 5500, 9000), ("c", 5700, 6000), ("d", 1000, 2000)]
     tracks = row.tracks(spans)
     assert tracks == {"a": 0, "d": 1, "b": 1, "c": 0}
 

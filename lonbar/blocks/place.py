@@ -1,13 +1,17 @@
-"""Placing generated cells in a block and reaching their pins on Metal3 columns."""
+"""Placing generated cells in a block and reaching their pins on Metal3 columns, in database units."""
 
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from .. import pdk
-from ..draw import Box
+from .. import mos, pdk
+from ..draw import middle, to_dbu
 
-COLUMN = 0.30             # Metal3 column over a pin
+COLUMN = to_dbu(0.30)                       # Metal3 column over a pin
+REACH = to_dbu(0.145)                       # metal past a via centre: half a 0.19 um cut and the 0.05 um endcap
+NWELL_ENCLOSURE = to_dbu(mos.NW_TIE_ENC)
+IMPLANT_ENCLOSURE = to_dbu(mos.PSD_TIE_ENC)
+TIE_HEIGHT = to_dbu(mos.TIE_HEIGHT)
 
 
 @dataclass
@@ -16,17 +20,18 @@ class Placed:
     trans: object
 
     def pin(self, name):
-        metal, box = self.drawn.pins[name][0]
-        return metal, transform(self.trans, box)
+        """(metal, klayout.db Box) of the first pin of that name, where the cell is placed."""
+        metal, box = pin_box(self.drawn, name)
+        return metal, box.transformed(self.trans)
 
     def bbox(self):
-        return transform(self.trans, Box.from_dbu(self.drawn.cell.bbox()))
+        return self.drawn.cell.bbox().transformed(self.trans)
 
 
-def transform(trans, box):
-    d = pdk.DBU_UM
-    return Box.from_dbu(kdb.Box(round(box.x1 / d), round(box.y1 / d), round(box.x2 / d), round(box.y2 / d))
-                        .transformed(trans))
+def pin_box(drawn, name):
+    """(metal, klayout.db Box) of the first pin of that name in the cell's own coordinates."""
+    metal, box = drawn.pins[name][0]
+    return metal, box.to_dbu()
 
 
 def strip_labels(drawn):
@@ -46,9 +51,8 @@ def region(drawn, key):
 
 
 def column(canvas, pad, y):
-    """Metal3 from a Metal2 pin down to y, with the Via2 at the pin's lowest point."""
-    cx = pdk.snap(pad.cx)
-    y_via = pdk.snap(pad.y1 + 0.145)
-    canvas.via_at("Via2", cx, y_via)
-    return canvas.rect("Metal3", Box(round(cx - COLUMN / 2, 6), round(y - 0.145, 6), round(cx + COLUMN / 2, 6),
-                                     round(y_via + 0.145, 6)))
+    """Metal3 from a Metal2 pin down to y, with the Via2 at the pin's lowest point; returns the Metal3 box."""
+    x = middle(pad.left, pad.right)
+    y_via = pad.bottom + REACH
+    canvas.via_point("Via2", kdb.Point(x, y_via))
+    return canvas.shape("Metal3", kdb.Box(x - COLUMN // 2, y - REACH, x + COLUMN // 2, y_via + REACH))

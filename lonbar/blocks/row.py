@@ -5,10 +5,10 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from .. import pdk
-from ..draw import Box
-from ..mos import NW_TIE_ENC, PSD_TIE_ENC, spice_line
+from ..draw import centre, to_dbu
+from ..mos import spice_line
 from ..prims import logic
-from .place import Placed, column, region, strip_labels, transform
+from .place import IMPLANT_ENCLOSURE, NWELL_ENCLOSURE, REACH, Placed, column, pin_box, region, strip_labels
 
 
 @dataclass(frozen=True)
@@ -66,13 +66,16 @@ def spice(name, ports, rows):
 
 
 # LAYOUT
-TRACK = 0.30              # Metal4 track width
-TRACK_PITCH = 0.60        # Mn.b 0.21 with margin
-TRACK_GAP = 0.60          # via centres of two nets on one track
-COLUMN_PITCH = 0.51       # two Metal3 columns 0.21 apart (Mn.b)
-RAIL_M2 = 0.60            # Metal2 power rail over a tie
-STITCH = 2.0              # Via1 pitch along a rail
-TIE_METAL = 0.30          # Metal1 over a tie, over the 0.29 um Via1 enclosure
+TRACK = to_dbu(0.30)              # Metal4 track width
+TRACK_PITCH = to_dbu(0.60)        # Mn.b 0.21 with margin
+TRACK_GAP = to_dbu(0.60)          # via centres of two nets on one track
+CHANNEL_GAP = to_dbu(0.60)        # rail to the first track, last track to the port edge
+COLUMN_PITCH = to_dbu(0.51)       # two Metal3 columns 0.21 apart (Mn.b)
+RAIL_M2 = to_dbu(0.60)            # Metal2 power rail over a tie
+STITCH = to_dbu(2.0)              # Via1 pitch along a rail
+STITCH_END = to_dbu(0.4)          # first and last Via1 from the row ends
+TIE_METAL = to_dbu(0.30)          # Metal1 over a tie, over the 0.29 um Via1 enclosure
+PORT_LENGTH = to_dbu(1.0)         # Metal3 port at the lower edge
 
 
 def _gate_cell(gate, layout, kit, prefix):
@@ -89,13 +92,13 @@ def _gate_cell(gate, layout, kit, prefix):
 
 
 def tracks(spans):
-    """Left-edge channel assignment: each (net, x1, x2) on the first track whose last net ends
-    TRACK_GAP before it starts; returns {net: track index}."""
+    """Left-edge channel assignment: each (net, x1, x2) in database units goes on the first track whose
+    last net ends TRACK_GAP before it starts; returns {net: track index}."""
     ends = []
     placed = {}
     for net, x1, x2 in sorted(spans, key=lambda span: (span[1], span[2], span[0])):
         for index, end in enumerate(ends):
-            if end + TRACK_GAP <= x1 + 1e-9:
+            if end + TRACK_GAP <= x1:
                 ends[index] = x2
                 placed[net] = index
                 break
@@ -113,48 +116,47 @@ def draw(canvas, rows, ports, prefix):
     signal ports leave at the lower edge, and VDD and VSS are the Metal2 rails."""
     layout = canvas.layout
     kit = canvas.kit
-    d = pdk.DBU_UM
 
     # ROW
     cells = {}
     placed = {}
-    x = 0.0
+    x = 0
     for gate in rows:
         key, make = _gate_cell(gate, layout, kit, prefix)
         if key not in cells:
             cells[key] = strip_labels(make())
         drawn = cells[key]
-        trans = kdb.Trans(kdb.Vector(round(x / d), 0))
+        trans = kdb.Trans(kdb.Vector(x, 0))
         placed[gate.name] = Placed(drawn, trans)
         canvas.cell.insert(kdb.CellInstArray(drawn.cell.cell_index(), trans))
-        x = round(x + drawn.pins["VSS"][0][1].width, 6)
+        x += pin_box(drawn, "VSS")[1].width()
     row_x2 = x
     sample = placed[rows[0].name]
     vss_tie = sample.pin("VSS")[1]
     vdd_tie = sample.pin("VDD")[1]
-    if any(p.pin("VSS")[1].y1 != vss_tie.y1 or p.pin("VDD")[1].y1 != vdd_tie.y1 for p in placed.values()):
+    if any(p.pin("VSS")[1].bottom != vss_tie.bottom or p.pin("VDD")[1].bottom != vdd_tie.bottom
+           for p in placed.values()):
         raise ValueError("the gates of one row need the same tie heights")
 
     # ROW FILL
     # The wells and the pmos implant of neighbouring cells may leave notches; one box each closes them.
     nwell = region(sample.drawn, "NWell")
-    well = transform(sample.trans, Box.from_dbu(nwell.bbox()))
-    canvas.box("NWell", -NW_TIE_ENC, well.y1, round(row_x2 + NW_TIE_ENC, 6), well.y2)
-    implant = transform(sample.trans, Box.from_dbu(region(sample.drawn, "pSD").interacting(nwell).bbox()))
-    canvas.box("pSD", 0.0, implant.y1, row_x2, implant.y2)
-    tie_implant = transform(sample.trans, Box.from_dbu(region(sample.drawn, "pSD").not_interacting(nwell).bbox()))
-    canvas.box("pSD", round(-PSD_TIE_ENC, 6), tie_implant.y1, round(row_x2 + PSD_TIE_ENC, 6), tie_implant.y2)
+    well = nwell.bbox().transformed(sample.trans)
+    canvas.shape("NWell", kdb.Box(-NWELL_ENCLOSURE, well.bottom, row_x2 + NWELL_ENCLOSURE, well.top))
+    implant = region(sample.drawn, "pSD").interacting(nwell).bbox().transformed(sample.trans)
+    canvas.shape("pSD", kdb.Box(0, implant.bottom, row_x2, implant.top))
+    tie_implant = region(sample.drawn, "pSD").not_interacting(nwell).bbox().transformed(sample.trans)
+    canvas.shape("pSD", kdb.Box(-IMPLANT_ENCLOSURE, tie_implant.bottom, row_x2 + IMPLANT_ENCLOSURE, tie_implant.top))
 
     # POWER RAILS
-    vss_rail = canvas.box("Metal2", 0.0, round(vss_tie.cy - RAIL_M2 / 2, 6), row_x2, round(vss_tie.cy + RAIL_M2 / 2, 6))
-    vdd_rail = canvas.box("Metal2", 0.0, round(vdd_tie.cy - RAIL_M2 / 2, 6), row_x2, round(vdd_tie.cy + RAIL_M2 / 2, 6))
-    for rail in (vss_rail, vdd_rail):
+    rails = {}
+    for net, tie in (("VSS", vss_tie), ("VDD", vdd_tie)):
+        y = centre(tie).y
+        rails[net] = canvas.shape("Metal2", kdb.Box(0, y - RAIL_M2 // 2, row_x2, y + RAIL_M2 // 2))
         # The via's Metal1 stands 15 nm past the cells' tie metal, so a wider strip covers it.
-        canvas.box("Metal1", 0.0, round(rail.cy - TIE_METAL / 2, 6), row_x2, round(rail.cy + TIE_METAL / 2, 6))
-        xs = 0.4
-        while xs + 0.4 < row_x2:
-            canvas.via_at("Via1", xs, rail.cy)
-            xs = round(xs + STITCH, 6)
+        canvas.shape("Metal1", kdb.Box(0, y - TIE_METAL // 2, row_x2, y + TIE_METAL // 2))
+        for x in range(STITCH_END, row_x2 - STITCH_END, STITCH):
+            canvas.via_point("Via1", kdb.Point(x, y))
 
     # PINS BY NET
     nets = {}
@@ -162,46 +164,49 @@ def draw(canvas, rows, ports, prefix):
         for pin, net in zip("ABC", gate.inputs):
             nets.setdefault(net, []).append(placed[gate.name].pin(pin)[1])
         nets.setdefault(gate.output, []).append(placed[gate.name].pin("Y")[1])
-    xs = sorted(pdk.snap(pad.cx) for pads in nets.values() for pad in pads)
-    crowded = [(a, b) for a, b in zip(xs, xs[1:]) if b - a < COLUMN_PITCH - 1e-9]
+    xs = sorted(centre(pad).x for pads in nets.values() for pad in pads)
+    crowded = [(a, b) for a, b in zip(xs, xs[1:]) if b - a < COLUMN_PITCH]
     if crowded:
-        raise ValueError(f"pin columns at x {crowded[0][0]:g} and {crowded[0][1]:g} um are closer than "
-                         f"{pdk.um(COLUMN_PITCH)} um")
+        a, b = (value * pdk.DBU_UM for value in crowded[0])
+        raise ValueError(f"pin columns at x {a:g} and {b:g} um are closer than "
+                         f"{pdk.um(COLUMN_PITCH * pdk.DBU_UM)} um")
 
     # TIES TO THE RAILS
-    for rail_net, rail in (("VSS", vss_rail), ("VDD", vdd_rail)):
+    for rail_net in ("VSS", "VDD"):
         for pad in nets.pop(rail_net, []):
             if rail_net == "VDD":
                 raise ValueError("a gate input tied to VDD has no route in this row")
-            column(canvas, pad, rail.cy)
-            canvas.via_at("Via2", pad.cx, rail.cy)
+            y = centre(rails[rail_net]).y
+            column(canvas, pad, y)
+            canvas.via_point("Via2", kdb.Point(centre(pad).x, y))
 
     # TRACKS
-    spans = [(net, min(p.cx for p in pads), max(p.cx for p in pads)) for net, pads in nets.items() if len(pads) > 1]
+    spans = [(net, min(centre(p).x for p in pads), max(centre(p).x for p in pads))
+             for net, pads in nets.items() if len(pads) > 1]
     assigned = tracks(spans)
-    y_first = round(vss_rail.y1 - 0.6 - TRACK / 2, 6)
+    y_first = rails["VSS"].bottom - CHANNEL_GAP - TRACK // 2
     bottom = y_first
     for net, track in assigned.items():
-        y = round(y_first - track * TRACK_PITCH, 6)
+        y = y_first - track * TRACK_PITCH
         bottom = min(bottom, y)
         xs = []
         for pad in nets[net]:
             column(canvas, pad, y)
-            canvas.via_at("Via3", pad.cx, y)
-            xs.append(pdk.snap(pad.cx))
-        canvas.box("Metal4", round(min(xs) - 0.145, 6), round(y - TRACK / 2, 6), round(max(xs) + 0.145, 6),
-                   round(y + TRACK / 2, 6))
+            x = centre(pad).x
+            canvas.via_point("Via3", kdb.Point(x, y))
+            xs.append(x)
+        canvas.shape("Metal4", kdb.Box(min(xs) - REACH, y - TRACK // 2, max(xs) + REACH, y + TRACK // 2))
 
     # PORTS
-    edge = round(bottom - TRACK / 2 - 0.6, 6)
+    edge = bottom - TRACK // 2 - CHANNEL_GAP
     for port in ports:
         if port in ("VDD", "VSS"):
             continue
         if port not in nets:
             raise ValueError(f"port {port} has no pin in the row")
-        pad = min(nets[port], key=lambda p: p.cx)
+        pad = min(nets[port], key=lambda p: p.left + p.right)
         reach = column(canvas, pad, edge)
-        canvas.pin("Metal3", port, Box(reach.x1, edge, reach.x2, round(edge + 1.0, 6)))
-    canvas.pin("Metal2", "VDD", vdd_rail)
-    canvas.pin("Metal2", "VSS", vss_rail)
+        canvas.pin_shape("Metal3", port, kdb.Box(reach.left, edge, reach.right, edge + PORT_LENGTH))
+    canvas.pin_shape("Metal2", "VDD", rails["VDD"])
+    canvas.pin_shape("Metal2", "VSS", rails["VSS"])
     return placed

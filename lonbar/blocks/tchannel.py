@@ -6,11 +6,12 @@ import klayout.db as kdb
 
 from .. import pdk
 from ..cell import Drawn
-from ..draw import Box, Canvas
-from ..mos import NW_TIE_ENC, PSD_TIE_ENC, TIE_HEIGHT, spice_line
+from ..draw import GRID, Canvas, centre, to_dbu
+from ..mos import spice_line
 from ..prims.logic import inverter, inverter_devices
 from ..prims.tgate import devices as tgate_devices, tgate
-from .place import COLUMN, Placed, column, region, strip_labels, transform
+from .place import (COLUMN, IMPLANT_ENCLOSURE, NWELL_ENCLOSURE, REACH, TIE_HEIGHT, Placed, column, pin_box, region,
+                    strip_labels)
 
 PORTS = ("IN", "OUT", "MID", "VCM", "S", "SB", "H", "HB", "VDD", "VSS")
 GATES = ("GO", "GOB", "GI", "GIB", "GS", "GSB")
@@ -91,13 +92,22 @@ def spice(name="tchannel", inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver_s
 
 
 # LAYOUT
-TRACK = 0.30              # Metal4 track width
-TRACK_PITCH = 0.60        # Mn.b 0.21 with margin
-COLUMN_CLEAR = 0.35       # Metal3 column to a rail extension (Mn.b 0.21)
-RAIL_M2 = 0.80            # Metal2 power rail over a tie of the driver row
-STRAP = 0.60              # Metal2 VDD strap up the left side
-TIE_OFFSET = 0.34         # contact rows of the shared substrate tie (Cnt.a plus Cnt.b)
-TIE_METAL = 0.30          # Metal1 of a driver-row tie, over the 0.29 um Via1 enclosure
+TRACK = to_dbu(0.30)              # Metal4 track width
+TRACK_PITCH = to_dbu(0.60)        # Mn.b 0.21 with margin
+CHANNEL_GAP = to_dbu(0.60)        # rail to the first track, last track to the port edge
+COLUMN_CLEAR = to_dbu(0.35)       # Metal3 column to a rail extension (Mn.b 0.21)
+RAIL_M2 = to_dbu(0.80)            # Metal2 power rail over a tie of the driver row
+STRAP = to_dbu(0.60)              # Metal2 VDD strap up the left side
+STRAP_GAP = to_dbu(0.40)          # strap to the left end of the rows
+TIE_OFFSET = to_dbu(0.34)         # contact rows of the shared substrate tie (Cnt.a plus Cnt.b)
+TIE_METAL = to_dbu(0.30)          # Metal1 of a driver-row tie, over the 0.29 um Via1 enclosure
+TIE_OVERLAP = to_dbu(0.10)        # Metal1 joint into a tgate tie
+STITCH = to_dbu(2.0)              # Via1 pitch along a rail
+STITCH_END = to_dbu(0.4)          # first and last Via1 from the row ends
+STITCH_SHIFT = to_dbu(0.095)      # half a Via1 cut
+MID_RISE = to_dbu(0.80)           # MID track above the tgates' N-well tie
+PORT_LENGTH = to_dbu(1.0)         # Metal3 port at the lower edge
+NUDGE = 10 * GRID                 # step of a driver cell moved clear of the gate rails
 
 
 def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE, delay=DELAY,
@@ -112,21 +122,20 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
     netlist = spice(name, inside, outside, shunt, driver_stages)
     canvas = Canvas.new(name, layout, kit)
     layout = canvas.layout
-    d = pdk.DBU_UM
 
     # SWITCH ROW
     switches = {}
-    x = 0.0
+    x = 0
     for label, switch in (("IN", inside), ("OUT", outside), ("SH", shunt)):
         drawn = tgate(switch.wn, switch.wp, switch.l, switch.finger, switch.dummies,
                       name=f"{name}_{label.lower()}", layout=layout, kit=kit)
-        box = Box.from_dbu(drawn.cell.bbox())
-        trans = kdb.Trans(kdb.Vector(round((x - box.x1) / d), round(-box.y1 / d)))
+        box = drawn.cell.bbox()
+        trans = kdb.Trans(kdb.Vector(x - box.left, -box.bottom))
         switches[label] = Placed(strip_labels(drawn), trans)
         canvas.cell.insert(kdb.CellInstArray(drawn.cell.cell_index(), trans))
-        x = round(x + box.width, 6)
+        x += box.width()
     ties = {label: (p.pin("VSS")[1], p.pin("VDD")[1]) for label, p in switches.items()}
-    if len({(v.y1, v.y2, w.y1, w.y2) for v, w in ties.values()}) != 1:
+    if len({(v.bottom, v.top, w.bottom, w.top) for v, w in ties.values()}) != 1:
         raise ValueError("the three tgates need one row height: give them the same finger width")
     vss_tie, vdd_tie = ties["IN"]
 
@@ -137,7 +146,8 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
     rails = {net: switches[label].pin(pin)[1] for net, label, pin in
              (("GI", "IN", "G"), ("GIB", "IN", "GB"), ("GO", "OUT", "G"), ("GOB", "OUT", "GB"),
               ("GS", "SH", "G"), ("GSB", "SH", "GB"))}
-    blocked = [(r.x1 - COLUMN_CLEAR - COLUMN / 2, r.x2 + COLUMN_CLEAR + COLUMN / 2) for r in rails.values()]
+    clear = COLUMN_CLEAR + COLUMN // 2
+    blocked = [(r.left - clear, r.right + clear) for r in rails.values()]
     cells = {}
     for dev, _, _, size in driver_stages:
         key = (size.wn, size.wp, size.l)
@@ -148,19 +158,18 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
              "ISH0", "ISH1", "ISH2", "ISH0B", "ISH1B", "ISH2B"]
     by_name = {dev: (inp, out, size) for dev, inp, out, size in driver_stages}
     placed = {}
-    x = 0.0
+    x = 0
     for dev in order:
         inp, out, size = by_name[dev]
         drawn = cells[(size.wn, size.wp, size.l)]
-        width = drawn.pins["VSS"][0][1].width
-        y_vss = drawn.pins["VSS"][0][1].cy
-        columns = [drawn.pins["A"][0][1].cx, drawn.pins["Y"][0][1].cx]
+        vss_pin = pin_box(drawn, "VSS")[1]
+        columns = [centre(pin_box(drawn, pin)[1]).x for pin in ("A", "Y")]
         while any(lo < x + c < hi for c in columns for lo, hi in blocked):
-            x = round(x + pdk.GRID_UM * 10, 6)
-        trans = kdb.Trans(kdb.Trans.M0, kdb.Vector(round(x / d), round((vss_tie.cy - TIE_OFFSET + y_vss) / d)))
+            x += NUDGE
+        trans = kdb.Trans(kdb.Trans.M0, kdb.Vector(x, centre(vss_tie).y - TIE_OFFSET + centre(vss_pin).y))
         placed[dev] = Placed(drawn, trans)
         canvas.cell.insert(kdb.CellInstArray(drawn.cell.cell_index(), trans))
-        x = round(x + width, 6)
+        x += vss_pin.width()
     row_x2 = x
     any_cell = placed[order[0]]
     vdd_row = any_cell.pin("VDD")[1]
@@ -171,78 +180,75 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
     # The two substrate ties become one strip, and both strips take Metal1 that covers the
     # stitching vias below.
     for low, high, implant in ((vss_row, vss_tie, True), (vdd_row, vdd_row, False)):
-        y1 = round(pdk.snap(low.cy) - TIE_HEIGHT / 2, 6)
-        y2 = round(pdk.snap(high.cy) + TIE_HEIGHT / 2, 6)
-        active = canvas.box("Activ", 0.0, y1, row_x2, y2)
-        canvas.box("Metal1", 0.0, round(pdk.snap(low.cy) - TIE_METAL / 2, 6), row_x2,
-                   round(pdk.snap(high.cy) + TIE_METAL / 2, 6))
+        y1, y2 = centre(low).y, centre(high).y
+        active = canvas.shape("Activ", kdb.Box(0, y1 - TIE_HEIGHT // 2, row_x2, y2 + TIE_HEIGHT // 2))
+        canvas.shape("Metal1", kdb.Box(0, y1 - TIE_METAL // 2, row_x2, y2 + TIE_METAL // 2))
         if implant:
-            canvas.rect("pSD", active.grown(PSD_TIE_ENC))
+            canvas.shape("pSD", active.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
     sample = cells[(pre.wn, pre.wp, pre.l)]
     nwell = region(sample, "NWell")
-    well = transform(any_cell.trans, Box.from_dbu(nwell.bbox()))
-    canvas.box("NWell", -NW_TIE_ENC, well.y1, round(row_x2 + NW_TIE_ENC, 6), well.y2)
-    implant = transform(any_cell.trans, Box.from_dbu(region(sample, "pSD").interacting(nwell).bbox()))
-    canvas.box("pSD", 0.0, implant.y1, row_x2, implant.y2)
+    well = nwell.bbox().transformed(any_cell.trans)
+    canvas.shape("NWell", kdb.Box(-NWELL_ENCLOSURE, well.bottom, row_x2 + NWELL_ENCLOSURE, well.top))
+    implant = region(sample, "pSD").interacting(nwell).bbox().transformed(any_cell.trans)
+    canvas.shape("pSD", kdb.Box(0, implant.bottom, row_x2, implant.top))
 
     # POWER RAILS
     # Metal2 over both ties of the driver row, stitched to them every 2 um. The substrate rail stops at
     # the lower edge of the tgates' tie, clear of their lowest gate line.
-    vss_rail = canvas.box("Metal2", 0.0, round(vss_tie.y1 - RAIL_M2, 6), row_x2, vss_tie.y1)
-    vdd_rail = canvas.box("Metal2", -STRAP - 0.4, round(vdd_row.cy - RAIL_M2 / 2, 6), row_x2,
-                          round(vdd_row.cy + RAIL_M2 / 2, 6))
-    for rail, tie in ((vss_rail, vss_row), (vdd_rail, vdd_row)):
-        xs = 0.4
-        while xs + 0.4 < row_x2:
-            canvas.via_at("Via1", xs + 0.095, tie.cy)
-            xs = round(xs + 2.0, 6)
+    vss_rail = canvas.shape("Metal2", kdb.Box(0, vss_tie.bottom - RAIL_M2, row_x2, vss_tie.bottom))
+    y = centre(vdd_row).y
+    vdd_rail = canvas.shape("Metal2", kdb.Box(-STRAP - STRAP_GAP, y - RAIL_M2 // 2, row_x2, y + RAIL_M2 // 2))
+    for tie in (vss_row, vdd_row):
+        for x in range(STITCH_END, row_x2 - STITCH_END, STITCH):
+            canvas.via_point("Via1", kdb.Point(x + STITCH_SHIFT, centre(tie).y))
 
     # VDD STRAP
     # The tgates' N-well tie along the top joins the driver rail through a strap on the left.
-    strap = Box(-STRAP - 0.4, vdd_rail.y1, -0.4, vdd_tie.y2)
-    canvas.rect("Metal2", strap)
-    canvas.rect("Metal1", Box(strap.x1, vdd_tie.y1, vdd_tie.x1 + 0.1, vdd_tie.y2))
-    canvas.via_at("Via1", strap.cx, vdd_tie.cy)
+    strap = canvas.shape("Metal2", kdb.Box(-STRAP - STRAP_GAP, vdd_rail.bottom, -STRAP_GAP, vdd_tie.top))
+    canvas.shape("Metal1", kdb.Box(strap.left, vdd_tie.bottom, vdd_tie.left + TIE_OVERLAP, vdd_tie.top))
+    canvas.via_point("Via1", kdb.Point(centre(strap).x, centre(vdd_tie).y))
     for left, right in ((ties["IN"][1], ties["OUT"][1]), (ties["OUT"][1], ties["SH"][1])):
-        canvas.rect("Metal1", Box(left.x2 - 0.1, left.y1, right.x1 + 0.1, left.y2))
+        canvas.shape("Metal1", kdb.Box(left.right - TIE_OVERLAP, left.bottom, right.left + TIE_OVERLAP, left.top))
 
     # MIDDLE NODE
     mid_in = switches["IN"].pin("B")[1]
     mid_out = switches["OUT"].pin("A")[1]
     mid_sh = switches["SH"].pin("A")[1]
-    canvas.rect("Metal3", Box(mid_in.x1, max(mid_in.y1, mid_out.y1), mid_out.x2, min(mid_in.y2, mid_out.y2)))
+    canvas.shape("Metal3", kdb.Box(mid_in.left, max(mid_in.bottom, mid_out.bottom), mid_out.right,
+                                   min(mid_in.top, mid_out.top)))
     # The track to the shunt runs above the tgate row, clear of the output side's OUT bus and rail,
     # because every volt that MID moves couples into OUT through what lies between them.
-    y_mid = pdk.snap(vdd_tie.y2 + 0.8)
-    mid = canvas.box("Metal4", mid_in.x1, round(y_mid - TRACK / 2, 6), mid_sh.x2, round(y_mid + TRACK / 2, 6))
+    y_mid = vdd_tie.top + MID_RISE
+    mid = canvas.shape("Metal4", kdb.Box(mid_in.left, y_mid - TRACK // 2, mid_sh.right, y_mid + TRACK // 2))
     for rail in (mid_in, mid_out, mid_sh):
-        canvas.rect("Metal3", Box(rail.x1, rail.y2, rail.x2, round(y_mid + 0.145, 6)))
-        canvas.via_at("Via3", rail.cx, y_mid)
-    canvas.pin("Metal4", "MID", mid)
+        canvas.shape("Metal3", kdb.Box(rail.left, rail.top, rail.right, y_mid + REACH))
+        canvas.via_point("Via3", kdb.Point(centre(rail).x, y_mid))
+    canvas.pin_shape("Metal4", "MID", mid)
 
     # TRACKS
     # One Metal4 track for each net between the rows; pins reach it on Metal3 columns.
     terminals = {"n1": [("IPRE", "Y"), ("IGO", "A")], "n1b": [("IPREB", "Y"), ("IGOB", "A")]}
     for net in rails:
         terminals[net] = [(next(dev for dev, (_, out, _) in by_name.items() if out == net), "Y")]
-    y_track = round(vdd_rail.y1 - 0.6 - TRACK / 2, 6)
+    y_track = vdd_rail.bottom - CHANNEL_GAP - TRACK // 2
     bottom = y_track
     for net, pins in terminals.items():
         xs = []
         for dev, pin in pins:
             pad = placed[dev].pin(pin)[1]
             column(canvas, pad, y_track)
-            canvas.via_at("Via3", pad.cx, y_track)
-            xs.append(pad.cx)
+            x = centre(pad).x
+            canvas.via_point("Via3", kdb.Point(x, y_track))
+            xs.append(x)
         if net in rails:
             rail = rails[net]
-            canvas.rect("Metal3", Box(rail.x1, round(y_track - 0.145, 6), rail.x2, rail.y1))
-            canvas.via_at("Via3", rail.cx, y_track)
-            xs.append(rail.cx)
-        canvas.box("Metal4", round(min(xs) - 0.145, 6), round(y_track - TRACK / 2, 6), round(max(xs) + 0.145, 6),
-                   round(y_track + TRACK / 2, 6))
+            canvas.shape("Metal3", kdb.Box(rail.left, y_track - REACH, rail.right, rail.bottom))
+            x = centre(rail).x
+            canvas.via_point("Via3", kdb.Point(x, y_track))
+            xs.append(x)
+        canvas.shape("Metal4", kdb.Box(min(xs) - REACH, y_track - TRACK // 2, max(xs) + REACH, y_track + TRACK // 2))
         bottom = y_track
-        y_track = round(y_track - TRACK_PITCH, 6)
+        y_track -= TRACK_PITCH
 
     # NEIGHBOURS
     # A chain stage's output meets the next cell's input on a short Metal2 bridge.
@@ -251,20 +257,19 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
                              ("ISH0B", "ISH1B"), ("ISH1B", "ISH2B")):
         out = placed[net_from].pin("Y")[1]
         inp = placed[net_to].pin("A")[1]
-        canvas.rect("Metal2", Box(out.x1, inp.y1, inp.x2, inp.y2))
+        canvas.shape("Metal2", kdb.Box(out.left, inp.bottom, inp.right, inp.top))
 
     # PORTS
-    edge = round(bottom - TRACK / 2 - 0.6, 6)
+    edge = bottom - TRACK // 2 - CHANNEL_GAP
     for port, dev in (("S", "IPRE"), ("SB", "IPREB"), ("HB", "ISH0"), ("H", "ISH0B")):
         pad = placed[dev].pin("A")[1]
         reach = column(canvas, pad, edge)
-        canvas.pin("Metal3", port, Box(reach.x1, edge, reach.x2, round(edge + 1.0, 6)))
+        canvas.pin_shape("Metal3", port, kdb.Box(reach.left, edge, reach.right, edge + PORT_LENGTH))
     for port, label, pin in (("IN", "IN", "A"), ("OUT", "OUT", "B"), ("VCM", "SH", "B")):
-        canvas.pin("Metal3", port, switches[label].pin(pin)[1])
-    canvas.pin("Metal2", "VDD", vdd_rail)
-    canvas.pin("Metal2", "VSS", vss_rail)
+        canvas.pin_shape("Metal3", port, switches[label].pin(pin)[1])
+    canvas.pin_shape("Metal2", "VDD", vdd_rail)
+    canvas.pin_shape("Metal2", "VSS", vss_rail)
 
     canvas.cell.flatten(True)
     canvas.normalise()
     return Drawn(canvas.layout, canvas.cell, netlist, PORTS, canvas.pins)
-
