@@ -15,7 +15,7 @@ The block is 401.1 by 295.0 um. The four pads stand in a row along the top edge 
 - OUT is one Metal5 bus 7 um above the channels, reached from every channel's output rail by a Metal3 riser, and it ends at the right edge as the port. The VCM bus runs on Metal5 at 4 um, and a Metal5 line 8 um left of the pad row takes it down to vcm_ref.
 - The control channel has one track for each net. A riser from a channel pin and a drop to a control-row pin that share an x would overlap, so the track order is found from those pairs (``amux.tracks``). Every one of the 16 channel control nets (S_k, SB_k, H_k and HB_k) is 148.43 um long along its centre line, the longest of them, and the shorter ones reach that length with a stub at the end of their track. The pair skew of the extracted block is not measured yet.
 - SEL1, SEL0, EN, CLK and the four phases leave at the left edge on their Metal4 tracks.
-- Every gap between pads, and the right edge, carries a 4 um TopMetal2 VDD strap and a 4 um TopMetal1 VSS strap from vcm_ref to the pads' rails, and the left edge a VSS strap for the first pad. Each cell's Metal2 rails reach a strap through a stack at a 3 um landing beyond their end, with a short top-metal link where the strap does not pass over the landing. The thin-metal vias of a stack keep to three by three cuts (V2.b1 to V4.b1). An 8 um trunk of each net joins the straps between the OUT bus and the pads, and the VDD and VSS ports sit in its middle. The resistance from any cell's rail to the ports is not measured yet.
+- Every gap between pads, and the right edge, carries a 4 um TopMetal2 VDD strap and a 4 um TopMetal1 VSS strap from vcm_ref to the pads' rails, and the left edge a VSS strap for the first pad. Each cell's Metal2 rails reach a strap through a stack at a 3 um landing beyond their end, with a short top-metal link where the strap does not pass over the landing. The thin-metal vias of a stack keep to three by three cuts (V2.b1 to V4.b1). An 8 um trunk of each net joins the straps between the OUT bus and the pads, and the VDD and VSS ports sit in its middle.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -39,7 +39,12 @@ The block is 401.1 by 295.0 um. The four pads stand in a row along the top edge 
      - TopMetal2, TopMetal1
      - middle of the trunks
 
-The cells keep their own shapes, and amux4 is flat. Their pin labels are taken off, and the block names the nets that a testbench sets or probes with text on the metal's text purpose, which the extraction keeps as net names: S_k, SB_k, H_k, HB_k and CORE k on the control and IN routes, and MID k on each channel's middle-node track. The gate pairs of the channels and the latch states of select and nonoverlap are not named yet.
+The cells keep their own shapes, and amux4 is flat. Their pin labels are taken off, and the block names the nets that a testbench sets or probes with text on the metal's text purpose, which the extraction keeps as net names: S_k, SB_k, H_k, HB_k and CORE k on the control and IN routes, and MID k on each channel's middle-node track. Each channel's gate nets are named GO k, GOB k, GI k, GIB k, GS k and GSB k on its gate rails, and every inner net that select and nonoverlap route on a track is named with the prefix sel\_ or clk\_ (sel_l1 and sel_l1b for the latched SEL1, sel_le for the latched EN, clk_f0_q and clk_f0_qb for the divider, clk_p1 and clk_p2 for the NOR latch). The generators keep where these nets run (``Drawn.nets``) without drawing anything for it, and a layer-by-layer XOR of the eight signed-off cells against the start of this work was empty. signoff's extraction names the nets after the schematic's hierarchy (xsel_l1, xch0_go), so the benches can reach them either way.
+
+Supply resistance
+~~~~~~~~~~~~~~~~~
+
+``study/amux4_rails.py`` takes Recog.diode out of the block, extracts it with Magic's resistance extraction in the same steps as signoff, and solves the resistance from each port to the node nearest the end of every cell's rail. At the commit of this text it gives 0.06 to 0.19 Ohm to the pads' VDD rails, 7.1 to 7.5 Ohm to their VSS rails, 10.0 to 10.4 Ohm to the channels' rails, 9.7 to 14.4 Ohm to the control row and 16.5 to 19.6 Ohm to vcm_ref, against less than 1 Ohm. Most of it sits in the stacks from the rails to the straps. Magic gives each three by three array of thin vias 9.0 Ohm, the value that the kit's Magic file gives one cut, and the links from a rail end to its stack add about 8 Ohm of Metal2. The figures are Magic's, and the row stays on the pending list as ``lonbar:miss:rail_resistance``, with an xfail test that runs the study. A version with the thin vias filling the whole landing at the space of V2.b1 made Magic end with signal 11 as well, so it could not be measured.
 
 signoff passes amux4 in drc, lvs, pex and lef, and the own checks measure LU.b at 5.500 um and the closest wide-metal margin at +0.020 um (M2.e, inside a channel). Magic's resistance extraction ends with signal 11 on every dantenna device; a cut of the pad that holds only the Activ and Recog.diode of one diode stripe does it. amux4 is therefore extracted with coupling capacitance only, as apad is, and ``lonbar:tool:amux4_rc`` holds the place of its wire resistance on the pending list. The same extraction with Recog.diode taken out of the GDS finishes in about a minute.
 

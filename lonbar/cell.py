@@ -42,6 +42,7 @@ class Drawn:
     ports: tuple
     pins: dict = field(default_factory=dict)
     ringed: list = field(default_factory=list)   # Ringed entries
+    nets: dict = field(default_factory=dict)     # inner nets as pins holds ports: {name: [(metal, Box)]}
 
     @property
     def name(self):

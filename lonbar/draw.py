@@ -108,6 +108,7 @@ class Canvas:
     cell: kdb.Cell
     kit: str = pdk.DEFAULT_KIT
     pins: dict = field(default_factory=dict)
+    nets: dict = field(default_factory=dict)      # inner nets that a block may name, as pins holds ports
 
     @classmethod
     def new(cls, name, layout=None, kit=pdk.DEFAULT_KIT):
@@ -146,6 +147,10 @@ class Canvas:
         """A port given as a klayout.db Box, over metal the caller has drawn; pins holds it in um."""
         self.shape(f"{metal}.pin", box)
         self._label(metal, name, Box.from_dbu(box))
+
+    def note_net(self, metal, name, box):
+        """Keep where an inner net runs (a klayout.db Box on metal) without drawing anything."""
+        self.nets.setdefault(name, []).append((metal, Box.from_dbu(box)))
 
     def pin(self, metal, name, box):
         """A port: pin shape and label on the metal's pin purpose, over metal the caller has drawn."""
@@ -244,6 +249,8 @@ class Canvas:
         for name, shapes in self.pins.items():
             moved[name] = [(metal, box.moved(round(-b.left * d, 6), round(-b.bottom * d, 6))) for metal, box in shapes]
         self.pins = moved
+        self.nets = {name: [(metal, box.moved(round(-b.left * d, 6), round(-b.bottom * d, 6))) for metal, box in shapes]
+                     for name, shapes in self.nets.items()}
 
     def bbox(self):
         return Box.from_dbu(self.cell.bbox())

@@ -127,3 +127,19 @@ def test_pads_in_one_row_with_their_channels_below(drawn):
     assert len({round(box.y1, 3) for box in opening.values()}) == 1
     pitch = {round(opening[k + 1].x1 - opening[k].x1, 3) for k in range(3)}
     assert len(pitch) == 1
+
+
+def test_inner_nets_are_named(drawn):
+    names = texts(drawn, "text")
+    for k in range(4):
+        for net in ("GO", "GOB", "GI", "GIB", "GS", "GSB"):
+            assert f"{net}{k}" in names, f"{net}{k}"
+    for net in ("sel_l1", "sel_l1b", "sel_l0", "sel_l0b", "sel_le", "sel_leb", "clk_f0_q", "clk_f0_qb", "clk_p1",
+                "clk_p2"):
+        assert net in names, net
+    assert not any(name.startswith("sel_") and name[4:] in blocks.select().ports for name in names)
+
+
+def test_control_pairs_have_one_length(drawn):
+    lengths = {net: drawn.routes[net] for net in drawn.routes if net[:-1] in ("S", "SB", "H", "HB")}
+    assert len(lengths) == 16 and len(set(lengths.values())) == 1

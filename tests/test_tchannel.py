@@ -81,3 +81,11 @@ def test_rows_need_one_finger_width():
 def test_unknown_kit_is_refused():
     with pytest.raises(pdk.KitError, match="nokit"):
         blocks.tchannel(kit="nokit")
+
+
+def test_gate_nets_are_kept_for_the_block():
+    drawn = blocks.tchannel()
+    assert set(drawn.nets) == {"GI", "GIB", "GO", "GOB", "GS", "GSB"}
+    for net, shapes in drawn.nets.items():
+        metal, box = shapes[0]
+        assert metal == "Metal3" and box.x1 >= 0 and box.y1 >= 0

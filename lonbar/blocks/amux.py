@@ -6,7 +6,8 @@ import klayout.db as kdb
 
 from .. import pdk
 from ..cell import Drawn, Ringed
-from ..draw import VIAS, Box, Canvas
+from ..draw import VIAS, Box, Canvas, to_dbu
+from .place import Placed, pin_box
 from .apad import PadSize, apad, check_size as check_pad, spice as apad_spice
 from .nonoverlap import DELAY_STAGES, DIVIDE, nonoverlap, spice as nonoverlap_spice
 from .select import select, spice as select_spice
@@ -25,38 +26,31 @@ class Clock:
     divide: int = DIVIDE
 
 
-def um(value):
-    """A length in um as database units, on the 5 nm grid."""
-    units = round(value / pdk.DBU_UM)
-    if units % round(pdk.GRID_UM / pdk.DBU_UM):
-        raise ValueError(f"{value} um is off the 5 nm grid")
-    return units
-
-
 # FLOOR PLAN
-GAP = um(12.0)            # between pads; holds a VDD and a VSS strap
-CHANNEL_X = um(4.0)       # channel inside its column
-STRAP = um(4.0)           # TopMetal2 VDD and TopMetal1 VSS straps
-VDD_STRAP_X = um(1.5)     # from the gap's left edge
-VSS_STRAP_X = um(7.5)     # 2.0 um of TopMetal1 from the VDD stacks (TM1.b 1.64)
-REF_BAND = um(12.0)       # above vcm_ref, for its supply and VCM stacks
-TRACK = um(0.30)          # Metal4 tracks of the control channel
-TRACK_PITCH = um(0.60)
-CHANNEL_MARGIN = um(2.0)  # control channel edge to the first and last track
-TOP_BAND = um(22.0)       # channels to pads: IN jogs, the VCM and OUT buses, the supply trunks
-TRUNK_Y = um(9.0)         # channel top to the trunks
-TRUNK = um(8.0)           # TopMetal1 VSS and TopMetal2 VDD trunks
-BUS = um(1.0)             # Metal5 OUT and VCM buses
-COLUMN = um(0.30)         # Metal3 risers and drops
-LEFT_EDGE = um(24.0)      # block edge left of the pad row, where the control ports end
-ROW_GAP = um(6.0)         # nonoverlap to select
-VCM_X = -um(8.0)          # VCM line from vcm_ref up to its bus, left of the left VSS strap
-CLOCK_X = um(8.0)         # nonoverlap's left end, clear of the left VSS strap for its VDD stack
-SPOT = um(3.0)            # Metal2 landing of a supply stack
-SPOT_GAP = um(0.6)        # cell edge to the landing
-SMALL_ARRAY = um(1.0)     # three by three cuts of 0.19 um at 0.22 um
-LANDING = um(0.40)        # Metal4 between Via3 and Via4, 0.16 um2 (M4.d 0.144)
-SPOT_INSET = um(0.5)      # TopVia2's enclosure, so every metal of the stack stays over the landing
+GAP = to_dbu(12.0)            # between pads; holds a VDD and a VSS strap
+CHANNEL_X = to_dbu(4.0)       # channel inside its column
+STRAP = to_dbu(4.0)           # TopMetal2 VDD and TopMetal1 VSS straps
+VDD_STRAP_X = to_dbu(1.5)     # from the gap's left edge
+VSS_STRAP_X = to_dbu(7.5)     # 2.0 um of TopMetal1 from the VDD stacks (TM1.b 1.64)
+REF_BAND = to_dbu(12.0)       # above vcm_ref, for its supply and VCM stacks
+TRACK = to_dbu(0.30)          # Metal4 tracks of the control channel
+TRACK_PITCH = to_dbu(0.60)
+CHANNEL_MARGIN = to_dbu(2.0)  # control channel edge to the first and last track
+TOP_BAND = to_dbu(22.0)       # channels to pads: IN jogs, the VCM and OUT buses, the supply trunks
+TRUNK_Y = to_dbu(9.0)         # channel top to the trunks
+TRUNK = to_dbu(8.0)           # TopMetal1 VSS and TopMetal2 VDD trunks
+BUS = to_dbu(1.0)             # Metal5 OUT and VCM buses
+COLUMN = to_dbu(0.30)         # Metal3 risers and drops
+LEFT_EDGE = to_dbu(24.0)      # block edge left of the pad row, where the control ports end
+ROW_GAP = to_dbu(6.0)         # nonoverlap to select
+VCM_X = -to_dbu(8.0)          # VCM line from vcm_ref up to its bus, left of the left VSS strap
+CLOCK_X = to_dbu(8.0)         # nonoverlap's left end, clear of the left VSS strap for its VDD stack
+SPOT = to_dbu(3.0)            # Metal2 landing of a supply stack
+SPOT_GAP = to_dbu(0.6)        # cell edge to the landing
+SMALL_ARRAY = to_dbu(1.0)     # three by three cuts of 0.19 um at 0.22 um
+LANDING = to_dbu(0.40)        # Metal4 between Via3 and Via4, 0.16 um2 (M4.d 0.144)
+RAIL_END = to_dbu(0.2)        # rail end to the point where its resistance to the ports is taken
+SPOT_INSET = to_dbu(0.5)      # TopVia2's enclosure, so every metal of the stack stays over the landing
 
 
 def check(channels, switch, clock, pad, inside, shunt):
@@ -100,36 +94,8 @@ def spice(name="amux4", channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=Pa
 
 # DRAWING IN DATABASE UNITS
 
-def box_of(box):
-    return kdb.Box(um(box.x1), um(box.y1), um(box.x2), um(box.y2))
-
-
 def as_um(box):
     return Box.from_dbu(box)
-
-
-class Placed:
-    """A cell instance: its pins and box in the block's database units."""
-
-    def __init__(self, drawn, trans):
-        self.drawn = drawn
-        self.trans = trans
-
-    def pin(self, name):
-        metal, box = self.drawn.pins[name][0]
-        return metal, box_of(box).transformed(self.trans)
-
-    def bbox(self):
-        return self.drawn.cell.bbox().transformed(self.trans)
-
-
-def via(canvas, name, box):
-    canvas.via(name, as_um(box))
-
-
-def via_point(canvas, name, x, y):
-    size = um(VIAS[name][3])
-    via(canvas, name, kdb.Box(x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size))
 
 
 def stack(canvas, box, upper):
@@ -140,17 +106,17 @@ def stack(canvas, box, upper):
     small = kdb.Box(centre.x - SMALL_ARRAY // 2, centre.y - SMALL_ARRAY // 2, centre.x + SMALL_ARRAY // 2,
                     centre.y + SMALL_ARRAY // 2)
     for name in ("Via2", "Via3", "Via4"):
-        via(canvas, name, small)
+        canvas.via_shape(name, small)
     for name in ("TopVia1", "TopVia2"):
-        via(canvas, name, box)
+        canvas.via_shape(name, box)
         if VIAS[name][2] == upper:
             return
 
 
 def riser_stack(canvas, x, y):
     """Metal3 to Metal5 at one point, with a Metal4 landing of M4.d's area."""
-    via_point(canvas, "Via3", x, y)
-    via_point(canvas, "Via4", x, y)
+    canvas.via_point("Via3", kdb.Point(x, y))
+    canvas.via_point("Via4", kdb.Point(x, y))
     canvas.shape("Metal4", kdb.Box(x - LANDING // 2, y - LANDING // 2, x + LANDING // 2, y + LANDING // 2))
 
 
@@ -194,7 +160,7 @@ def tracks(nets, below, above):
                 continue
             ups = [x for x, side in nets[a] if side == "up"]
             downs = [x for x, side in nets[b] if side == "down"]
-            if any(abs(u - d) < COLUMN + um(0.25) for u in ups for d in downs):
+            if any(abs(u - d) < COLUMN + to_dbu(0.25) for u in ups for d in downs):
                 higher[a].add(b)    # a above b
     order = []
     placed = set()
@@ -228,7 +194,7 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
         strip_pins(drawn)
     size = {cell: drawn.cell.bbox() for cell, drawn in cells.items()}
     pitch = size["apad"].width() + GAP
-    if CHANNEL_X + size["tchannel"].width() > size["apad"].width() + VDD_STRAP_X - um(1.0):
+    if CHANNEL_X + size["tchannel"].width() > size["apad"].width() + VDD_STRAP_X - to_dbu(1.0):
         raise ValueError("the channel is wider than its column; the supply straps would run over it")
     placed = {}
 
@@ -238,7 +204,7 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
         return placed[key]
 
     # VCM_REF, MIRRORED SO THAT ITS PINS FACE UP
-    ref_x = VCM_X - snap(box_of(cells["vcm_ref"].pins["VCM"][0][1]).center().x)
+    ref_x = VCM_X - snap(pin_box(cells["vcm_ref"], "VCM")[1].center().x)
     ref = insert("ref", "vcm_ref", kdb.Trans(kdb.Trans.M0, kdb.Vector(ref_x, size["vcm_ref"].height())))
     ref_top = ref.bbox().top
 
@@ -310,14 +276,14 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
         for side, pad_box in pin_boxes[net]:
             cx = snap(pad_box.center().x)
             if side == "down":
-                riser = kdb.Box(cx - COLUMN // 2, pad_box.bottom, cx + COLUMN // 2, y + um(0.145))
+                riser = kdb.Box(cx - COLUMN // 2, pad_box.bottom, cx + COLUMN // 2, y + to_dbu(0.145))
             else:
-                riser = kdb.Box(cx - COLUMN // 2, y - um(0.145), cx + COLUMN // 2, pad_box.top)
+                riser = kdb.Box(cx - COLUMN // 2, y - to_dbu(0.145), cx + COLUMN // 2, pad_box.top)
             canvas.shape("Metal3", riser)
-            via_point(canvas, "Via3", cx, y)
+            canvas.via_point("Via3", kdb.Point(cx, y))
             xs.append(cx)
-        x1 = min(xs) - um(0.145)
-        x2 = max(xs) + um(0.145)
+        x1 = min(xs) - to_dbu(0.145)
+        x2 = max(xs) + to_dbu(0.145)
         routes[net] = length(net)
         if net in pair_nets:
             x2 += snap(longest - routes[net])
@@ -327,61 +293,71 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
         track = kdb.Box(x1, y - TRACK // 2, x2, y + TRACK // 2)
         canvas.shape("Metal4", track)
         if net in CONTROL_PORTS:
-            label(canvas, "Metal4", net, kdb.Box(port_x, track.bottom, port_x + um(1.0), track.top))
+            label(canvas, "Metal4", net, kdb.Box(port_x, track.bottom, port_x + to_dbu(1.0), track.top))
         else:
-            text(canvas, "Metal4", net, kdb.Box(xs[0] - um(0.145), track.bottom, xs[0] + um(0.145), track.top))
+            text(canvas, "Metal4", net, kdb.Box(xs[0] - to_dbu(0.145), track.bottom, xs[0] + to_dbu(0.145), track.top))
 
-    # CHANNEL NETS
+    # INNER NETS
+    # Each channel's middle node and gate nets, and every routed net of select and nonoverlap, carry a
+    # name that the testbenches can set or probe: MID0, GO0, sel_l1, clk_f0_q.
     for k in range(channels):
         text(canvas, "Metal4", f"MID{k}", chans[k].pin("MID")[1])
+    for key, prefix in [(f"ch{k}", f"{{net}}{k}") for k in range(channels)] + [("select", "sel_{net}"),
+                                                                                ("clock", "clk_{net}")]:
+        item = placed[key]
+        for net, shapes in item.drawn.nets.items():
+            if net in item.drawn.ports:
+                continue
+            metal, box = shapes[0]
+            text(canvas, metal, prefix.format(net=net), box.to_dbu().transformed(item.trans))
 
     # TOP BAND: IN JOGS, VCM AND OUT BUSES
-    y_jog = channel_top + um(1.5)
-    y_vcm = channel_top + um(4.0)
-    y_out = channel_top + um(7.0)
+    y_jog = channel_top + to_dbu(1.5)
+    y_vcm = channel_top + to_dbu(4.0)
+    y_out = channel_top + to_dbu(7.0)
     for k in range(channels):
         core = pads[k].pin("CORE")[1]
         cin = chans[k].pin("IN")[1]
         cx_core = snap(core.center().x)
         cx_in = snap(cin.center().x)
-        canvas.shape("Metal3", kdb.Box(cx_core - COLUMN // 2, y_jog - um(0.145), cx_core + COLUMN // 2, core.top))
-        via_point(canvas, "Via3", cx_core, y_jog)
-        canvas.shape("Metal4", kdb.Box(min(cx_in, cx_core) - um(0.145), y_jog - TRACK // 2,
-                                       max(cx_in, cx_core) + um(0.145), y_jog + TRACK // 2))
-        via_point(canvas, "Via3", cx_in, y_jog)
-        canvas.shape("Metal3", kdb.Box(cin.left, cin.top - um(0.5), cin.right, y_jog + um(0.145)))
-        text(canvas, "Metal4", f"CORE{k}", kdb.Box(cx_core - um(0.145), y_jog - TRACK // 2, cx_core + um(0.145),
+        canvas.shape("Metal3", kdb.Box(cx_core - COLUMN // 2, y_jog - to_dbu(0.145), cx_core + COLUMN // 2, core.top))
+        canvas.via_point("Via3", kdb.Point(cx_core, y_jog))
+        canvas.shape("Metal4", kdb.Box(min(cx_in, cx_core) - to_dbu(0.145), y_jog - TRACK // 2,
+                                       max(cx_in, cx_core) + to_dbu(0.145), y_jog + TRACK // 2))
+        canvas.via_point("Via3", kdb.Point(cx_in, y_jog))
+        canvas.shape("Metal3", kdb.Box(cin.left, cin.top - to_dbu(0.5), cin.right, y_jog + to_dbu(0.145)))
+        text(canvas, "Metal4", f"CORE{k}", kdb.Box(cx_core - to_dbu(0.145), y_jog - TRACK // 2, cx_core + to_dbu(0.145),
                                                     y_jog + TRACK // 2))
     for net, y_bus in (("VCM", y_vcm), ("OUT", y_out)):
         xs = []
         for k in range(channels):
             rail = chans[k].pin(net)[1]
             cx = snap(rail.center().x)
-            canvas.shape("Metal3", kdb.Box(rail.left, rail.top - um(0.5), rail.right, y_bus + um(0.3)))
+            canvas.shape("Metal3", kdb.Box(rail.left, rail.top - to_dbu(0.5), rail.right, y_bus + to_dbu(0.3)))
             riser_stack(canvas, cx, y_bus)
             xs.append(cx)
         if net == "VCM":
             xs.append(snap(ref.pin("VCM")[1].center().x))
-        bus = kdb.Box(min(xs) - um(0.5), y_bus - BUS // 2, max(xs) + um(0.5), y_bus + BUS // 2)
+        bus = kdb.Box(min(xs) - to_dbu(0.5), y_bus - BUS // 2, max(xs) + to_dbu(0.5), y_bus + BUS // 2)
         if net == "OUT":
-            bus = kdb.Box(bus.left, bus.bottom, channels * pitch + um(2.0), bus.top)
+            bus = kdb.Box(bus.left, bus.bottom, channels * pitch + to_dbu(2.0), bus.top)
         canvas.shape("Metal5", bus)
-        label(canvas, "Metal5", net, kdb.Box(bus.right - um(1.0), bus.bottom, bus.right, bus.top))
+        label(canvas, "Metal5", net, kdb.Box(bus.right - to_dbu(1.0), bus.bottom, bus.right, bus.top))
 
     # VCM DOWN TO VCM_REF
     vcm_pin = ref.pin("VCM")[1]
     cx = snap(vcm_pin.center().x)
-    canvas.shape("Metal3", kdb.Box(vcm_pin.left, vcm_pin.bottom, vcm_pin.right, vcm_pin.top + um(2.0)))
-    y_stack = vcm_pin.top + um(1.5)
+    canvas.shape("Metal3", kdb.Box(vcm_pin.left, vcm_pin.bottom, vcm_pin.right, vcm_pin.top + to_dbu(2.0)))
+    y_stack = vcm_pin.top + to_dbu(1.5)
     riser_stack(canvas, cx, y_stack)
-    canvas.shape("Metal5", kdb.Box(cx - BUS // 2, y_stack - um(0.5), cx + BUS // 2, y_vcm + BUS // 2))
+    canvas.shape("Metal5", kdb.Box(cx - BUS // 2, y_stack - to_dbu(0.5), cx + BUS // 2, y_vcm + BUS // 2))
 
     # SUPPLY STRAPS
     # One TopMetal2 VDD strap and one TopMetal1 VSS strap in every gap between pads and at the right edge,
     # and a VSS strap at the left edge for the first pad. Every cell rail reaches a strap through a stack at
     # a spot beyond its end, with a top-metal link where the strap is not over the spot.
     strap_bottom = ref_top
-    strap_top = pad_bottom + um(3.0)
+    strap_top = pad_bottom + to_dbu(3.0)
     straps = {"VDD": [], "VSS": []}
     for g in range(channels):
         gx = g * pitch + size["apad"].width()
@@ -407,9 +383,14 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
         canvas.shape("Metal2", spot)
         stack(canvas, inner, top_metal[net])
 
-    def to_strap(net, rail, side, strap=None):
+    rail_ends = {}
+
+    def to_strap(owner, net, rail, side, strap=None):
         """Rail end on side ('left' or 'right') to a spot, then straight to a strap of the net."""
         cy = snap(rail.center().y)
+        end_x = rail.left + RAIL_END if (side == "left" or (strap is not None and strap.right <= rail.left)) \
+            else rail.right - RAIL_END
+        rail_ends[f"{owner}.{net}"] = kdb.Point(end_x, cy)
         if strap is not None and (strap.left >= rail.right or strap.right <= rail.left):
             spot = kdb.Box(strap.left, cy - SPOT // 2, strap.right, cy + SPOT // 2)
             reach = kdb.Box(min(rail.right, spot.left), rail.bottom, max(rail.left, spot.right), rail.top)
@@ -429,24 +410,24 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
 
     # pads and channels, each to the straps of the gaps on either side
     for k in range(channels):
-        to_strap("VSS", pads[k].pin("VSS")[1], "left", straps["VSS"][k])
-        to_strap("VDD", pads[k].pin("VDD")[1], "right", straps["VDD"][k])
-        to_strap("VDD", chans[k].pin("VDD")[1], "right", straps["VDD"][k])
-        to_strap("VSS", chans[k].pin("VSS")[1], "right", straps["VSS"][k + 1])
+        to_strap(f"pad{k}", "VSS", pads[k].pin("VSS")[1], "left", straps["VSS"][k])
+        to_strap(f"pad{k}", "VDD", pads[k].pin("VDD")[1], "right", straps["VDD"][k])
+        to_strap(f"ch{k}", "VDD", chans[k].pin("VDD")[1], "right", straps["VDD"][k])
+        to_strap(f"ch{k}", "VSS", chans[k].pin("VSS")[1], "right", straps["VSS"][k + 1])
     # control row: nonoverlap from its left end, select from its right end
     for net in ("VDD", "VSS"):
-        to_strap(net, clk.pin(net)[1], "left", straps["VSS"][0] if net == "VSS" else None)
-        to_strap(net, sel.pin(net)[1], "right")
+        to_strap("clock", net, clk.pin(net)[1], "left", straps["VSS"][0] if net == "VSS" else None)
+        to_strap("select", net, sel.pin(net)[1], "right")
     # vcm_ref: its pins rise into the band above it
-    for net, rise in (("VDD", um(4.0)), ("VSS", um(8.0))):
+    for net, rise in (("VDD", to_dbu(4.0)), ("VSS", to_dbu(8.0))):
         pin = ref.pin(net)[1]
         riser = kdb.Box(pin.left, pin.bottom, pin.right, ref_top + rise)
         canvas.shape("Metal2", riser)
-        end = kdb.Box(riser.left, riser.top - um(0.6), riser.right, riser.top)
-        to_strap(net, end, "right")
+        end = kdb.Box(riser.left, riser.top - to_dbu(0.6), riser.right, riser.top)
+        to_strap("ref", net, end, "right")
     for net in ("VDD", "VSS"):
         middle = snap(trunks[net].center().x)
-        label(canvas, top_metal[net], net, kdb.Box(middle - um(2.0), trunks[net].bottom, middle + um(2.0),
+        label(canvas, top_metal[net], net, kdb.Box(middle - to_dbu(2.0), trunks[net].bottom, middle + to_dbu(2.0),
                                                    trunks[net].top))
 
     # PAD PINS
@@ -459,7 +440,7 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
     for key, item in placed.items():
         cell = item.drawn.cell.name
         for entry in ringed_cells.get(cell, []):
-            moved = as_um(box_of(entry.box).transformed(item.trans))
+            moved = as_um(entry.box.to_dbu().transformed(item.trans))
             ringed.append(Ringed(f"{entry.name}_{key.upper()}", entry.ring, moved))
 
     canvas.cell.flatten(True)
@@ -469,4 +450,6 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
               for r in ringed]
     drawn = Drawn(canvas.layout, canvas.cell, netlist, PORTS, canvas.pins, ringed)
     drawn.routes = {net: value * pdk.DBU_UM for net, value in routes.items()}
+    drawn.rail_ends = {key: (round((point.x - shift.left) * pdk.DBU_UM, 6), round((point.y - shift.bottom) * pdk.DBU_UM, 6))
+                       for key, point in rail_ends.items()}
     return drawn

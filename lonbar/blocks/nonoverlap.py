@@ -106,4 +106,4 @@ def nonoverlap(delay_stages=DELAY_STAGES, divide=DIVIDE, name="nonoverlap", layo
 
     canvas.cell.flatten(True)
     canvas.normalise()
-    return Drawn(canvas.layout, canvas.cell, netlist, PORTS, canvas.pins)
+    return Drawn(canvas.layout, canvas.cell, netlist, PORTS, canvas.pins, nets=canvas.nets)

@@ -195,7 +195,8 @@ def draw(canvas, rows, ports, prefix):
             x = centre(pad).x
             canvas.via_point("Via3", kdb.Point(x, y))
             xs.append(x)
-        canvas.shape("Metal4", kdb.Box(min(xs) - REACH, y - TRACK // 2, max(xs) + REACH, y + TRACK // 2))
+        track = canvas.shape("Metal4", kdb.Box(min(xs) - REACH, y - TRACK // 2, max(xs) + REACH, y + TRACK // 2))
+        canvas.note_net("Metal4", net, track)
 
     # PORTS
     edge = bottom - TRACK // 2 - CHANNEL_GAP

@@ -82,4 +82,4 @@ def select(channels=CHANNELS, name="select", layout=None, kit=pdk.DEFAULT_KIT):
     row.draw(canvas, rows, PORTS, name)
     canvas.cell.flatten(True)
     canvas.normalise()
-    return Drawn(canvas.layout, canvas.cell, netlist, PORTS, canvas.pins)
+    return Drawn(canvas.layout, canvas.cell, netlist, PORTS, canvas.pins, nets=canvas.nets)

@@ -146,6 +146,8 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
     rails = {net: switches[label].pin(pin)[1] for net, label, pin in
              (("GI", "IN", "G"), ("GIB", "IN", "GB"), ("GO", "OUT", "G"), ("GOB", "OUT", "GB"),
               ("GS", "SH", "G"), ("GSB", "SH", "GB"))}
+    for net, rail in rails.items():
+        canvas.note_net("Metal3", net, rail)
     clear = COLUMN_CLEAR + COLUMN // 2
     blocked = [(r.left - clear, r.right + clear) for r in rails.values()]
     cells = {}
@@ -272,4 +274,4 @@ def tchannel(inside=INSIDE, outside=OUTSIDE, shunt=SHUNT, driver=DRIVER, pre=PRE
 
     canvas.cell.flatten(True)
     canvas.normalise()
-    return Drawn(canvas.layout, canvas.cell, netlist, PORTS, canvas.pins)
+    return Drawn(canvas.layout, canvas.cell, netlist, PORTS, canvas.pins, nets=canvas.nets)
