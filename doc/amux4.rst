@@ -44,7 +44,7 @@ The cells keep their own shapes, and amux4 is flat. Their pin labels are taken o
 Supply resistance
 ~~~~~~~~~~~~~~~~~
 
-``study/amux4_rails.py`` takes Recog.diode out of the block, extracts it with Magic's resistance extraction in the same steps as signoff, and solves the resistance from each port to the node nearest the end of every cell's rail. At the commit of this text it gives 0.06 to 0.19 Ohm to the pads' VDD rails, 7.1 to 7.5 Ohm to their VSS rails, 10.0 to 10.4 Ohm to the channels' rails, 9.7 to 14.4 Ohm to the control row and 16.5 to 19.6 Ohm to vcm_ref, against less than 1 Ohm. Most of it sits in the stacks from the rails to the straps. Magic gives each three by three array of thin vias 9.0 Ohm, the value that the kit's Magic file gives one cut, and the links from a rail end to its stack add about 8 Ohm of Metal2. The figures are Magic's, and the row stays on the pending list as ``lonbar:miss:rail_resistance``, with an xfail test that runs the study. A version with the thin vias filling the whole landing at the space of V2.b1 made Magic end with signal 11 as well, so it could not be measured.
+``study/amux4_rails.py`` takes Recog.diode out of the block, extracts it with Magic's resistance extraction in the same steps as signoff, and solves the resistance from each port to the node nearest the end of every cell's rail. Run at commit 32a99b8, it gives 0.06 to 0.19 Ohm to the pads' VDD rails, 7.1 to 7.5 Ohm to their VSS rails, 10.0 to 10.4 Ohm to the channels' rails, 9.7 to 14.4 Ohm to the control row and 16.5 to 19.6 Ohm to vcm_ref, against less than 1 Ohm. Most of it sits in the stacks from the rails to the straps. Magic gives each three by three array of thin vias 9.0 Ohm, the value that the kit's Magic file gives one cut, and it puts 8.3 Ohm between a channel's rail end and the strap 7 um from it. The figures are Magic's, and the row stays on the pending list as ``lonbar:miss:rail_resistance``, with an xfail test that runs the study. A version with the thin vias filling the whole landing at the space of V2.b1 made Magic end with signal 11 as well, so it could not be measured.
 
 signoff passes amux4 in drc, lvs, pex and lef, and the own checks measure LU.b at 5.500 um and the closest wide-metal margin at +0.020 um (M2.e, inside a channel). Magic's resistance extraction ends with signal 11 on every dantenna device; a cut of the pad that holds only the Activ and Recog.diode of one diode stripe does it. amux4 is therefore extracted with coupling capacitance only, as apad is, and ``lonbar:tool:amux4_rc`` holds the place of its wire resistance on the pending list. The same extraction with Recog.diode taken out of the GDS finishes in about a minute.
 
