@@ -6,6 +6,7 @@ import pytest
 
 from conftest import ROOT, instances
 from lonbar import blocks, pdk
+from lonbar.blocks import row
 from lonbar.blocks.apad import PadSize
 from lonbar.blocks.tchannel import Switch
 
@@ -143,3 +144,26 @@ def test_inner_nets_are_named(drawn):
 def test_control_pairs_have_one_length(drawn):
     lengths = {net: drawn.routes[net] for net in drawn.routes if net[:-1] in ("S", "SB", "H", "HB")}
     assert len(lengths) == 16 and len(set(lengths.values())) == 1
+
+
+# HELD STATE
+@pytest.mark.parametrize("channel", range(4))
+def test_held_state_closes_one_channel(channel):
+    held = amux.held_state(channel)
+    assert held["xsel_l1"] == bool(channel & 2) and held["xsel_l0"] == bool(channel & 1)
+    assert held["xsel_l1b"] != held["xsel_l1"] and held["xsel_le"] and not held["xsel_leb"]
+    assert held["xclk_f0_q"] != held["xclk_f0_qb"]
+
+
+@pytest.mark.parametrize("channel", [-1, 4, True, 1.0, "0"])
+def test_held_state_refuses_a_bad_channel(channel):
+    with pytest.raises(ValueError, match="channel"):
+        amux.held_state(channel)
+
+
+def test_settle_refuses_an_oscillating_list():
+    ring = [row.Gate("I1", "inv", ("a",), "b"), row.Gate("I2", "inv", ("b",), "c"), row.Gate("I3", "inv", ("c",), "a")]
+    with pytest.raises(ValueError, match="does not settle"):
+        row.settle(ring, {})
+    with pytest.raises(ValueError, match="drives the input a"):
+        row.settle(ring, {"a": True})

@@ -9,8 +9,9 @@ from ..cell import Drawn, Ringed
 from ..draw import VIAS, Box, Canvas, to_dbu
 from .place import Placed, pin_box
 from .apad import PadSize, apad, check_size as check_pad, spice as apad_spice
-from .nonoverlap import DELAY_STAGES, DIVIDE, nonoverlap, spice as nonoverlap_spice
-from .select import select, spice as select_spice
+from . import row
+from .nonoverlap import DELAY_STAGES, DIVIDE, gates as clock_gates, nonoverlap, spice as nonoverlap_spice
+from .select import LATCHED, gates as select_gates, select, spice as select_spice
 from .tchannel import INSIDE, OUTSIDE, SHUNT, Switch, spice as tchannel_spice, tchannel
 from .vcm_ref import spice as vcm_ref_spice, vcm_ref
 
@@ -48,7 +49,8 @@ CLOCK_X = to_dbu(8.0)         # nonoverlap's left end, clear of the left VSS str
 SPOT = to_dbu(3.0)            # Metal2 landing of a supply stack
 SPOT_GAP = to_dbu(0.6)        # cell edge to the landing
 SMALL_ARRAY = to_dbu(1.0)     # three by three cuts of 0.19 um at 0.22 um
-LANDING = to_dbu(0.40)        # Metal4 between Via3 and Via4, 0.16 um2 (M4.d 0.144)
+ROUTE = to_dbu(0.70)          # Metal3 and Metal4 of the IN routes
+ROUTE_VIA = to_dbu(0.60)      # two by two cuts of 0.19 um at 0.22 um (V3.a, V3.b)
 RAIL_END = to_dbu(0.2)        # rail end to the point where its resistance to the ports is taken
 SPOT_INSET = to_dbu(0.5)      # TopVia2's enclosure, so every metal of the stack stays over the landing
 
@@ -78,6 +80,30 @@ def instances(channels=CHANNELS):
     rows.append(("XCLK", "nonoverlap", ("CLK", "EN", "PH1", "PH1B", "PH2", "PH2B", "VDD", "VSS")))
     rows.append(("XREF", "vcm_ref", ("VCM", "VDD", "VSS")))
     return rows
+
+
+def held_state(channel, clock=Clock()):
+    """Logic values of the bistable nets with channel closed in phase 1, CLK stopped low and EN high.
+
+    EN low sets the divider, EN rises, CLK rises and falls once, and the select latch has taken SEL and EN in
+    the phase 2 before. The nets carry the extracted block's names (xclk_f0_q, xsel_l1)."""
+    if isinstance(channel, bool) or not isinstance(channel, int) or channel not in range(CHANNELS):
+        raise ValueError(f"channel = {channel!r} must be a whole number from 0 to {CHANNELS - 1}")
+    rows = clock_gates(clock.delay_stages, clock.divide)
+    nets = None
+    for clk, en in ((False, False), (False, True), (True, True), (False, True)):
+        nets = row.settle(rows, {"CLK": clk, "EN": en, "VSS": False}, nets)
+    bits = {"SEL1": bool(channel & 2), "SEL0": bool(channel & 1), "EN": True}
+    rows_sel = select_gates()
+    latched = row.settle(rows_sel, dict(bits, PH1=False, PH2=True, PH2B=False))
+    latched = row.settle(rows_sel, dict(bits, PH1=nets["PH1"], PH2=nets["PH2"], PH2B=nets["PH2B"]), latched)
+    if not (nets["PH1"] and not nets["PH2"] and latched[f"S{channel}"]):
+        raise ValueError(f"the gate lists do not reach phase 1 with channel {channel} closed")
+    held = {f"xclk_{net.lower()}": nets[net] for gate in rows if gate.name.startswith("F")
+            for net in (gate.output,)}
+    held.update({f"xsel_{out}": latched[out] for _, out in LATCHED})
+    held.update({f"xsel_{out}b": latched[f"{out}b"] for _, out in LATCHED})
+    return dict(sorted(held.items()))
 
 
 def spice(name="amux4", channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside=INSIDE, shunt=SHUNT):
@@ -113,11 +139,14 @@ def stack(canvas, box, upper):
             return
 
 
+def square(x, y, side):
+    return kdb.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2)
+
+
 def riser_stack(canvas, x, y):
-    """Metal3 to Metal5 at one point, with a Metal4 landing of M4.d's area."""
-    canvas.via_point("Via3", kdb.Point(x, y))
-    canvas.via_point("Via4", kdb.Point(x, y))
-    canvas.shape("Metal4", kdb.Box(x - LANDING // 2, y - LANDING // 2, x + LANDING // 2, y + LANDING // 2))
+    """Metal3 to Metal5 at one point through two by two cuts of each via."""
+    canvas.via_shape("Via3", square(x, y, ROUTE_VIA))
+    canvas.via_shape("Via4", square(x, y, ROUTE_VIA))
 
 
 def snap(value):
@@ -320,14 +349,14 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
         cin = chans[k].pin("IN")[1]
         cx_core = snap(core.center().x)
         cx_in = snap(cin.center().x)
-        canvas.shape("Metal3", kdb.Box(cx_core - COLUMN // 2, y_jog - to_dbu(0.145), cx_core + COLUMN // 2, core.top))
-        canvas.via_point("Via3", kdb.Point(cx_core, y_jog))
-        canvas.shape("Metal4", kdb.Box(min(cx_in, cx_core) - to_dbu(0.145), y_jog - TRACK // 2,
-                                       max(cx_in, cx_core) + to_dbu(0.145), y_jog + TRACK // 2))
-        canvas.via_point("Via3", kdb.Point(cx_in, y_jog))
-        canvas.shape("Metal3", kdb.Box(cin.left, cin.top - to_dbu(0.5), cin.right, y_jog + to_dbu(0.145)))
-        text(canvas, "Metal4", f"CORE{k}", kdb.Box(cx_core - to_dbu(0.145), y_jog - TRACK // 2, cx_core + to_dbu(0.145),
-                                                    y_jog + TRACK // 2))
+        reach = ROUTE // 2 + to_dbu(0.05)
+        canvas.shape("Metal3", kdb.Box(cx_core - ROUTE // 2, y_jog - reach, cx_core + ROUTE // 2, core.top))
+        canvas.via_shape("Via3", square(cx_core, y_jog, ROUTE_VIA))
+        jog = canvas.shape("Metal4", kdb.Box(min(cx_in, cx_core) - reach, y_jog - ROUTE // 2,
+                                             max(cx_in, cx_core) + reach, y_jog + ROUTE // 2))
+        canvas.via_shape("Via3", square(cx_in, y_jog, ROUTE_VIA))
+        canvas.shape("Metal3", kdb.Box(cin.left, cin.top - to_dbu(0.5), cin.right, y_jog + reach))
+        text(canvas, "Metal4", f"CORE{k}", square(cx_core, y_jog, ROUTE_VIA))
     for net, y_bus in (("VCM", y_vcm), ("OUT", y_out)):
         xs = []
         for k in range(channels):

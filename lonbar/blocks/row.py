@@ -65,6 +65,32 @@ def spice(name, ports, rows):
     return "\n".join(lines) + "\n"
 
 
+# LOGIC
+FUNCTIONS = {"inv": lambda a: not a[0], "nand2": lambda a: not all(a), "nand3": lambda a: not all(a),
+             "nor2": lambda a: not any(a)}
+
+
+def settle(rows, inputs, state=None):
+    """Logic value of every net of a gate list, iterated from state until nothing changes.
+
+    A latch or flip-flop keeps what state gives it, so a sequence of input steps walks a cell through its
+    states as the circuit would."""
+    nets = dict(state or {})
+    nets.update(inputs)
+    for _ in range(4 * len(rows) + 4):
+        changed = False
+        for gate in rows:
+            if gate.output in inputs:
+                raise ValueError(f"gate {gate.name} drives the input {gate.output}")
+            value = FUNCTIONS[gate.kind]([nets.get(net, False) for net in gate.inputs])
+            if nets.get(gate.output) != value:
+                nets[gate.output] = value
+                changed = True
+        if not changed:
+            return nets
+    raise ValueError("the gate list does not settle: it oscillates for these inputs")
+
+
 # LAYOUT
 TRACK = to_dbu(0.30)              # Metal4 track width
 TRACK_PITCH = to_dbu(0.60)        # Mn.b 0.21 with margin

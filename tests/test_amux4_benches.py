@@ -1,0 +1,74 @@
+"""amux4's testbenches run on stand-ins whose answers are known."""
+
+import re
+import sys
+
+import pytest
+
+from conftest import ROOT
+from test_benches import FIGURE, strip_cell
+
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "stubs"))
+import amux4_stubs  # noqa: E402
+import subprocess  # noqa: E402
+import os  # noqa: E402
+
+
+def run(tmp_path, bench, stand_in):
+    deck = strip_cell((ROOT / "build" / "xschem" / f"{bench}.spice").read_text(), "amux4")
+    title, body = deck.split("\n", 1)
+    path = tmp_path / "deck.sp"
+    path.write_text("\n".join([title, ".param vdd=1.08", stand_in, body]))
+    env = dict(os.environ, HOME=str(tmp_path), OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, env=env, capture_output=True, text=True,
+                            timeout=300)
+    output = result.stdout + result.stderr
+    return {name: float(value) for name, value in FIGURE.findall(output)}, output
+
+
+@pytest.fixture
+def ron(tmp_path, built):
+    built("xschem/tb_amux4_ron.spice")
+    return lambda stand_in: run(tmp_path, "tb_amux4_ron", stand_in)
+
+
+@pytest.mark.parametrize("ohm, passed", [(1999.0, 1), (2001.0, 0)])
+def test_limit_either_side(ron, ohm, passed):
+    figures, output = ron(amux4_stubs.stand_in([500.0, 500.0, ohm, 500.0]))
+    assert figures["ron_max_ohm"] == pytest.approx(ohm, rel=1e-4), output
+    assert figures["ron_pass"] == passed
+    assert figures["channel_at_max"] == 2
+
+
+@pytest.mark.parametrize("drawn, worst", [([900.0, 400.0, 400.0, 700.0], 0), ([700.0, 400.0, 400.0, 900.0], 3)])
+def test_largest_channel_in_either_order(ron, drawn, worst):
+    figures, output = ron(amux4_stubs.stand_in(drawn))
+    assert figures["channel_at_max"] == worst, output
+    assert figures["ron_max_ohm"] == pytest.approx(900.0, rel=1e-4)
+    for k in range(4):
+        assert figures[f"ron_ch{k}_ohm"] == pytest.approx(drawn[k], rel=1e-4)
+
+
+@pytest.mark.parametrize("drawn, driven", [(800.0, 600.0), (600.0, 800.0)])
+def test_worse_direction_in_either_order(ron, drawn, driven):
+    figures, output = ron(amux4_stubs.stand_in([drawn] * 4, [driven] * 4))
+    assert figures["ron_max_ohm"] == pytest.approx(800.0, rel=1e-4), output
+
+
+# The peak sits between two 50 mV points; the fine sweep of 10 mV around the coarse peak lands on it.
+def test_peak_between_coarse_points(ron):
+    figures, output = ron(amux4_stubs.stand_in([500.0] * 4, bump=(1000.0, 0.63, 0.02)))
+    assert figures["ron_max_ohm"] == pytest.approx(1500.0, rel=1e-4), output
+    assert figures["vin_at_max_v"] == pytest.approx(0.63, abs=1e-6)
+
+
+def test_channel_that_never_closes_fails(ron):
+    figures, output = ron(amux4_stubs.stand_in([500.0] * 4, closes=(True, True, False, True)))
+    assert figures["ron_pass"] == 0, output
+    assert figures["channel_at_max"] == 2 and figures["ron_max_ohm"] > 1e6
+
+
+def test_missing_cell_is_an_error(ron):
+    figures, output = ron("")
+    assert re.search(r"error", output, re.I)
+    assert "ron_max_ohm" not in figures

@@ -72,7 +72,7 @@ mux = blocks.amux(channels=4, switch=Switch(12.0, 24.0, finger=4.0), clock=Clock
 
 The MOS generator draws at most 100 fingers and 500 um of total width per device, with gates up to 10 um long, and every generator that draws MOS devices refuses a larger size before it draws anything. A unit slip such as `prims.tgate(wn=1e6)` therefore fails at once with the limit in its message. Refusals print rule values as the layout rules give them (0.30 um).
 
-`make test` also draws eight other tgate sizes, seven other ratio arrays, six inverters, six NAND and NOR gates, two other phase generators and two other pads and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches (`tgate_ron`, `tgate_inj`, `tchannel_ron`, `tchannel_inj`, `tchannel_leak`, `tchannel_iso`, `en_stop`, `nonoverlap_power`, `runt`, `apad_esd`, `decode_inj`, `skew_sweep`, `decode_skew`, `decode_en`, `vcm_ref`) are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`. Their figures are in `doc/tgate.rst`, `doc/switch_study.rst`, `doc/nonoverlap.rst`, `doc/apad.rst` and `doc/amux4.rst`, and the arrays are described in `doc/cap_ratio.rst`.
+`make test` also draws eight other tgate sizes, seven other ratio arrays, six inverters, six NAND and NOR gates, two other phase generators and two other pads and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches (`tgate_ron`, `tgate_inj`, `tchannel_ron`, `tchannel_inj`, `tchannel_leak`, `tchannel_iso`, `en_stop`, `nonoverlap_power`, `runt`, `apad_esd`, `decode_inj`, `skew_sweep`, `decode_skew`, `decode_en`, `vcm_ref`, `amux4_ron`) are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`. Their figures are in `doc/tgate.rst`, `doc/switch_study.rst`, `doc/nonoverlap.rst`, `doc/apad.rst` and `doc/amux4.rst`, and the arrays are described in `doc/cap_ratio.rst`.
 
 `make study JOBS=N` runs the pre-layout switch and channel study (`study/switch.py`) on the kit's models, one thread per ngspice run, outside CI. It took about 10 minutes on three threads at commit dc089a6 and writes its CSV files under `build/study/switch`.
 
