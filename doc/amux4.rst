@@ -48,6 +48,50 @@ Supply resistance
 
 signoff passes amux4 in drc, lvs, pex and lef, and the own checks measure LU.b at 5.500 um and the closest wide-metal margin at +0.020 um (M2.e, inside a channel). Magic's resistance extraction ends with signal 11 on every dantenna device; a cut of the pad that holds only the Activ and Recog.diode of one diode stripe does it. amux4 is therefore extracted with coupling capacitance only, as apad is, and ``lonbar:tool:amux4_rc`` holds the place of its wire resistance on the pending list. The same extraction with Recog.diode taken out of the GDS finishes in about a minute.
 
+On-resistance
+-------------
+
+The amux4_ron bench (``xschem/tb_amux4_ron.sch``, typed out by ``xschem/amux4_tb_sch.py``) holds the extracted block in phase 1 with CLK stopped low and EN high, and measures each channel in turn. IN k is swept from 0.1 V to 1.0 V through its pad, with the other inputs at 0.55 V, while 10 uA is drawn from OUT and then driven into it. Ron is the drop from IN k to OUT over 10 uA, so the pad's rppd is inside it, and the figure is the largest over inputs, both directions and the four channels. The sweep takes 50 mV steps and then 10 mV steps over 0.05 V on either side of the coarse peak. It prints ron_max_ohm, ron_pass (1 at or below 2000 Ohm), the channel and input of the largest value and each channel's own figure.
+
+The plan sets the latch states by .ic, but ngspice does not hold .ic in a DC analysis, and a .nodeset on every bistable net of select and nonoverlap still let the operating point fall into phase 2. The bench therefore ties every bistable net (the divider's six NAND outputs and the three select latches with their complements) through 1 kOhm to the rail of its held level. In the held state no current flows in these resistors, and a wrong state is pulled over. ``amux.held_state(k)`` gives the levels by stepping the gate lists through EN low, EN high and one CLK pulse, and the control text switches the select latch's resistors between the rails from one channel to the next.
+
+With ngspice's default tolerances the drop read up to 4 % off at typ, because a relative tolerance of 1e-3 allows about 0.7 mV on OUT against a drop of about 9 mV, and sweeps of 10 mV and 50 mV disagreed by that much at the same inputs. The bench runs with a relative tolerance of 1e-5, which agrees within 0.01 % with 1e-6 at typ (902.57 Ohm in both). 1e-6 did not converge at ss_cold.
+
+.. list-table:: Ron of the extracted amux4 at 1.08 V (commit f059238, coupling capacitance only)
+   :header-rows: 1
+
+   * - corner
+     - ron_max_ohm
+     - input
+   * - typ
+     - 902.6
+     - 0.68 V
+   * - tt_cold, tt_hot
+     - 985.4, 814.3
+     - 0.64 V, 0.71 V
+   * - ss_cold, ss_hot
+     - 1634, 1060.8
+     - 0.62 V, 0.66 V
+   * - ff_cold, ff_hot
+     - 696.1, 655.9
+     - 0.69 V, 0.75 V
+   * - sf_cold, sf_hot
+     - 992.5, 810.9
+     - 0.62 V, 0.67 V
+   * - fs_cold, fs_hot
+     - 970.5, 815.8
+     - 0.68 V, 0.73 V
+
+Every corner is below 2000 Ohm, and the four channels agree to the printed digits. The worst is 1634 Ohm at ss_cold, a margin of 366 Ohm. The block's extraction carries no wire resistance (``lonbar:tool:amux4_rc``), so the figures lack the channel's own wiring and the routes:
+
+- Channel 0's path taken apart at typ and 0.68 V, tchannel extracted with coupling capacitance only and the kit's rppd, reads 902.53 Ohm against the bench's 902.57 Ohm, so the bench reads the channel and the rppd and nothing else (177.2 Ohm of it is the rppd).
+- The same path with tchannel extracted with wire resistance reads 937.9 Ohm, 35 Ohm more, and at ss_cold 1662 Ohm, the switch study's figure.
+- The IN route (a 0.7 um Metal3 and Metal4 jog with two by two Via3 at each end) and the OUT riser (two by two Via3 and Via4) add a few ohms by the kit's sheet and via values, which no extraction here measures.
+
+Halving the nmos widths of the channel's l = 0.35 um devices in the extracted tchannel netlist, with the finger count kept, raises Ron at ss_cold from 1662 Ohm to 2365 Ohm on the channel with its rppd, so the planned halved_switch_nmos fault breaks the row. The fault itself needs the ron row in CI and stays on the pending list.
+
+One run of the bench costs about 98 core-seconds at typ (ngspice alone, four channels, operating point and both sweeps each way), about 22 times the 4.5 core-seconds that a yield run may take. The rows ron, ron_yield and ron_yield_1v0 read a bench named ron, and signoff runs every row whose bench exists, so this bench is named amux4_ron and runs outside CI until a run fits. The rows stay on the pending list, and ``lonbar:miss:ci_budget`` carries the cost.
+
 Channel
 -------
 
