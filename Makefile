@@ -20,7 +20,7 @@ AMUX4_CELLS := tgate cap_ratio45 tchannel nonoverlap apad select vcm_ref amux4
 AMUX4_BENCHES := tb_tgate_ron tb_tgate_inj tb_cap_ratio45 tb_tchannel_ron tb_tchannel_inj tb_tchannel_leak \
                  tb_tchannel_iso tb_phasegap tb_nonoverlap_en tb_nonoverlap_power tb_nonoverlap_runt tb_padcap \
                  tb_apad_esd tb_decode_inj tb_skew_sweep tb_decode_en \
-                 tb_decode_skew tb_vcm_ref tb_amux4_ron
+                 tb_decode_skew tb_vcm_ref tb_amux4_ron tb_amux4_iso tb_amux4_leak
 PRIMS_CELLS := cap_ratio3
 PRIMS_BENCHES := tb_cap_ratio3
 CONFIGS := signoff/amux4.toml signoff/prims.toml
@@ -61,7 +61,7 @@ $(CONTROL_BENCHES:%=xschem/%.sch): xschem/control_tb_sch.py | venv
 	$(PYTHON) $< $(notdir $(basename $@))
 xschem/vcm_ref.sch xschem/vcm_ref.sym &: xschem/vcm_ref_sch.py xschem/typeout.py lonbar/blocks/vcm_ref.py | venv
 	$(PYTHON) $<
-xschem/tb_amux4_ron.sch: xschem/amux4_tb_sch.py xschem/control_tb_sch.py lonbar/blocks/amux.py lonbar/blocks/row.py | venv
+xschem/tb_amux4_ron.sch xschem/tb_amux4_iso.sch xschem/tb_amux4_leak.sch: xschem/amux4_tb_sch.py xschem/control_tb_sch.py lonbar/blocks/amux.py lonbar/blocks/row.py | venv
 	$(PYTHON) $< $(notdir $(basename $@))
 xschem/amux4.sch xschem/amux4.sym &: xschem/amux4_sch.py xschem/typeout.py lonbar/blocks/amux.py | venv
 	$(PYTHON) $<

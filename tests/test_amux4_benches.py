@@ -1,5 +1,6 @@
 """amux4's testbenches run on stand-ins whose answers are known."""
 
+import math
 import re
 import sys
 
@@ -72,3 +73,46 @@ def test_missing_cell_is_an_error(ron):
     figures, output = ron("")
     assert re.search(r"error", output, re.I)
     assert "ron_max_ohm" not in figures
+
+
+# ISOLATION
+@pytest.fixture
+def iso(tmp_path, built):
+    built("xschem/tb_amux4_iso.spice")
+    return lambda stand_in: run(tmp_path, "tb_amux4_iso", stand_in)
+
+
+# Hand figure: IN k couples through its capacitor onto 1 pF and the other inputs' capacitors, which the
+# other sources hold at AC ground: -20 log10(2 fF / 1.005 pF) = 54.02 dB.
+@pytest.mark.parametrize("farads, worst", [(["2f", "1f", "1f", "1f"], 0), (["1f", "1f", "1f", "2f"], 3)])
+def test_isolation_against_hand_figure_in_either_order(iso, farads, worst):
+    figures, output = iso(amux4_stubs.coupled(farads))
+    assert figures["isolation_db"] == pytest.approx(-20 * math.log10(2e-15 / 1.005e-12), abs=0.01), output
+    assert figures["channel_at_min"] == worst
+
+
+def test_isolation_missing_cell_is_an_error(iso):
+    figures, output = iso("")
+    assert re.search(r"error", output, re.I) and "isolation_db" not in figures
+
+
+# LEAKAGE
+@pytest.fixture
+def leak(tmp_path, built):
+    built("xschem/tb_amux4_leak.spice")
+    return lambda stand_in: run(tmp_path, "tb_amux4_leak", stand_in)
+
+
+# Hand figure with channel k at the far end and the others at 0.55 V: OUT at 0.1 V loses nothing and takes
+# 0.9 V over R_k plus 0.45 V over each other R; at 1.0 V it gives 0.9 V to R_k and 0.45 V to each other R.
+@pytest.mark.parametrize("ohms, worst", [([1e8, 1e9, 1e9, 1e9], 0), ([1e9, 1e9, 1e9, 1e8], 3)])
+def test_leakage_against_hand_figure_in_either_order(leak, ohms, worst):
+    figures, output = leak(amux4_stubs.leaky(ohms))
+    expected = (0.9 / 1e8 + 3 * 0.45 / 1e9) * 1e9
+    assert figures["leak_max_na"] == pytest.approx(expected, rel=1e-3), output
+    assert figures["channel_at_max"] == worst
+
+
+def test_leakage_missing_cell_is_an_error(leak):
+    figures, output = leak("")
+    assert re.search(r"error", output, re.I) and "leak_max_na" not in figures

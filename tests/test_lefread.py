@@ -82,5 +82,5 @@ def test_bad_configuration_refused(tmp_path, capsys):
 def test_every_listed_cell_has_its_lef_read():
     views = read_config(ROOT / "signoff" / "amux4.toml", "lef")
     assert [cell for cell, _ in views] == [
-        "tgate", "cap_ratio45", "tchannel", "nonoverlap", "apad", "select", "vcm_ref"]
+        "tgate", "cap_ratio45", "tchannel", "nonoverlap", "apad", "select", "vcm_ref", "amux4"]
     assert all(str(path) == f"build/lef/{cell}.lef" for cell, path in views)

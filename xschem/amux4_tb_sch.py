@@ -17,6 +17,7 @@ KEEPER = "1k"             # a wrong state of a latch node is pulled over, a righ
 OPEN = "1e12"
 LEVELS = (0.1, 1.0, 0.05)
 FINE = 0.01               # step around the coarse peak, 0.05 V to either side
+ISO_LEVELS = (0.1, 0.55, 1.0)
 
 
 def block(sheet):
@@ -161,7 +162,91 @@ def ron():
     return sheet.text()
 
 
-BENCHES = {"tb_amux4_ron": ron}
+# ISOLATION AND LEAKAGE
+# EN low with CLK stopped sets the divider to phase 2 and the select latch, transparent there, takes EN
+# low, so every channel is open and the operating point is unique without held nets.
+def open_block(sheet):
+    block(sheet)
+    sheet.source("Vdd", -700, 900, "vdd", "{vdd}")
+    sheet.source("Ven", -580, 900, "en", "0")
+    sheet.source("Vclk", -460, 900, "clk", "0")
+    sheet.source("Vsel1", -340, 900, "sel1", "0")
+    sheet.source("Vsel0", -220, 900, "sel0", "0")
+
+
+ISO_RUN = """alter Vin{k} dc = {level}
+alter Vin{k} ac = 1
+ac lin 1 1meg 1meg
+let iso = -20 * log10(abs(v(out)) / abs(v(in{k})))
+let isolation_db = $isolation_db
+let channel_at_min = $channel_at_min
+let vin_at_min_v = $vin_at_min_v
+if iso lt isolation_db
+  let isolation_db = iso
+  let channel_at_min = {k}
+  let vin_at_min_v = {level}
+end
+set isolation_db = $&isolation_db
+set channel_at_min = $&channel_at_min
+set vin_at_min_v = $&vin_at_min_v
+alter Vin{k} dc = 0.55
+alter Vin{k} ac = 0
+"""
+
+
+def iso():
+    sheet = Sheet("amux4_tb_sch.py")
+    open_block(sheet)
+    sheet.cap("Cout", 300, 400, "out", "1p")
+    for k in range(amux.CHANNELS):
+        sheet.source(f"Vin{k}", 120 * k - 100, 1100, f"in{k}", "dc 0.55 ac 0")
+    body = [".control", "let isolation_db = 1000", "let channel_at_min = -1", "let vin_at_min_v = 0",
+            "set isolation_db = 1000", "set channel_at_min = -1", "set vin_at_min_v = 0"]
+    for k in range(amux.CHANNELS):
+        for level in ISO_LEVELS:
+            body.append(ISO_RUN.format(k=k, level=f"{level:g}"))
+    body += ["let isolation_db = $isolation_db", "let channel_at_min = $channel_at_min",
+             "let vin_at_min_v = $vin_at_min_v", "print isolation_db channel_at_min vin_at_min_v", ".endc"]
+    sheet.code("\n".join(body))
+    return sheet.text()
+
+
+LEAK_RUN = """alter Vin{k} dc = {vin}
+alter Vout dc = {vout}
+op
+let leak = -i(Vout) * 1e9
+let leak_max_na = $leak_max_na
+let channel_at_max = $channel_at_max
+let vout_at_max_v = $vout_at_max_v
+if abs(leak) gt abs(leak_max_na)
+  let leak_max_na = leak
+  let channel_at_max = {k}
+  let vout_at_max_v = {vout}
+end
+set leak_max_na = $&leak_max_na
+set channel_at_max = $&channel_at_max
+set vout_at_max_v = $&vout_at_max_v
+alter Vin{k} dc = 0.55
+"""
+
+
+def leak():
+    sheet = Sheet("amux4_tb_sch.py")
+    open_block(sheet)
+    sheet.source("Vout", 300, 400, "out", "0.1")
+    for k in range(amux.CHANNELS):
+        sheet.source(f"Vin{k}", 120 * k - 100, 1100, f"in{k}", "0.55")
+    body = [".control", "set leak_max_na = 0", "set channel_at_max = -1", "set vout_at_max_v = 0"]
+    for k in range(amux.CHANNELS):
+        for vin, vout in ((1.0, 0.1), (0.1, 1.0)):
+            body.append(LEAK_RUN.format(k=k, vin=f"{vin:g}", vout=f"{vout:g}"))
+    body += ["let leak_max_na = abs($leak_max_na)", "let channel_at_max = $channel_at_max",
+             "let vout_at_max_v = $vout_at_max_v", "print leak_max_na channel_at_max vout_at_max_v", ".endc"]
+    sheet.code("\n".join(body))
+    return sheet.text()
+
+
+BENCHES = {"tb_amux4_ron": ron, "tb_amux4_iso": iso, "tb_amux4_leak": leak}
 
 
 if __name__ == "__main__":

@@ -28,3 +28,21 @@ def stand_in(drawn, driven=None, bump=None, closes=(True, True, True, True)):
         lines.append(f"Sch{k} mid{k} OUT pick{k} VSS held_switch")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def coupled(farads):
+    """amux4 whose only path from IN k to OUT is a capacitor of farads[k]; every channel is open."""
+    lines = [f".subckt amux4 {' '.join(amux.PORTS)}"]
+    lines += [f"Rport_{port} {port} VSS 1Meg" for port in amux.CONTROL_PORTS + ("VCM",)]
+    lines += [f"Cc{k} IN{k} OUT {value}" for k, value in enumerate(farads)]
+    lines += ["Rout OUT VSS 1e12", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def leaky(ohms):
+    """amux4 whose channel k leaks through ohms[k] from IN k to OUT; every channel is open."""
+    lines = [f".subckt amux4 {' '.join(amux.PORTS)}"]
+    lines += [f"Rport_{port} {port} VSS 1Meg" for port in amux.CONTROL_PORTS + ("VCM",)]
+    lines += [f"Rleak{k} IN{k} OUT {value}" for k, value in enumerate(ohms)]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
