@@ -92,6 +92,34 @@ Halving the nmos widths of the channel's l = 0.35 um devices in the extracted tc
 
 One run of the bench costs about 98 core-seconds at typ (ngspice alone, four channels, operating point and both sweeps each way), about 22 times the 4.5 core-seconds that a yield run may take. The rows ron, ron_yield and ron_yield_1v0 read a bench named ron, and signoff runs every row whose bench exists, so this bench is named amux4_ron and runs outside CI until a run fits. The rows stay on the pending list, and ``lonbar:miss:ci_budget`` carries the cost.
 
+Isolation and leakage
+---------------------
+
+Both benches hold the extracted block with EN low and CLK stopped. EN low sets the divider to phase 2, where the select latch is transparent and takes EN low, so every channel is open and the operating point needs no held nets.
+
+The iso bench (row isolation) puts 1 pF on OUT and nothing else, drives IN k with 1 V of AC at 1 MHz on a DC level of 0.1 V, 0.55 V and 1.0 V with the other inputs at 0.55 V, and prints the smallest -20 log10 of v(OUT)/v(IN k) over channels and levels. The leak bench (stretch row off_leakage) holds OUT at 0.1 V with IN k at 1.0 V and then the other way round, the other inputs at 0.55 V, and prints the largest current out of OUT. All four channels hang on OUT, so the current is the whole block's, with channel k at the far end.
+
+.. list-table:: Isolation and leakage of the extracted amux4 (commit of this text, coupling capacitance only)
+   :header-rows: 1
+
+   * - figure
+     - 1.08 V
+     - 1.32 V
+   * - isolation_db, smallest corner
+     - 72.6 (ff_hot)
+     - 71.8 (ff_hot)
+   * - isolation_db, other corners
+     - 77.0 (fs_hot) to 81.9
+     - 76.4 (fs_hot) to 82.0
+   * - leak_max_na, ff_hot
+     - 128.2
+     - 168.5
+   * - leak_max_na, other hot corners
+     - 25.6 (ss_hot) to 77.3 (fs_hot)
+     - 32.4 (ss_hot) to 100.5 (fs_hot)
+
+The isolation row holds at every corner and both supplies with at least 31.8 dB to spare, always at the 0.1 V level. The off_leakage stretch row is missed by two orders of magnitude, as the switch study foresaw for switches of this size at 125 C. The tchannel alone leaked 32 nA from OUT at ff_hot, and four of them on OUT give about four times that. The figure is printed on every run as a missed stretch row.
+
 Channel
 -------
 
