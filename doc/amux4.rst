@@ -99,7 +99,7 @@ Both benches hold the extracted block with EN low and CLK stopped. EN low sets t
 
 The iso bench (row isolation) puts 1 pF on OUT and nothing else, drives IN k with 1 V of AC at 1 MHz on a DC level of 0.1 V, 0.55 V and 1.0 V with the other inputs at 0.55 V, and prints the smallest -20 log10 of v(OUT)/v(IN k) over channels and levels. The leak bench (stretch row off_leakage) holds OUT at 0.1 V with IN k at 1.0 V and then the other way round, the other inputs at 0.55 V, and prints the largest current out of OUT. All four channels hang on OUT, so the current is the whole block's, with channel k at the far end.
 
-.. list-table:: Isolation and leakage of the extracted amux4 (commit of this text, coupling capacitance only)
+.. list-table:: Isolation and leakage of the extracted amux4 (commit 653cfa7, coupling capacitance only)
    :header-rows: 1
 
    * - figure
