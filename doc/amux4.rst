@@ -88,7 +88,7 @@ Every corner is below 2000 Ohm, and the four channels agree to the printed digit
 - The same path with tchannel extracted with wire resistance reads 937.9 Ohm, 35 Ohm more, and at ss_cold 1662 Ohm, the switch study's figure.
 - The IN route (a 0.7 um Metal3 and Metal4 jog with two by two Via3 at each end) and the OUT riser (two by two Via3 and Via4) add a few ohms by the kit's sheet and via values, which no extraction here measures.
 
-Halving the nmos widths of the channel's l = 0.35 um devices in the extracted tchannel netlist, with the finger count kept, raises Ron at ss_cold from 1662 Ohm to 2365 Ohm on the channel with its rppd, so the planned halved_switch_nmos fault breaks the row. The fault itself needs the ron row in CI and stays on the pending list.
+Halving the nmos widths of the channel's l = 0.35 um devices in the extracted tchannel netlist, with the finger count kept, raises Ron at ss_cold from 1662 Ohm to 2365 Ohm on the channel with its rppd, so halved_switch_nmos breaks the row. The fault (``tests/faults/halved_switch_nmos.patch``) halves every tgate nmos in the generator and so in the typed-out schematics, and drawn and extracted it reads 2366.7 Ohm. The ron row is not in CI, so the fault is caught by ``tests/test_channel_ron.py``, which extracts tchannel and holds the channel with its rppd below 2000 Ohm at ss_cold in 10 mV steps both ways, a `command` fault rather than one that fails spec:ron.
 
 One run of the bench costs about 98 core-seconds at typ (ngspice alone, four channels, operating point and both sweeps each way), about 22 times the 4.5 core-seconds that a yield run may take. The rows ron, ron_yield and ron_yield_1v0 read a bench named ron, and signoff runs every row whose bench exists, so this bench is named amux4_ron and runs outside CI until a run fits. The rows stay on the pending list, and ``lonbar:miss:ci_budget`` carries the cost.
 
