@@ -44,7 +44,7 @@ $(1): $(BUILD)/gds/$(1).gds $(BUILD)/gds/$(1).rings $(BUILD)/xschem/$(1).spice $
 endef
 $(foreach c,$(AMUX4_CELLS) $(PRIMS_CELLS),$(eval $(call cell_views,$(c))))
 
-amux4: $(AMUX4_CELLS) $(AMUX4_BENCHES:%=$(BUILD)/xschem/%.spice)
+amux4: $(filter-out amux4,$(AMUX4_CELLS)) $(AMUX4_BENCHES:%=$(BUILD)/xschem/%.spice)
 prims: $(PRIMS_CELLS) $(PRIMS_BENCHES:%=$(BUILD)/xschem/%.spice)
 
 $(BUILD)/gds/%.gds $(BUILD)/gds/%.rings $(BUILD)/spice/%.spice: $(SOURCES) | venv
