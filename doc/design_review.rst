@@ -23,7 +23,7 @@ The first table carries the eight findings of *Design review of the architecture
      - With EN low, 1 pF floating on OUT and IN k at 0.1 V, a single open 10/20 um lv tgate leaks 47 to 50 nA at ff_hot. Its subthreshold conductance is then comparable to the 6.3 uS of 1 pF at 1 MHz, and isolation came out at 22.6 dB (ff_hot) to 39.5 dB (ss_hot) before layout, and 18.4 dB for 40/80 um, against a 40 dB limit.
      - blocking
      - Each channel is two series tgates whose middle node is clamped while open, to VCM since finding 13. Ron is budgeted for both tgates in series.
-     - Switch study notes, section Isolation: 159.8 dB before layout and 101.6 dB extracted at ff_hot for tchannel, against 19.7 dB for a single 20/40 um tgate (``make study`` and ``tchannel_iso`` at commits dc089a6 and 869d826). The isolation row itself waits for amux4.
+     - Switch study notes, section Isolation: 159.8 dB before layout and 101.6 dB extracted at ff_hot for tchannel, against 19.7 dB for a single 20/40 um tgate (``make study`` and ``tchannel_iso`` at commits dc089a6 and 869d826). The isolation row on the extracted amux4 gives at least 71.8 dB at every corner and both supplies (amux4 notes, section Isolation and leakage, commit 653cfa7).
    * - 3
      - With C1 = 55 fF on an OUT that carries 0.3 to 0.5 pF of junctions and dummies, V1 - V2 collapses within a few cycles while the -9.5 mV injection offset stays. The per-cycle ratio over cycles 3 to 10 ran from 1.81 to -187 against 1.68. At the hot corners 30 to 50 nA of leakage is 5 MOhm in parallel with the 22 MOhm under test.
      - blocking
@@ -125,7 +125,7 @@ Case 1 was simulated on the tgate, and cases 2 and 4 on nonoverlap once it was d
      - major
      - The output side was fixed first (12/24 um), then the input side and the rppd were sized for Ron: 60/120 um and w = 2 um (192 Ohm at ss_cold). The extracted channel gives 1662 Ohm at ss_cold against the 1.8 kOhm budget.
      - Switch study notes, section On-resistance and the rppd (``make study`` and ``tchannel_ron`` at commit dc089a6)
-     - settled for the channel. The ron and ron_yield rows wait for amux4.
+     - settled for the channel. amux4_ron gives 1634 Ohm at ss_cold on the extracted amux4 (coupling capacitance only, amux4 notes, section On-resistance); the ron and ron_yield rows wait for a bench that fits CI (lonbar:miss:ci_budget).
    * - 17
      - The CI budget left out the switched-capacitor bench and had no timing of extracted runs.
      - minor
@@ -187,7 +187,7 @@ Before the channel was signed off, its proposal (the sizes in the switch study n
      - An open channel leaks up to 155 nA at its input and 42 nA at OUT at ff_hot and 1.32 V (simulated), against the 1 nA stretch row.
      - minor
      - None in this topology; the off gate cannot go below VSS. The stretch row stays unmet with its figure, and the datasheet states the input leakage.
-     - off_leakage stretch row
+     - off_leakage stretch row, measured on the extracted amux4: 168.5 nA at ff_hot and 1.32 V with all four channels on OUT (amux4 notes, section Isolation and leakage)
      - unmet, stretch
    * - T7
      - At VDD 1.0 V the channel has 2846 Ohm at ss_cold (simulated), so the ron_yield_1v0 stretch row is 0.
