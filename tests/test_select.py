@@ -4,30 +4,12 @@ import itertools
 import pytest
 
 from lonbar import blocks
+from lonbar.blocks import row
 
 select = importlib.import_module("lonbar.blocks.select")
 
-FUNCTIONS = {"inv": lambda a: not a[0], "nand2": lambda a: not all(a), "nand3": lambda a: not all(a),
-             "nor2": lambda a: not any(a)}
-
-
 def settle(inputs, state=None):
-    """Boolean values of every net of the gate list, iterated from state until nothing changes."""
-    nets = dict(state or {})
-    nets.update(inputs)
-    rows = select.gates()
-    for _ in range(4 * len(rows)):
-        changed = False
-        for gate in rows:
-            value = FUNCTIONS[gate.kind]([nets.get(net, False) for net in gate.inputs])
-            if gate.output in inputs:
-                raise AssertionError(f"gate {gate.name} drives the input {gate.output}")
-            if nets.get(gate.output) != value:
-                nets[gate.output] = value
-                changed = True
-        if not changed:
-            return nets
-    raise AssertionError("the gate list does not settle")
+    return row.settle(select.gates(), inputs, state)
 
 
 def phase(name, sel1, sel0, en):

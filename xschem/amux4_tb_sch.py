@@ -174,24 +174,22 @@ def open_block(sheet):
     sheet.source("Vsel0", -220, 900, "sel0", "0")
 
 
-ISO_RUN = """alter Vin{k} dc = {level}
-alter Vin{k} ac = 1
-ac lin 1 1meg 1meg
-let iso = -20 * log10(abs(v(out)) / abs(v(in{k})))
-let isolation_db = $isolation_db
-let channel_at_min = $channel_at_min
-let vin_at_min_v = $vin_at_min_v
-if iso lt isolation_db
-  let isolation_db = iso
-  let channel_at_min = {k}
-  let vin_at_min_v = {level}
-end
-set isolation_db = $&isolation_db
-set channel_at_min = $&channel_at_min
-set vin_at_min_v = $&vin_at_min_v
-alter Vin{k} dc = 0.55
-alter Vin{k} ac = 0
-"""
+def worst_so_far(test, figure, value, where):
+    """Control text that keeps the worst figure so far, and where it came from, in variables, which outlive
+    the plot of each run."""
+    names = [figure] + [name for name, _ in where]
+    lines = [f"let {name} = ${name}" for name in names] + [f"if {test}", f"  let {figure} = {value}"]
+    lines += [f"  let {name} = {at}" for name, at in where] + ["end"]
+    lines += [f"set {name} = $&{name}" for name in names]
+    return "\n".join(lines) + "\n"
+
+
+def iso_run(k, level):
+    return (f"alter Vin{k} dc = {level}\nalter Vin{k} ac = 1\nac lin 1 1meg 1meg\n"
+            f"let iso = -20 * log10(abs(v(out)) / abs(v(in{k})))\n"
+            + worst_so_far("iso lt isolation_db", "isolation_db", "iso",
+                           [("channel_at_min", k), ("vin_at_min_v", level)])
+            + f"alter Vin{k} dc = 0.55\nalter Vin{k} ac = 0\n")
 
 
 def iso():
@@ -204,30 +202,18 @@ def iso():
             "set isolation_db = 1000", "set channel_at_min = -1", "set vin_at_min_v = 0"]
     for k in range(amux.CHANNELS):
         for level in ISO_LEVELS:
-            body.append(ISO_RUN.format(k=k, level=f"{level:g}"))
+            body.append(iso_run(k, f"{level:g}"))
     body += ["let isolation_db = $isolation_db", "let channel_at_min = $channel_at_min",
              "let vin_at_min_v = $vin_at_min_v", "print isolation_db channel_at_min vin_at_min_v", ".endc"]
     sheet.code("\n".join(body))
     return sheet.text()
 
 
-LEAK_RUN = """alter Vin{k} dc = {vin}
-alter Vout dc = {vout}
-op
-let leak = -i(Vout) * 1e9
-let leak_max_na = $leak_max_na
-let channel_at_max = $channel_at_max
-let vout_at_max_v = $vout_at_max_v
-if abs(leak) gt abs(leak_max_na)
-  let leak_max_na = leak
-  let channel_at_max = {k}
-  let vout_at_max_v = {vout}
-end
-set leak_max_na = $&leak_max_na
-set channel_at_max = $&channel_at_max
-set vout_at_max_v = $&vout_at_max_v
-alter Vin{k} dc = 0.55
-"""
+def leak_run(k, vin, vout):
+    return (f"alter Vin{k} dc = {vin}\nalter Vout dc = {vout}\nop\nlet leak = -i(Vout) * 1e9\n"
+            + worst_so_far("abs(leak) gt abs(leak_max_na)", "leak_max_na", "leak",
+                           [("channel_at_max", k), ("vout_at_max_v", vout)])
+            + f"alter Vin{k} dc = 0.55\n")
 
 
 def leak():
@@ -239,7 +225,7 @@ def leak():
     body = [".control", "set leak_max_na = 0", "set channel_at_max = -1", "set vout_at_max_v = 0"]
     for k in range(amux.CHANNELS):
         for vin, vout in ((1.0, 0.1), (0.1, 1.0)):
-            body.append(LEAK_RUN.format(k=k, vin=f"{vin:g}", vout=f"{vout:g}"))
+            body.append(leak_run(k, f"{vin:g}", f"{vout:g}"))
     body += ["let leak_max_na = abs($leak_max_na)", "let channel_at_max = $channel_at_max",
              "let vout_at_max_v = $vout_at_max_v", "print leak_max_na channel_at_max vout_at_max_v", ".endc"]
     sheet.code("\n".join(body))

@@ -475,10 +475,10 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
     canvas.cell.flatten(True)
     shift = canvas.cell.bbox()
     canvas.normalise()
-    ringed = [Ringed(r.name, r.ring, r.box.moved(round(-shift.left * pdk.DBU_UM, 6), round(-shift.bottom * pdk.DBU_UM, 6)))
-              for r in ringed]
+    origin = kdb.Trans(-shift.left, -shift.bottom)
+    ringed = [Ringed(r.name, r.ring, as_um(r.box.to_dbu().transformed(origin))) for r in ringed]
     drawn = Drawn(canvas.layout, canvas.cell, netlist, PORTS, canvas.pins, ringed)
     drawn.routes = {net: value * pdk.DBU_UM for net, value in routes.items()}
-    drawn.rail_ends = {key: (round((point.x - shift.left) * pdk.DBU_UM, 6), round((point.y - shift.bottom) * pdk.DBU_UM, 6))
+    drawn.rail_ends = {key: ((point.x - shift.left) * pdk.DBU_UM, (point.y - shift.bottom) * pdk.DBU_UM)
                        for key, point in rail_ends.items()}
     return drawn
