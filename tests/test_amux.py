@@ -143,7 +143,23 @@ def test_inner_nets_are_named(drawn):
 
 def test_control_pairs_have_one_length(drawn):
     lengths = {net: drawn.routes[net] for net in drawn.routes if net[:-1] in ("S", "SB", "H", "HB")}
-    assert len(lengths) == 16 and len(set(lengths.values())) == 1
+    assert len(lengths) == 16
+    assert max(lengths.values()) - min(lengths.values()) < pdk.GRID_UM
+    assert min(lengths.values()) > 100.0
+
+
+# The track order keeps a riser from a channel pin off a drop to a control-row pin at the same x.
+@pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
+def test_track_order_puts_the_upper_pin_higher(first, second):
+    nets = {first: [(1000, "up"), (9000, "down")], second: [(1100, "down"), (5000, "up")]}
+    order = amux.tracks(nets)
+    assert order.index(first) > order.index(second)
+
+
+def test_crossing_risers_are_refused():
+    nets = {"a": [(1000, "up"), (5000, "down")], "b": [(1000, "down"), (5000, "up")]}
+    with pytest.raises(ValueError, match="cycle"):
+        amux.tracks(nets)
 
 
 # HELD STATE

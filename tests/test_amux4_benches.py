@@ -1,8 +1,12 @@
 """amux4's testbenches run on stand-ins whose answers are known."""
 
+import importlib.util
 import math
+import os
 import re
+import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -11,8 +15,7 @@ from test_benches import FIGURE, strip_cell
 
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "stubs"))
 import amux4_stubs  # noqa: E402
-import subprocess  # noqa: E402
-import os  # noqa: E402
+import test_channel_ron  # noqa: E402
 
 
 def run(tmp_path, bench, stand_in):
@@ -116,3 +119,23 @@ def test_leakage_against_hand_figure_in_either_order(leak, ohms, worst):
 def test_leakage_missing_cell_is_an_error(leak):
     figures, output = leak("")
     assert re.search(r"error", output, re.I) and "leak_max_na" not in figures
+
+
+# The pass figure and the channel check read the specification's own limit.
+def typeout():
+    spec = importlib.util.spec_from_file_location("amux4_tb_sch", ROOT / "xschem" / "amux4_tb_sch.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    return script
+
+
+def test_ron_limit_copies_match_the_limits_file():
+    limits = tomllib.loads((ROOT / "signoff" / "amux4.limits.toml").read_text())
+    ron = next(spec for spec in limits["spec"] if spec["name"] == "ron")
+    assert typeout().LIMIT_OHM == test_channel_ron.LIMIT_OHM == ron["max"]
+    assert f"if ron_max_ohm le {ron['max']}" in (ROOT / "xschem" / "tb_amux4_ron.sch").read_text()
+
+
+@pytest.mark.parametrize("name", ["tb_amux4_ron", "tb_amux4_iso", "tb_amux4_leak"])
+def test_committed_benches_are_the_typed_out_ones(name):
+    assert (ROOT / "xschem" / f"{name}.sch").read_text() == typeout().BENCHES[name]()

@@ -18,7 +18,6 @@ from .vcm_ref import spice as vcm_ref_spice, vcm_ref
 CHANNELS = 4
 CONTROL_PORTS = ("SEL1", "SEL0", "EN", "CLK", "PH1", "PH1B", "PH2", "PH2B")
 PORTS = tuple(f"IN{k}" for k in range(CHANNELS)) + ("OUT",) + CONTROL_PORTS + ("VCM", "VDD", "VSS")
-CELL_NAMES = ("apad", "tchannel", "select", "nonoverlap", "vcm_ref")
 
 
 @dataclass(frozen=True)
@@ -99,8 +98,7 @@ def held_state(channel, clock=Clock()):
     latched = row.settle(rows_sel, dict(bits, PH1=nets["PH1"], PH2=nets["PH2"], PH2B=nets["PH2B"]), latched)
     if not (nets["PH1"] and not nets["PH2"] and latched[f"S{channel}"]):
         raise ValueError(f"the gate lists do not reach phase 1 with channel {channel} closed")
-    held = {f"xclk_{net.lower()}": nets[net] for gate in rows if gate.name.startswith("F")
-            for net in (gate.output,)}
+    held = {f"xclk_{gate.output}": nets[gate.output] for gate in rows if gate.name.startswith("F")}
     held.update({f"xsel_{out}": latched[out] for _, out in LATCHED})
     held.update({f"xsel_{out}b": latched[f"{out}b"] for _, out in LATCHED})
     return dict(sorted(held.items()))
@@ -175,7 +173,7 @@ def strip_pins(drawn):
     return drawn
 
 
-def tracks(nets, below, above):
+def tracks(nets):
     """Order of the control channel's tracks, lowest first.
 
     nets maps a net to its pins as (x, side), side 'up' for a channel pin above the control channel
@@ -247,13 +245,9 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
     sel = insert("select", "select", kdb.Trans(kdb.Trans.M0, kdb.Vector(select_x, row_top)))
 
     # CONTROL CHANNEL NETS
-    channel_pins = {}
-    for k in range(channels):
-        x = k * pitch + CHANNEL_X
-        for pin in ("S", "SB", "H", "HB"):
-            channel_pins[f"{pin}{k}"] = (x, pin)
+    pair_nets = [f"{pin}{k}" for k in range(channels) for pin in ("S", "SB", "H", "HB")]
     nets = {}
-    for net in [f"{pin}{k}" for k in range(channels) for pin in ("S", "SB", "H", "HB")]:
+    for net in pair_nets:
         nets.setdefault(net, []).append(("select", net))
     for net in ("PH1", "PH2", "PH2B"):
         nets.setdefault(net, []).append(("select", net))
@@ -281,12 +275,11 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
         boxes = []
         for owner, pin in owners:
             boxes.append(("down", placed[owner].pin(pin)[1]))
-        if net in channel_pins:
+        if net in pair_nets:
             k = int(net[-1])
             boxes.append(("up", chans[k].pin(net[:-1])[1]))
         pin_boxes[net] = boxes
-    order = tracks({net: [(b.center().x, side) for side, b in boxes] for net, boxes in pin_boxes.items()},
-                   row_top, channel_bottom)
+    order = tracks({net: [(b.center().x, side) for side, b in boxes] for net, boxes in pin_boxes.items()})
     y_first = row_top + CHANNEL_MARGIN
     port_x = -LEFT_EDGE
     track_y = {net: y_first + index * TRACK_PITCH for index, net in enumerate(order)}
@@ -296,7 +289,6 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
         return max(xs) - min(xs) + sum(abs(track_y[net] - b.center().y) for _, b in pin_boxes[net])
 
     # Every channel's control nets are drawn to one length, the longest, by a stub at the end of the track.
-    pair_nets = [f"{pin}{k}" for k in range(channels) for pin in ("S", "SB", "H", "HB")]
     longest = max(length(net) for net in pair_nets)
     routes = {}
     for net in order:
@@ -315,8 +307,9 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
         x2 = max(xs) + to_dbu(0.145)
         routes[net] = length(net)
         if net in pair_nets:
-            x2 += snap(longest - routes[net])
-            routes[net] = longest
+            stub = snap(longest - routes[net])
+            x2 += stub
+            routes[net] += stub
         if net in CONTROL_PORTS:
             x1 = port_x
         track = kdb.Box(x1, y - TRACK // 2, x2, y + TRACK // 2)
