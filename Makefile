@@ -20,7 +20,8 @@ AMUX4_CELLS := tgate cap_ratio45 tchannel nonoverlap apad select vcm_ref amux4
 AMUX4_BENCHES := tb_tgate_ron tb_tgate_inj tb_cap_ratio45 tb_tchannel_ron tb_tchannel_inj tb_tchannel_leak \
                  tb_tchannel_iso tb_phasegap tb_nonoverlap_en tb_nonoverlap_power tb_nonoverlap_runt tb_padcap \
                  tb_apad_esd tb_decode_inj tb_skew_sweep tb_decode_en \
-                 tb_decode_skew tb_vcm_ref tb_amux4_ron tb_amux4_iso tb_amux4_leak
+                 tb_decode_skew tb_vcm_ref tb_amux4_ron tb_amux4_iso tb_amux4_leak tb_channel_ron tb_channel_inj \
+                 tb_channel_inj_idle
 PRIMS_CELLS := cap_ratio3
 PRIMS_BENCHES := tb_cap_ratio3
 CONFIGS := signoff/amux4.toml signoff/prims.toml
@@ -63,6 +64,9 @@ xschem/vcm_ref.sch xschem/vcm_ref.sym &: xschem/vcm_ref_sch.py xschem/typeout.py
 	$(PYTHON) $<
 xschem/tb_amux4_ron.sch xschem/tb_amux4_iso.sch xschem/tb_amux4_leak.sch: xschem/amux4_tb_sch.py xschem/control_tb_sch.py lonbar/blocks/amux.py lonbar/blocks/row.py | venv
 	$(PYTHON) $< $(notdir $(basename $@))
+CHANNEL_BENCHES := tb_channel_ron tb_channel_inj tb_channel_inj_idle
+$(CHANNEL_BENCHES:%=xschem/%.sch): xschem/channel_tb_sch.py xschem/amux4_tb_sch.py xschem/control_tb_sch.py | venv
+	$(PYTHON) $< $(notdir $(basename $@))
 xschem/amux4.sch xschem/amux4.sym &: xschem/amux4_sch.py xschem/typeout.py lonbar/blocks/amux.py | venv
 	$(PYTHON) $<
 xschem/select.sch xschem/select.sym &: xschem/select_sch.py xschem/typeout.py lonbar/blocks/select.py lonbar/blocks/row.py \
@@ -84,37 +88,37 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds lonbar/magic/lef.tcl
 	@grep -q "^MACRO $*$$" $@ || { echo "no LEF macro for $* (see $(BUILD)/lef/$*.magic.log)"; exit 1; }
 
 # TESTS AND SIGN-OFF
+# Each step prints its wall time and the CPU time of all its processes, which the CI budget is kept against.
+timed = /usr/bin/time -f "$(1): %e s wall, %U s user, %S s system"
+
 test: pytest rings lefread own-checks signoff sizes
 
 pytest: all | venv
-	@start=$$(date +%s); status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
-	echo "pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+	@$(call timed,pytest) $(PYTHON) -m pytest -q tests
 
 # Every device that its generator declares must sit in a closed, contacted guard ring of its own.
 rings: all | venv
-	@$(PYTHON) -m lonbar.rings --pdk $(PDK) $(CONFIGS)
+	@$(call timed,rings) $(PYTHON) -m lonbar.rings --pdk $(PDK) $(CONFIGS)
 
 # OpenROAD, a user's first reader of our LEF, must take the kit's technology LEF and every built LEF without a warning.
 lefread: all | venv
-	@$(PYTHON) -m lonbar.lefread --pdk $(PDK) $(CONFIGS)
+	@$(call timed,lefread) $(PYTHON) -m lonbar.lefread --pdk $(PDK) $(CONFIGS)
 
 # LU.b and the wide-metal spacings measured in our own scripts, beside signoff's DRC.
 own-checks: all | venv
-	@$(PYTHON) -m lonbar.rules --pdk $(PDK) $(CONFIGS)
+	@$(call timed,own-checks) $(PYTHON) -m lonbar.rules --pdk $(PDK) $(CONFIGS)
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
-	    start=$$(date +%s); signoff run $$config || status=1; \
-	    echo "signoff $$config: $$(( $$(date +%s) - start )) s"; \
+	    $(call timed,signoff $$config) signoff run $$config || status=1; \
 	done; exit $$status
 
 # Other tgate and array sizes through DRC and LVS, so that a resized default is drawn clean too.
 sizes: | venv
-	$(PYTHON) tests/cases/sizes.py $(BUILD)/sizes
+	@$(call timed,sizes drawn) $(PYTHON) tests/cases/sizes.py $(BUILD)/sizes
 	@$(PYTHON) -m lonbar.rules --pdk $(PDK) tests/cases/sizes.toml > $(BUILD)/sizes/rules.txt || \
 	    { cat $(BUILD)/sizes/rules.txt; exit 1; }; echo "own checks on $(BUILD)/sizes: $$(tail -1 $(BUILD)/sizes/rules.txt)"
-	@start=$$(date +%s); status=0; signoff run tests/cases/sizes.toml --only drc,lvs || status=$$?; \
-	echo "signoff tests/cases/sizes.toml: $$(( $$(date +%s) - start )) s"; exit $$status
+	@$(call timed,signoff tests/cases/sizes.toml) signoff run tests/cases/sizes.toml --only drc,lvs
 
 # Pre-layout switch and channel study on the kit's models, outside CI.
 study: | venv

@@ -15,7 +15,6 @@ from test_benches import FIGURE, strip_cell
 
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "stubs"))
 import amux4_stubs  # noqa: E402
-import test_channel_ron  # noqa: E402
 
 
 def run(tmp_path, bench, stand_in):
@@ -132,7 +131,7 @@ def typeout():
 def test_ron_limit_copies_match_the_limits_file():
     limits = tomllib.loads((ROOT / "signoff" / "amux4.limits.toml").read_text())
     ron = next(spec for spec in limits["spec"] if spec["name"] == "ron")
-    assert typeout().LIMIT_OHM == test_channel_ron.LIMIT_OHM == ron["max"]
+    assert typeout().LIMIT_OHM == ron["max"]
     assert f"if ron_max_ohm le {ron['max']}" in (ROOT / "xschem" / "tb_amux4_ron.sch").read_text()
 
 
