@@ -51,7 +51,9 @@ signoff passes amux4 in drc, lvs, pex and lef, and the own checks measure LU.b a
 On-resistance
 -------------
 
-The amux4_ron bench (``xschem/tb_amux4_ron.sch``, typed out by ``xschem/amux4_tb_sch.py``) holds the extracted block in phase 1 with CLK stopped low and EN high, and measures each channel in turn. IN k is swept from 0.1 V to 1.0 V through its pad, with the other inputs at 0.55 V, while 10 uA is drawn from OUT and then driven into it. Ron is the drop from IN k to OUT over 10 uA, so the pad's rppd is inside it, and the figure is the largest over inputs, both directions and the four channels. The sweep takes 50 mV steps and then 10 mV steps over 0.05 V on either side of the coarse peak. It prints ron_max_ohm, ron_pass (1 at or below 2000 Ohm), the channel and input of the largest value and each channel's own figure.
+The ron bench of the row ron (``xschem/tb_amux4_ron.sch``, typed out by ``xschem/amux4_tb_sch.py``) holds the extracted block in phase 1 with CLK stopped low and EN high, and measures each channel in turn. IN k is swept from 0.1 V to 1.0 V through its pad, with the other inputs at 0.55 V, while 10 uA is drawn from OUT and then driven into it. Ron is the drop from IN k to OUT over 10 uA, so the pad's rppd is inside it, and the figure is the largest over inputs, both directions and the four channels. The sweep takes 50 mV steps and then 10 mV steps over 0.05 V on either side of the coarse peak. It prints ron_max_ohm, ron_pass (1 at or below 2000 Ohm), the channel and input of the largest value and each channel's own figure.
+
+The row names IN k to OUT, and IN k is the pad opening, so the source sits on the pad side of the rppd and the rppd is part of Ron. A signal source at the pin sees the rppd in series with the switches, and the switch study sized the channel for 1.8 kOhm with the rppd in it. The rppd gives 177 Ohm at typ and 192 Ohm at ss_cold.
 
 The plan sets the latch states by .ic, but ngspice does not hold .ic in a DC analysis, and a .nodeset on every bistable net of select and nonoverlap still let the operating point fall into phase 2. The bench therefore ties every bistable net (the divider's six NAND outputs and the three select latches with their complements) through 1 kOhm to the rail of its held level. In the held state no current flows in these resistors, and a wrong state is pulled over. ``amux.held_state(k)`` gives the levels by stepping the gate lists through EN low, EN high and one CLK pulse, and the control text switches the select latch's resistors between the rails from one channel to the next.
 
@@ -88,9 +90,11 @@ Every corner is below 2000 Ohm, and the four channels agree to the printed digit
 - The same path with tchannel extracted with wire resistance reads 937.9 Ohm, 35 Ohm more, and at ss_cold 1662 Ohm, the switch study's figure.
 - The IN route (a 0.7 um Metal3 and Metal4 jog with two by two Via3 at each end) and the OUT riser (two by two Via3 and Via4) add a few ohms by the kit's sheet and via values, which no extraction here measures.
 
-Halving the nmos widths of the channel's l = 0.35 um devices in the extracted tchannel netlist, with the finger count kept, raises Ron at ss_cold from 1662 Ohm to 2365 Ohm on the channel with its rppd, so halved_switch_nmos breaks the row. The fault (``tests/faults/halved_switch_nmos.patch``) halves every tgate nmos in the generator and so in the typed-out schematics, and drawn and extracted it reads 2366.7 Ohm. The ron row is not in CI, so the fault is caught by ``tests/test_channel_ron.py``, which extracts tchannel and holds the channel with its rppd below 2000 Ohm at ss_cold in 10 mV steps both ways, a `command` fault rather than one that fails spec:ron.
+Halving the nmos widths of the channel's l = 0.35 um devices, with the finger count kept, raises Ron at ss_cold from 1662 Ohm to 2367 Ohm on the channel with its rppd. The fault halved_switch_nmos (``tests/faults/halved_switch_nmos.patch``) halves every tgate nmos in the generator and so in the typed-out schematics, and it fails the channel_ron row (section Channel rows). On the block it was run once, outside CI, against the ron bench (section Channel rows, Faults).
 
-One run of the bench costs about 98 core-seconds at typ (ngspice alone, four channels, operating point and both sweeps each way), about 22 times the 4.5 core-seconds that a yield run may take. The rows ron, ron_yield and ron_yield_1v0 read a bench named ron, and signoff runs every row whose bench exists, so this bench is named amux4_ron and runs outside CI until a run fits. The rows stay on the pending list, and ``lonbar:miss:ci_budget`` carries the cost.
+The ron row runs in CI at 11 corners. A run costs about 100 core-seconds (ngspice alone on one thread, table below), so the row adds about 1,100 core-seconds to CI, about 2.5 minutes of wall time on 8 cores. The yield rows read their own bench, ron_mc, and stay on the pending list until it exists.
+
+The row in its CI form (``signoff sim`` at commit 324ea6d) gave the figures of the table above to the printed digits.
 
 Isolation and leakage
 ---------------------
@@ -119,6 +123,87 @@ The iso bench (row isolation) puts 1 pF on OUT and nothing else, drives IN k wit
      - 32.4 (ss_hot) to 100.5 (fs_hot)
 
 The isolation row holds at every corner and both supplies with at least 31.8 dB to spare, always at the 0.1 V level. The off_leakage stretch row is missed by two orders of magnitude, as the switch study foresaw for switches of this size at 125 C. The tchannel alone leaked 32 nA from OUT at ff_hot, and four of them on OUT give about four times that. The figure is printed on every run as a missed stretch row.
+
+Channel rows
+------------
+
+Two binding rows hold one extracted tchannel behind the kit's rppd of the pad (w 2 um, l 1.1 um), the part of the path that the Ron and dummy faults change. signoff's faults check gives each fault one core and runs its row at every point in turn, so a fault that failed the block's injection row would take about an hour there. Both benches are typed out by ``xschem/channel_tb_sch.py`` and take tchannel as signoff extracts it, with wire resistance.
+
+- channel_ron holds S and H by sources and sweeps the input as the ron bench does on the block: 10 uA drawn from OUT and then driven into it, the source from 0.1 V to 1.0 V in 50 mV steps, and 10 mV steps over 50 mV on either side of the coarse peak. Ron is taken from the source side of the rppd, as in the ron row.
+- channel_inj opens the channel three times in one transient, with the input at 0.1 V, 0.55 V and 1.0 V, 1 pF on OUT and VDD at 1.32 V. S and SB switch together with 100 ps edges and H and HB follow 0.5 ns later, as in the switch study, with no skew. The step is OUT 5 ns after the series gates are off (the later of the nmos gates below 10 % and the pmos gates above 90 % of VDD) less the input level. step_max_mv is the largest magnitude of the three, and step_signed_mv keeps its sign.
+
+Between openings channel_inj closes the channel again (shunt first), moves the source to the next level and ties OUT to the source through an ideal switch for 1.3 ns. Every opening therefore starts with OUT at its level without settling 1 pF through Ron, and start_max_mv prints how far OUT was from the level as the opening began (at most 0.034 mV, at ff_hot). The other three channels of the block are left out, which makes the step larger (below).
+
+.. list-table:: Channel rows on the extracted tchannel (signoff sim at commit 324ea6d; channel_inj at 1.32 V)
+   :header-rows: 1
+
+   * - corner
+     - channel_ron (Ohm, input)
+     - step at 0.1, 0.55 and 1.0 V (mV)
+     - shunt gap (ns)
+   * - typ
+     - 938.2 (0.69 V)
+     - +0.862, +0.640, +0.574
+     - 0.344
+   * - tt_cold, tt_hot
+     - 1021.3 (0.66 V), 848.8 (0.71 V)
+     - +0.819, +0.632, +0.599; +0.798, +0.595, +0.510
+     - 0.352, 0.330
+   * - ss_cold, ss_hot
+     - 1664.9 (0.62 V), 1093.0 (0.66 V)
+     - +0.876, +0.629, +0.501; +0.829, +0.596, +0.475
+     - 0.332, 0.306
+   * - ff_cold, ff_hot
+     - 735.5 (0.70 V), 689.0 (0.76 V)
+     - +0.454, +0.555, +0.621; +0.595, +0.509, +0.402
+     - 0.370, 0.352
+   * - sf_cold, sf_hot
+     - 1027.5 (0.64 V), 845.7 (0.68 V)
+     - +0.220, +0.421, +0.460; +0.378, +0.436, +0.347
+     - 0.351, 0.330
+   * - fs_cold, fs_hot
+     - 1006.5 (0.68 V), 848.9 (0.74 V)
+     - +1.285, +0.833, +0.658; +1.174, +0.720, +0.545
+     - 0.350, 0.328
+
+Both rows hold at every corner. Ron is worst at ss_cold, 1664.9 Ohm against 2000 Ohm, and the 50 mV grid of the tchannel_ron development bench reads 1662.4 Ohm there at 0.60 V. The step is worst at fs_cold and 0.1 V, +1.285 mV against 2 mV. The shunt gap is the time from the series gates off to the shunt's gates at 10 % of their swing, with the pins' edges 0.5 ns apart.
+
+Accuracy and cost
+~~~~~~~~~~~~~~~~~
+
+channel_inj runs with KLU, a largest step of 50 ps and trtol=1. At typ and 1.32 V that read 0.8624, 0.6397 and 0.5740 mV against 0.8615, 0.6300 and 0.5740 mV with 2 ps steps, within 0.01 mV at every level. 100 ps at trtol=1 read 0.024 mV off at 0.1 V, and 20 ps at the default trtol 0.054 mV off, so 50 ps is the largest step that holds 0.02 mV. At fs_cold, the worst corner, 5 ps steps at the default trtol read 1.3037 mV against the bench's 1.2850 mV. channel_ron runs at a relative tolerance of 1e-5, as the ron bench does.
+
+The ngspice runs of the same signoff sim were timed again on one thread in their own run folders (CPU time, user and system):
+
+- channel_ron 2.2 to 3.9 core-seconds a run, against a ceiling of 10,
+- channel_inj 8.6 to 9.7 core-seconds a run, against a ceiling of 30.
+
+signoff extracts tchannel with resistance once for both, in about 5 seconds.
+
+Idle channels
+~~~~~~~~~~~~~
+
+On the block three open channels hang on OUT with their junctions and dummies. The development bench channel_inj_idle adds them, each behind its own rppd at 0.55 V with S low and H high. With KLU this deck had not finished after 13 minutes at typ, so it runs with ngspice's default solver, which gives channel_inj's figures to the printed digits (0.8624, 0.6397 and 0.5740 mV at typ, 17 core-seconds). At typ and 1.32 V the idle channels lower the step from 0.862, 0.640 and 0.574 mV to 0.756, 0.523 and 0.475 mV, by 0.10 mV to 0.12 mV (12 % to 18 %), in 102 core-seconds. The row without them therefore reads high, on the safe side.
+
+Faults
+~~~~~~
+
+Each design fault was checked first on the extracted netlist at every corner of its row, by ``signoff sim`` on a patched copy (commit 324ea6d), and once against the block's own row outside CI:
+
+.. list-table:: Design faults on the channel rows and on the block
+   :header-rows: 1
+
+   * - fault
+     - channel row
+     - block
+   * - halved_switch_nmos
+     - channel_ron 2367.2 Ohm at ss_cold (0.55 V), the only corner above 2000 Ohm; 868.1 to 1472.0 Ohm elsewhere
+     - ron 2335.4 Ohm at ss_cold on every channel
+   * - deleted_dummies
+     - channel_injection +20.8 mV (ss_cold) to +30.5 mV (ff_hot), every corner above 2 mV
+     - decode_inj at 1.32 V: -15.6, -2.4 and +22.3 mV at fs_cold, -14.7, -0.7 and +25.1 mV at typ
+
+The block's injection bench does not exist yet, so deleted_dummies was run against the landed decode_inj bench, which opens an extracted channel through the extracted select cell and nonoverlap, at the corner where channel_inj is worst and at typ. halved_switch_nmos breaks channel_ron at ss_cold alone, 367 Ohm above the limit, so that fault rests on one corner of the row.
 
 Channel
 -------

@@ -147,7 +147,9 @@ def inj(idle=False):
         body.append(INJ_READ.format(index=index, level=f"{level:g}", tag=tag, start=f"{opening(index):g}",
                                     read=f"{READ_NS:g}"))
     body += [INJ_TAIL, ".endc"]
-    sheet.code("\n".join(body))
+    # KLU had not finished the deck with idle channels after 13 minutes at typ, where the default solver takes
+    # under two, and it gives the deck without them the same figures.
+    sheet.code("\n".join(body), klu=not idle)
     return sheet.text()
 
 

@@ -215,8 +215,7 @@ value="0" savecurrent=false
 C {devices/lab_pin.sym} 1980 970 0 0 {name=l95 sig_type=std_logic lab=hb3}
 C {devices/gnd.sym} 1980 1030 0 0 {name=l96 lab=0}
 C {devices/code_shown.sym} 0 -1400 0 0 {name=NGSPICE only_toplevel=true
-value=".option klu
-.option trtol=1
+value=".option trtol=1
 Spreset out in0 preset 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 .control

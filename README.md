@@ -31,6 +31,7 @@ The Makefile makes a virtual environment in `.venv` with the package and its tes
 | Magic | LEF abstracts |
 | OpenROAD | reads every built LEF with the kit's technology LEF, as a place-and-route flow would |
 | ngspice | simulation, run by `signoff` |
+| GNU time (`/usr/bin/time`) | the wall and CPU time that each step of `make test` prints |
 
 `signoff` is a tool that the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which CI prints on every run. A release is cut only when that list is empty.
 
@@ -51,12 +52,12 @@ The Makefile makes a virtual environment in `.venv` with the package and its tes
 | tgate | `prims.tgate` | clean in DRC, LVS, extraction and LEF |
 | cap_ratio45 | `prims.cap_ratio(4.5, 48.0)` | clean in DRC, LVS, extraction and LEF, ratio_error met at every corner |
 | cap_ratio3 | `prims.cap_ratio(3, 6.0)` | clean in DRC, LVS, extraction and LEF, ratio3_error met at every corner |
-| tchannel | `blocks.tchannel` | clean in DRC, LVS, extraction and LEF; one amux4 channel with its drivers |
+| tchannel | `blocks.tchannel` | clean in DRC, LVS, extraction and LEF; one amux4 channel with its drivers, channel_ron and channel_injection met at every corner |
 | nonoverlap | `blocks.nonoverlap` | clean in DRC, LVS, extraction and LEF, phase_gap met at every corner at 1.08 V and 1.32 V with EN falling early in phase 1 |
 | apad | `blocks.apad` | clean in DRC, LVS, extraction and LEF, every device in its own guard ring; pad_capacitance (a stretch row) unmet at 269 to 283 fF |
 | select | `blocks.select` | clean in DRC, LVS, extraction and LEF; latch of SEL1, SEL0 and EN, decode, and the S, SB, H and HB pairs of the four channels |
 | vcm_ref | `blocks.vcm_ref` | clean in DRC, LVS, extraction and LEF; rhigh divider with 22.8 pF of cmim at cap bcs, source resistance at most 86.7 kOhm |
-| amux4 | `blocks.amux` | clean in DRC, LVS, extraction (coupling capacitance only, see the pending list) and LEF; four pads and channels, select, nonoverlap and vcm_ref in one flat cell, with its typed-out schematic and symbol |
+| amux4 | `blocks.amux` | clean in DRC, LVS, extraction (coupling capacitance only, see the pending list) and LEF; four pads and channels, select, nonoverlap and vcm_ref in one flat cell, with its typed-out schematic and symbol; ron and isolation met at every corner |
 
 The rows of amux4 and the other cells of the primitive set are on the pending list until they are measured or drawn. amux4's cells are signed off by `signoff/amux4.toml` and the primitives by `signoff/prims.toml`.
 
@@ -72,7 +73,7 @@ mux = blocks.amux(channels=4, switch=Switch(12.0, 24.0, finger=4.0), clock=Clock
 
 The MOS generator draws at most 100 fingers and 500 um of total width per device, with gates up to 10 um long, and every generator that draws MOS devices refuses a larger size before it draws anything. A unit slip such as `prims.tgate(wn=1e6)` therefore fails at once with the limit in its message. Refusals print rule values as the layout rules give them (0.30 um).
 
-`make test` also draws eight other tgate sizes, seven other ratio arrays, six inverters, six NAND and NOR gates, two other phase generators and two other pads and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches (`tgate_ron`, `tgate_inj`, `tchannel_ron`, `tchannel_inj`, `tchannel_leak`, `tchannel_iso`, `en_stop`, `nonoverlap_power`, `runt`, `apad_esd`, `decode_inj`, `skew_sweep`, `decode_skew`, `decode_en`, `vcm_ref`, `amux4_ron`) are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`. Their figures are in `doc/tgate.rst`, `doc/switch_study.rst`, `doc/nonoverlap.rst`, `doc/apad.rst` and `doc/amux4.rst`, and the arrays are described in `doc/cap_ratio.rst`.
+`make test` also draws eight other tgate sizes, seven other ratio arrays, six inverters, six NAND and NOR gates, two other phase generators and two other pads and runs them through DRC and LVS (`make sizes`), and the own tests run the testbenches' measurements on stand-in cells whose answers are known. The development testbenches (`tgate_ron`, `tgate_inj`, `tchannel_ron`, `tchannel_inj`, `tchannel_leak`, `tchannel_iso`, `en_stop`, `nonoverlap_power`, `runt`, `apad_esd`, `decode_inj`, `skew_sweep`, `decode_skew`, `decode_en`, `vcm_ref`, `channel_inj_idle`) are run with `signoff sim signoff/amux4.toml BENCH --corner CORNER`. Their figures are in `doc/tgate.rst`, `doc/switch_study.rst`, `doc/nonoverlap.rst`, `doc/apad.rst` and `doc/amux4.rst`, and the arrays are described in `doc/cap_ratio.rst`.
 
 `make study JOBS=N` runs the pre-layout switch and channel study (`study/switch.py`) on the kit's models, one thread per ngspice run, outside CI. It took about 10 minutes on three threads at commit dc089a6 and writes its CSV files under `build/study/switch`.
 
