@@ -3,6 +3,8 @@ import sys
 import pytest
 
 from conftest import ROOT
+from lonbar import supply
+from lonbar.draw import Box
 
 sys.path.insert(0, str(ROOT / "study"))
 import amux4_rails as rails  # noqa: E402
@@ -63,6 +65,103 @@ def test_nearest_node_in_either_order(order):
     nodes = {name: {"VDD.n0": (1.0, 0.0), "VDD.n1": (2.0, 3.0)}[name] for name in order}
     assert rails.nearest(nodes, (1.9, 2.9))[0] == "VDD.n1"
     assert rails.nearest(nodes, (1.1, 0.0)) == ("VDD.n0", pytest.approx(0.1))
+
+
+# HAND SUM
+TECH = """tech
+  format 35
+  ihp-sg13g2
+end
+
+extract
+ style ngspice variants (),(lvs),(hrhc)
+ cscale 1
+
+variants (),(lvs)
+ resist (allm1)/metal1           110
+ resist (allm2)/metal2            88
+ resist (allm3)/metal3            88
+ resist (allm4)/metal4            88
+ resist (allm5)/metal5            88
+ resist (allm6)/metal6            18
+ resist (allm7)/metal7            11
+ contact via1           9000
+ contact via2           9000
+ contact via3           9000
+ contact via4           9000
+ contact via5           2200
+ contact via6           1100
+
+variants (hrhc)
+ resist (allm2)/metal2           103
+ contact via2          20000
+
+variants *
+ resist blocktypes     None
+end
+"""
+
+# One landing by hand: three by three cuts of Via2, Via3 and Via4 at 9 Ohm each, so 1 Ohm a layer and 3 Ohm in
+# all, then four TopVia1 cuts of 2.2 Ohm in parallel, 0.55 Ohm, 3.55 Ohm from Metal2 to TopMetal1. A Metal2 neck
+# 0.8 um wide and 1.0 um long at 88 mOhm a square adds 0.11 Ohm.
+HAND_STACK = supply.Stack(Box(0, 0, 1.11, 1.11), (("Via2", 9), ("Via3", 9), ("Via4", 9), ("TopVia1", 4)))
+HAND_NECK = supply.Run("Metal2", Box(0, 0, 1.0, 0.8), "x")
+
+
+def test_values_of_the_typical_variant():
+    values = supply.parse(TECH)
+    assert values.sheet["Metal2"] == pytest.approx(0.088)
+    assert values.sheet["TopMetal2"] == pytest.approx(0.011)
+    assert values.cut["Via2"] == pytest.approx(9.0)
+    assert values.cut["TopVia2"] == pytest.approx(1.1)
+
+
+def test_one_landing_against_the_hand_figure():
+    values = supply.parse(TECH)
+    assert HAND_STACK.ohms(values) == pytest.approx(3.55)
+    assert HAND_NECK.ohms(values) == pytest.approx(0.11)
+    assert supply.path_ohms((HAND_NECK, HAND_STACK), values) == pytest.approx(3.66)
+    assert supply.parts((HAND_NECK, HAND_STACK), values) == pytest.approx((0.11, 3.0, 0.55))
+
+
+@pytest.mark.parametrize("text, message", [
+    (TECH.replace(" contact via5           2200\n", ""), r"no via value for TopVia1 \(via5\)"),
+    (TECH.replace(" resist (allm6)/metal6            18\n", ""), r"no sheet value for TopMetal1 \(allm6\)"),
+    (TECH.replace("contact via2           9000", "contact via2           9k00"), "unread contact line"),
+    (TECH.replace("resist (allm3)/metal3            88", "resist (allm3) metal3 88"), "unread resist line"),
+    (TECH.replace("contact via4           9000", "contact via4           0"), "via value of Via4"),
+    (TECH.replace("contact via1           9000", "contact via1 9000\n contact via1 9000"), "via1 is given twice"),
+    (TECH.replace("variants (),(lvs)", "variants (lvs)"), r"no variants block for \(\)"),
+    (TECH.replace("extract\n", "extraction\n"), "0 extract sections"),
+])
+def test_missing_or_garbled_values_fail(text, message):
+    with pytest.raises(supply.SupplyError, match=message):
+        supply.parse(text)
+
+
+def test_included_file_is_read(tmp_path):
+    (tmp_path / "kit.tech").write_text("tech\nend\n\ninclude kit-extract\n")
+    (tmp_path / "kit-extract.tech").write_text(TECH[TECH.index("extract"):])
+    assert supply.parse(supply.read_tech(tmp_path / "kit.tech")).cut["TopVia1"] == pytest.approx(2.2)
+    (tmp_path / "kit-extract.tech").unlink()
+    with pytest.raises(supply.SupplyError, match="includes .*kit-extract.tech, which cannot be read"):
+        supply.read_tech(tmp_path / "kit.tech")
+
+
+def test_kit_values_read():
+    values = supply.kit_values()
+    assert set(values.sheet) == set(supply.SHEETS) and set(values.cut) == set(supply.CUTS)
+
+
+@pytest.mark.parametrize("item, message", [
+    (supply.Stack(Box(0, 0, 1, 1), (("Via2", 0),)), "has 0 cuts"),
+    (supply.Stack(Box(0, 0, 1, 1), (("Via2", 2.5),)), "has 2.5 cuts"),
+    (supply.Run("Metal2", Box(0, 0, 1, 0), "x"), "has no width"),
+    (supply.Run("Metal2", Box(0, 0, 1, 1), "z"), "along 'z'"),
+])
+def test_bad_path_items_fail(item, message):
+    with pytest.raises(supply.SupplyError, match=message):
+        item.ohms(supply.parse(TECH))
 
 
 RAIL_MISS = ("lonbar:miss:rail_resistance: the supply grid measures about 10 Ohm from the ports to the channel "
