@@ -1,9 +1,10 @@
 import sys
 
+import klayout.db as kdb
 import pytest
 
 from conftest import ROOT
-from lonbar import supply
+from lonbar import blocks, pdk, supply
 from lonbar.draw import Box
 
 sys.path.insert(0, str(ROOT / "study"))
@@ -162,6 +163,36 @@ def test_kit_values_read():
 def test_bad_path_items_fail(item, message):
     with pytest.raises(supply.SupplyError, match=message):
         item.ohms(supply.parse(TECH))
+
+
+# AMUX4 BY HAND
+@pytest.fixture(scope="module")
+def amux4():
+    return blocks.amux()
+
+
+def region(drawn, key):
+    return kdb.Region(drawn.cell.begin_shapes_rec(drawn.layout.find_layer(*pdk.layer(key)))).merged()
+
+
+def test_every_rail_end_below_one_ohm_by_hand(amux4):
+    values = supply.kit_values()
+    assert len(amux4.supply) == 22
+    worst = max(supply.path_ohms(end.path, values) for end in amux4.supply.values())
+    assert worst < rails.LIMIT_OHM
+
+
+def test_hand_sum_follows_drawn_metal(amux4):
+    layers = {}
+    for key, end in amux4.supply.items():
+        for item in end.path:
+            if isinstance(item, supply.Run):
+                metal = layers.setdefault(item.layer, region(amux4, item.layer))
+                assert (kdb.Region(item.box.to_dbu()) - metal).is_empty(), (key, item)
+            else:
+                for via, count in item.cuts:
+                    cuts = layers.setdefault(via, region(amux4, via))
+                    assert cuts.inside(kdb.Region(item.box.to_dbu())).count() == count, (key, via)
 
 
 RAIL_MISS = ("lonbar:miss:rail_resistance: the supply grid measures about 10 Ohm from the ports to the channel "

@@ -6,7 +6,8 @@ import klayout.db as kdb
 
 from .. import pdk
 from ..cell import Drawn, Ringed
-from ..draw import VIAS, Box, Canvas, to_dbu
+from ..draw import VIA_SHAPES, Box, Canvas, to_dbu
+from ..supply import RailEnd, Run, Stack
 from .place import Placed, pin_box
 from .apad import PadSize, apad, check_size as check_pad, spice as apad_spice
 from . import row
@@ -27,31 +28,41 @@ class Clock:
 
 
 # FLOOR PLAN
-GAP = to_dbu(12.0)            # between pads; holds a VDD and a VSS strap
+GAP = to_dbu(12.0)            # between pads; holds a pad's VDD landing and the next pad's VSS landing
 CHANNEL_X = to_dbu(4.0)       # channel inside its column
-STRAP = to_dbu(4.0)           # TopMetal2 VDD and TopMetal1 VSS straps
-VDD_STRAP_X = to_dbu(1.5)     # from the gap's left edge
-VSS_STRAP_X = to_dbu(7.5)     # 2.0 um of TopMetal1 from the VDD stacks (TM1.b 1.64)
 REF_BAND = to_dbu(12.0)       # above vcm_ref, for its supply and VCM stacks
 TRACK = to_dbu(0.30)          # Metal4 tracks of the control channel
 TRACK_PITCH = to_dbu(0.60)
 CHANNEL_MARGIN = to_dbu(2.0)  # control channel edge to the first and last track
 TOP_BAND = to_dbu(22.0)       # channels to pads: IN jogs, the VCM and OUT buses, the supply trunks
-TRUNK_Y = to_dbu(9.0)         # channel top to the trunks
-TRUNK = to_dbu(8.0)           # TopMetal1 VSS and TopMetal2 VDD trunks
 BUS = to_dbu(1.0)             # Metal5 OUT and VCM buses
 COLUMN = to_dbu(0.30)         # Metal3 risers and drops
 LEFT_EDGE = to_dbu(24.0)      # block edge left of the pad row, where the control ports end
 ROW_GAP = to_dbu(6.0)         # nonoverlap to select
-VCM_X = -to_dbu(8.0)          # VCM line from vcm_ref up to its bus, left of the left VSS strap
-CLOCK_X = to_dbu(8.0)         # nonoverlap's left end, clear of the left VSS strap for its VDD stack
-SPOT = to_dbu(3.0)            # Metal2 landing of a supply stack
-SPOT_GAP = to_dbu(0.6)        # cell edge to the landing
-SMALL_ARRAY = to_dbu(1.0)     # three by three cuts of 0.19 um at 0.22 um
+VCM_X = -to_dbu(8.0)          # VCM line from vcm_ref up to its bus, left of pad 0
+CLOCK_X = to_dbu(8.0)         # nonoverlap's left end, with room for its landings beside vcm_ref's VSS landing
 ROUTE = to_dbu(0.70)          # Metal3 and Metal4 of the IN routes
 ROUTE_VIA = to_dbu(0.60)      # two by two cuts of 0.19 um at 0.22 um (V3.a, V3.b)
 RAIL_END = to_dbu(0.2)        # rail end to the point where its resistance to the ports is taken
-SPOT_INSET = to_dbu(0.5)      # TopVia2's enclosure, so every metal of the stack stays over the landing
+
+# SUPPLY GRID
+CUT = to_dbu(0.19)            # Vn.a
+CUT_SPACE = to_dbu(0.22)      # Vn.b
+ARRAY = 3 * CUT + 2 * CUT_SPACE
+# The deck joins cuts up to Vn.b1 (0.29 um) apart into one array before it applies V2.b1 to V4.b1, so the
+# three by three arrays stand one grid step further apart.
+ARRAY_SPACE = to_dbu(0.30)
+CUT_END = to_dbu(0.05)        # Metal2 to Metal5 past the arrays (Vn.c1)
+TV1_IN_M5 = to_dbu(0.10)      # TV1.c
+TV1_IN_TM1 = to_dbu(0.42)     # TV1.d
+TV2_IN_TM1 = to_dbu(0.50)     # TV2.c; TopMetal2 covers the whole island, beyond TV2.d
+TM1_SPACE = to_dbu(1.64)      # TM1.b, VSS TopMetal1 to a VDD island
+LANDING_GAP = to_dbu(0.40)    # cell edge to a landing (M2.e asks 0.24 um)
+KEEP_OFF = to_dbu(0.30)       # top metal to a cell's edge: the grid runs over no channel, pad or control cell
+BAND_GAP = to_dbu(0.60)       # channel top to the top band
+PORT = to_dbu(4.0)            # VDD and VSS pins in the middle of the top band
+ISLAND = TV1_IN_TM1 - TV1_IN_M5      # TopMetal1 past the landing below it
+SEPARATION = 2 * ISLAND + TM1_SPACE  # VDD landing to the VSS landing above it, so that their TopMetal1 keep TM1.b
 
 
 def check(channels, switch, clock, pad, inside, shunt):
@@ -122,21 +133,6 @@ def as_um(box):
     return Box.from_dbu(box)
 
 
-def stack(canvas, box, upper):
-    """Vias from Metal2 to upper over one box; each metal between covers the box.
-
-    The thin-metal vias keep to an array of three by three, below which V2.b1 to V4.b1 ask for no wider space."""
-    centre = box.center()
-    small = kdb.Box(centre.x - SMALL_ARRAY // 2, centre.y - SMALL_ARRAY // 2, centre.x + SMALL_ARRAY // 2,
-                    centre.y + SMALL_ARRAY // 2)
-    for name in ("Via2", "Via3", "Via4"):
-        canvas.via_shape(name, small)
-    for name in ("TopVia1", "TopVia2"):
-        canvas.via_shape(name, box)
-        if VIAS[name][2] == upper:
-            return
-
-
 def square(x, y, side):
     return kdb.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2)
 
@@ -200,6 +196,259 @@ def tracks(nets):
     return order
 
 
+# SUPPLY GRID
+
+def span(count):
+    """Side of a landing with count arrays in a row."""
+    return count * ARRAY + (count - 1) * ARRAY_SPACE + 2 * CUT_END
+
+
+@dataclass
+class Landing:
+    owner: str
+    net: str
+    rail: object          # the cell's rail or pin, kdb.Box
+    side: str             # left, right or top: where the landing lies beyond the rail
+    box: object           # Metal2 to Metal5
+    top: object = None    # TopMetal1 over the TopVia1; for VDD the island that carries TopVia2
+    cuts: tuple = ()
+    end: object = None    # where the rail's resistance is taken, kdb.Point
+    run: object = None    # Metal2 from there to the landing, for the hand sum
+
+
+def landing(canvas, net, box, tv1_top=None):
+    """Metal2 to Metal5 over box, three by three arrays of Via2 to Via4 over it, TopVia1 above them to a TopMetal1
+    box, and for VDD TopVia2 from that island to TopMetal2. tv1_top keeps the TopVia1 below a height.
+
+    Returns the cut count of every via layer and the TopMetal1 box."""
+    pitch = ARRAY + ARRAY_SPACE
+    columns = (box.width() - 2 * CUT_END + ARRAY_SPACE) // pitch
+    rows = (box.height() - 2 * CUT_END + ARRAY_SPACE) // pitch
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no three by three array fits in the landing {as_um(box)}")
+    x0 = box.left + CUT_END + snap((box.width() - 2 * CUT_END - columns * pitch + ARRAY_SPACE) // 2)
+    y0 = box.bottom + CUT_END + snap((box.height() - 2 * CUT_END - rows * pitch + ARRAY_SPACE) // 2)
+    thin = 0
+    for i in range(columns):
+        for j in range(rows):
+            array = kdb.Box(x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + ARRAY, y0 + j * pitch + ARRAY)
+            counts = {canvas.cut_shapes(via, CUT, CUT_SPACE, array) for via in ("Via2", "Via3", "Via4")}
+            thin += counts.pop()
+    for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
+        canvas.shape(metal, box)
+
+    tv1 = box.enlarged(-TV1_IN_M5, -TV1_IN_M5)
+    if tv1_top is not None:
+        tv1 = kdb.Box(tv1.left, tv1.bottom, tv1.right, min(tv1.top, tv1_top))
+    _, _, _, size, space, _, _ = VIA_SHAPES["TopVia1"]
+    cuts = [("Via2", thin), ("Via3", thin), ("Via4", thin), ("TopVia1", canvas.cut_shapes("TopVia1", size, space, tv1))]
+    top = tv1.enlarged(TV1_IN_TM1, TV1_IN_TM1)
+    canvas.shape("TopMetal1", top)
+    if net == "VDD":
+        _, _, _, size, space, _, _ = VIA_SHAPES["TopVia2"]
+        inner = top.enlarged(-TV2_IN_TM1, -TV2_IN_TM1)
+        cuts.append(("TopVia2", canvas.cut_shapes("TopVia2", size, space, inner)))
+        canvas.shape("TopMetal2", top)
+    return tuple(cuts), top
+
+
+def beside(rail, side, edge, width, height, bottom=None):
+    """A landing box LANDING_GAP beyond a cell edge, on the rail's side, centred on the rail unless bottom is given."""
+    if side == "right":
+        left = edge + LANDING_GAP
+    elif side == "left":
+        left = edge - LANDING_GAP - width
+    else:
+        raise ValueError(f"side {side!r}")
+    if bottom is None:
+        bottom = snap(rail.center().y) - height // 2
+    return kdb.Box(left, bottom, left + width, bottom + height)
+
+
+def neck(item):
+    """Metal2 from the rail end to its landing, as wide as the rail. Sets the item's end point and its Metal2 run
+    from there to the landing, and returns the neck to draw."""
+    rail, box = item.rail, item.box
+    if item.side in ("left", "right"):
+        if rail.bottom < box.bottom or rail.top > box.top:
+            raise ValueError(f"the landing of {item.owner} {item.net} does not take its whole rail")
+        y = snap(rail.center().y)
+        if item.side == "right":
+            item.end = kdb.Point(rail.right - RAIL_END, y)
+            item.run = kdb.Box(item.end.x, rail.bottom, box.left, rail.top)
+            return kdb.Box(rail.right, rail.bottom, box.left, rail.top)
+        item.end = kdb.Point(rail.left + RAIL_END, y)
+        item.run = kdb.Box(box.right, rail.bottom, item.end.x, rail.top)
+        return kdb.Box(box.right, rail.bottom, rail.left, rail.top)
+    if rail.left < box.left or rail.right > box.right:
+        raise ValueError(f"the landing of {item.owner} {item.net} does not take its whole pin")
+    item.end = kdb.Point(snap(rail.center().x), rail.top - RAIL_END)
+    item.run = kdb.Box(rail.left, item.end.y, rail.right, box.bottom)
+    return kdb.Box(rail.left, rail.top, rail.right, box.bottom)
+
+
+def clear(lane, holes, cells):
+    """Move a lane's left edge past every hole and cell box it meets; a cell that fills the lane stops it above."""
+    moved = True
+    while moved:
+        moved = False
+        for block in holes + cells:
+            if lane.overlaps(block) and block.right < lane.right:
+                if block.left <= lane.left:
+                    lane = kdb.Box(block.right, lane.bottom, lane.right, lane.top)
+                else:
+                    raise ValueError(f"{as_um(block)} lies inside the lane {as_um(lane)}")
+                moved = True
+            elif lane.overlaps(block):
+                lane = kdb.Box(lane.left, block.top, lane.right, lane.top)
+                moved = True
+    if lane.width() < to_dbu(1.64) or lane.height() <= 0:      # TM1.a
+        raise ValueError(f"no room for a supply lane: {as_um(lane)}")
+    return lane
+
+
+def supply_grid(canvas, ref, clk, sel, chans, pads):
+    """Landings at every rail end, the VSS grid on TopMetal1 and the VDD grid on TopMetal2, and the VDD and VSS
+    pins. Returns every rail end's landing and its path to the pin as {owner.net: (Landing, path)} in dbu."""
+    channel_top = max(c.bbox().top for c in chans)
+    pad_bottom = min(p.bbox().bottom for p in pads)
+    ref_box, clock_box, select_box = ref.bbox(), clk.bbox(), sel.bbox()
+    pitch = chans[1].bbox().left - chans[0].bbox().left
+    grid_left = ref_box.left + KEEP_OFF
+    grid_right = chans[-1].bbox().left + pitch - KEEP_OFF
+    full = span(5)
+
+    # LANDINGS
+    items = []
+    for k, ch in enumerate(chans):
+        edge = ch.bbox().right
+        vdd = Landing(f"ch{k}", "VDD", ch.pin("VDD")[1], "right", None)
+        vdd.box = beside(vdd.rail, "right", edge, full, full)
+        vss = Landing(f"ch{k}", "VSS", ch.pin("VSS")[1], "right", None)
+        vss.box = beside(vss.rail, "right", edge, full, full, vdd.box.top + SEPARATION)
+        items += [vdd, vss]
+    vss_band_top = pad_bottom - ISLAND - TM1_SPACE    # below the pads' VDD islands
+    for k, pad in enumerate(pads):
+        rail = pad.pin("VDD")[1]
+        vdd = Landing(f"pad{k}", "VDD", rail, "right", beside(rail, "right", pad.bbox().right, span(4), span(7),
+                                                               rail.bottom))
+        rail = pad.pin("VSS")[1]
+        vss = Landing(f"pad{k}", "VSS", rail, "left", beside(rail, "left", pad.bbox().left, span(4), span(7),
+                                                              rail.top - span(7)))
+        items += [vss, vdd]
+    for owner, placed, side, edge in (("clock", clk, "left", clock_box.left), ("select", sel, "right",
+                                                                                 select_box.right)):
+        vdd = Landing(owner, "VDD", placed.pin("VDD")[1], side, None)
+        vdd.box = beside(vdd.rail, side, edge, full, full)
+        vss = Landing(owner, "VSS", placed.pin("VSS")[1], side, None)
+        vss.box = beside(vss.rail, side, edge, full, full, vdd.box.top + SEPARATION)
+        items += [vdd, vss]
+    for net in ("VDD", "VSS"):
+        pin = ref.pin(net)[1]
+        left = max(snap(pin.center().x) - full // 2, ref_box.left + LANDING_GAP)
+        items.append(Landing("ref", net, pin, "top", kdb.Box(left, ref_box.top + LANDING_GAP, left + full,
+                                                              ref_box.top + LANDING_GAP + full)))
+    for item in items:
+        limit = vss_band_top - TV1_IN_TM1 if item.owner.startswith("pad") and item.net == "VSS" else None
+        item.cuts, item.top = landing(canvas, item.net, item.box, limit)
+        canvas.shape("Metal2", neck(item))
+    found = {(item.owner, item.net): item for item in items}
+    islands = [item.top for item in items if item.net == "VDD"]
+    holes = [island.enlarged(TM1_SPACE, TM1_SPACE) for island in islands]
+    cells = [box.enlarged(KEEP_OFF, KEEP_OFF) for box in (clock_box, select_box)]
+
+    # VSS ON TOPMETAL1
+    band = {"VSS": kdb.Box(grid_left, channel_top + BAND_GAP, grid_right, vss_band_top),
+            "VDD": kdb.Box(grid_left, channel_top + BAND_GAP, grid_right, pad_bottom)}
+    bottom = ref_box.top + LANDING_GAP
+    clock_vdd, select_vdd = found[("clock", "VDD")].top, found[("select", "VDD")].top
+    ref_vdd = found[("ref", "VDD")].top
+    left_lane = clear(kdb.Box(ref_vdd.right + TM1_SPACE, bottom, clock_vdd.left - TM1_SPACE, band["VSS"].bottom),
+                      holes, [])
+    bottom_band = kdb.Box(left_lane.left, bottom, grid_right,
+                          min(clock_vdd.bottom, select_vdd.bottom) - TM1_SPACE)
+    lanes = {"VSS": [], "VDD": []}
+    for k, ch in enumerate(chans):
+        right = chans[k + 1].bbox().left - KEEP_OFF if k + 1 < len(chans) else grid_right
+        lanes["VSS"].append(clear(kdb.Box(ch.bbox().right + KEEP_OFF, bottom, right, band["VSS"].bottom), holes,
+                                  cells))
+        lanes["VDD"].append(clear(kdb.Box(ch.bbox().right + KEEP_OFF, bottom, right, band["VDD"].bottom), [], cells))
+    links = {}
+    for k in range(len(chans)):
+        top = found[(f"ch{k}", "VSS")].top
+        links[(f"ch{k}", "VSS")] = kdb.Box(top.left, top.bottom, lanes["VSS"][k].right, top.top)
+    top = found[("clock", "VSS")].top
+    links[("clock", "VSS")] = kdb.Box(left_lane.left, top.bottom, top.right, top.top)
+    select_lane = next(k for k, lane in enumerate(lanes["VSS"]) if lane.left > select_box.right)
+    top = found[("select", "VSS")].top
+    links[("select", "VSS")] = kdb.Box(top.left, top.bottom, lanes["VSS"][select_lane].right, top.top)
+    vss_shapes = [band["VSS"], left_lane, bottom_band] + lanes["VSS"] + list(links.values())
+    for box in vss_shapes:
+        canvas.shape("TopMetal1", box)
+
+    # VDD ON TOPMETAL2
+    left_column = kdb.Box(grid_left, bottom, min(clock_box.left, chans[0].bbox().left) - KEEP_OFF,
+                          band["VDD"].bottom)
+    vdd_bottom = kdb.Box(grid_left, bottom, grid_right, min(clock_box.bottom, select_box.bottom) - KEEP_OFF)
+    for box in [band["VDD"], left_column, vdd_bottom] + lanes["VDD"]:
+        canvas.shape("TopMetal2", box)
+
+    # VSS CLEAR OF THE VDD ISLANDS (TM1.b)
+    vss_region = kdb.Region()
+    for box in vss_shapes + [item.top for item in items if item.net == "VSS"]:
+        vss_region.insert(box)
+    vdd_region = kdb.Region()
+    for island in islands:
+        vdd_region.insert(island)
+    if not vss_region.merged().separation_check(vdd_region.merged(), TM1_SPACE).is_empty() or \
+            not (vss_region & vdd_region).is_empty():
+        raise ValueError("VSS TopMetal1 comes closer than TM1.b to a VDD island")
+
+    # PINS
+    port_x = snap((grid_left + grid_right) // 2)
+    ports = {}
+    for net, metal in (("VDD", "TopMetal2"), ("VSS", "TopMetal1")):
+        y = snap(band[net].center().y)
+        ports[net] = kdb.Point(port_x, y)
+        label(canvas, metal, net, square_box(port_x, y, PORT))
+
+    # PATHS
+    # From each rail end: the Metal2 run to the landing, the stack, then on the top metal across to a lane, along
+    # it to the top band's middle line and along that to the pin. Each run counts over its whole box.
+    lane_of, across = {}, dict(links)
+    for k in range(len(chans)):
+        for net in ("VDD", "VSS"):
+            lane_of[(f"ch{k}", net)] = lanes[net][k]
+            lane_of[(f"pad{k}", net)] = found[(f"pad{k}", net)].top
+    lane_of.update({("clock", "VDD"): left_column, ("ref", "VDD"): left_column, ("clock", "VSS"): left_lane,
+                    ("ref", "VSS"): left_lane, ("select", "VDD"): lanes["VDD"][select_lane],
+                    ("select", "VSS"): lanes["VSS"][select_lane]})
+    across[("ref", "VSS")] = bottom_band
+    routes = {}
+    for item in items:
+        key = (item.owner, item.net)
+        metal = "TopMetal2" if item.net == "VDD" else "TopMetal1"
+        lane, link, target = lane_of[key], across.get(key, item.top), ports[item.net]
+        path = [("run", "Metal2", item.run, "y" if item.side == "top" else "x"), ("stack", item.box, item.cuts)]
+        start = item.top.center()
+        x = start.x
+        if not lane.left <= x <= lane.right:
+            x = lane.center().x
+            path.append(("run", metal, kdb.Box(min(start.x, x), link.bottom, max(start.x, x), link.top), "x"))
+        if start.y != target.y:
+            path.append(("run", metal, kdb.Box(lane.left, min(start.y, target.y), lane.right, max(start.y, target.y)),
+                         "y"))
+        if x != target.x:
+            path.append(("run", metal, kdb.Box(min(x, target.x), band[item.net].bottom, max(x, target.x),
+                                               band[item.net].top), "x"))
+        routes[f"{item.owner}.{item.net}"] = (item, path)
+    return routes
+
+
+def square_box(x, y, side):
+    return kdb.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2)
+
+
 def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside=INSIDE, shunt=SHUNT, name="amux4",
          layout=None, kit=pdk.DEFAULT_KIT):
     """Draw amux4 from its signed-off cells; returns the flat cell and its SPICE subcircuit.
@@ -221,8 +470,8 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
         strip_pins(drawn)
     size = {cell: drawn.cell.bbox() for cell, drawn in cells.items()}
     pitch = size["apad"].width() + GAP
-    if CHANNEL_X + size["tchannel"].width() > size["apad"].width() + VDD_STRAP_X - to_dbu(1.0):
-        raise ValueError("the channel is wider than its column; the supply straps would run over it")
+    if CHANNEL_X + size["tchannel"].width() > size["apad"].width():
+        raise ValueError("the channel is wider than its pad's column")
     placed = {}
 
     def insert(key, cell, trans):
@@ -374,83 +623,8 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
     riser_stack(canvas, cx, y_stack)
     canvas.shape("Metal5", kdb.Box(cx - BUS // 2, y_stack - to_dbu(0.5), cx + BUS // 2, y_vcm + BUS // 2))
 
-    # SUPPLY STRAPS
-    # One TopMetal2 VDD strap and one TopMetal1 VSS strap in every gap between pads and at the right edge,
-    # and a VSS strap at the left edge for the first pad. Every cell rail reaches a strap through a stack at
-    # a spot beyond its end, with a top-metal link where the strap is not over the spot.
-    strap_bottom = ref_top
-    strap_top = pad_bottom + to_dbu(3.0)
-    straps = {"VDD": [], "VSS": []}
-    for g in range(channels):
-        gx = g * pitch + size["apad"].width()
-        straps["VDD"].append(kdb.Box(gx + VDD_STRAP_X, strap_bottom, gx + VDD_STRAP_X + STRAP, strap_top))
-        straps["VSS"].append(kdb.Box(gx + VSS_STRAP_X, strap_bottom, gx + VSS_STRAP_X + STRAP, strap_top))
-    straps["VSS"].insert(0, kdb.Box(-GAP + VSS_STRAP_X, strap_bottom, -GAP + VSS_STRAP_X + STRAP, strap_top))
-    top_metal = {"VDD": "TopMetal2", "VSS": "TopMetal1"}
-    for net, boxes in straps.items():
-        for strap in boxes:
-            canvas.shape(top_metal[net], strap)
-
-    # TRUNKS
-    # Both trunks lie over one another between the OUT bus and the pads, clear of every stack.
-    trunk_y = channel_top + TRUNK_Y
-    trunks = {}
-    for net, boxes in straps.items():
-        trunks[net] = kdb.Box(boxes[0].left, trunk_y, boxes[-1].right, trunk_y + TRUNK)
-        canvas.shape(top_metal[net], trunks[net])
-
-    def spot_stack(net, spot):
-        """Metal2 spot up to the net's top metal, the cuts kept inside the spot less its top-metal enclosure."""
-        inner = spot.enlarged(-SPOT_INSET, -SPOT_INSET)
-        canvas.shape("Metal2", spot)
-        stack(canvas, inner, top_metal[net])
-
-    rail_ends = {}
-
-    def to_strap(owner, net, rail, side, strap=None):
-        """Rail end on side ('left' or 'right') to a spot, then straight to a strap of the net."""
-        cy = snap(rail.center().y)
-        end_x = rail.left + RAIL_END if (side == "left" or (strap is not None and strap.right <= rail.left)) \
-            else rail.right - RAIL_END
-        rail_ends[f"{owner}.{net}"] = kdb.Point(end_x, cy)
-        if strap is not None and (strap.left >= rail.right or strap.right <= rail.left):
-            spot = kdb.Box(strap.left, cy - SPOT // 2, strap.right, cy + SPOT // 2)
-            reach = kdb.Box(min(rail.right, spot.left), rail.bottom, max(rail.left, spot.right), rail.top)
-            canvas.shape("Metal2", reach)
-            spot_stack(net, spot)
-            return
-        if side == "right":
-            spot = kdb.Box(rail.right + SPOT_GAP, cy - SPOT // 2, rail.right + SPOT_GAP + SPOT, cy + SPOT // 2)
-        else:
-            spot = kdb.Box(rail.left - SPOT_GAP - SPOT, cy - SPOT // 2, rail.left - SPOT_GAP, cy + SPOT // 2)
-        canvas.shape("Metal2", kdb.Box(min(rail.right, spot.left), rail.bottom, max(rail.left, spot.right), rail.top))
-        spot_stack(net, spot)
-        if strap is None:
-            strap = min(straps[net], key=lambda s: abs(s.center().x - spot.center().x))
-        link = kdb.Box(min(spot.left, strap.left), spot.bottom, max(spot.right, strap.right), spot.top)
-        canvas.shape(top_metal[net], link)
-
-    # pads and channels, each to the straps of the gaps on either side
-    for k in range(channels):
-        to_strap(f"pad{k}", "VSS", pads[k].pin("VSS")[1], "left", straps["VSS"][k])
-        to_strap(f"pad{k}", "VDD", pads[k].pin("VDD")[1], "right", straps["VDD"][k])
-        to_strap(f"ch{k}", "VDD", chans[k].pin("VDD")[1], "right", straps["VDD"][k])
-        to_strap(f"ch{k}", "VSS", chans[k].pin("VSS")[1], "right", straps["VSS"][k + 1])
-    # control row: nonoverlap from its left end, select from its right end
-    for net in ("VDD", "VSS"):
-        to_strap("clock", net, clk.pin(net)[1], "left", straps["VSS"][0] if net == "VSS" else None)
-        to_strap("select", net, sel.pin(net)[1], "right")
-    # vcm_ref: its pins rise into the band above it
-    for net, rise in (("VDD", to_dbu(4.0)), ("VSS", to_dbu(8.0))):
-        pin = ref.pin(net)[1]
-        riser = kdb.Box(pin.left, pin.bottom, pin.right, ref_top + rise)
-        canvas.shape("Metal2", riser)
-        end = kdb.Box(riser.left, riser.top - to_dbu(0.6), riser.right, riser.top)
-        to_strap("ref", net, end, "right")
-    for net in ("VDD", "VSS"):
-        middle = snap(trunks[net].center().x)
-        label(canvas, top_metal[net], net, kdb.Box(middle - to_dbu(2.0), trunks[net].bottom, middle + to_dbu(2.0),
-                                                   trunks[net].top))
+    # SUPPLY GRID
+    rail_ends = supply_grid(canvas, ref, clk, sel, chans, pads)
 
     # PAD PINS
     for k in range(channels):
@@ -472,6 +646,20 @@ def amux(channels=CHANNELS, switch=OUTSIDE, clock=Clock(), pad=PadSize(), inside
     ringed = [Ringed(r.name, r.ring, as_um(r.box.to_dbu().transformed(origin))) for r in ringed]
     drawn = Drawn(canvas.layout, canvas.cell, netlist, PORTS, canvas.pins, ringed)
     drawn.routes = {net: value * pdk.DBU_UM for net, value in routes.items()}
-    drawn.rail_ends = {key: ((point.x - shift.left) * pdk.DBU_UM, (point.y - shift.bottom) * pdk.DBU_UM)
-                       for key, point in rail_ends.items()}
+
+    def to_block(box):
+        return as_um(box.transformed(origin))
+
+    drawn.supply = {}
+    for key, (item, path) in rail_ends.items():
+        items = []
+        for entry in path:
+            if entry[0] == "run":
+                items.append(Run(entry[1], to_block(entry[2]), entry[3]))
+            else:
+                items.append(Stack(to_block(entry[1]), entry[2]))
+        end = origin * item.end
+        drawn.supply[key] = RailEnd((end.x * pdk.DBU_UM, end.y * pdk.DBU_UM), to_block(item.rail), item.side,
+                                    tuple(items))
+    drawn.rail_ends = {key: end.point for key, end in drawn.supply.items()}
     return drawn
