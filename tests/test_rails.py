@@ -4,6 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import ROOT
+from test_review_cases import pending_reason
 from lonbar import blocks, pdk, supply
 from lonbar.draw import Box
 
@@ -61,11 +62,35 @@ def test_unreached_target_fails():
         rails.resistances(NETWORK + [("VDD.n8", "VDD.n9", 1.0)], "VDD", ["VDD.n9"])
 
 
-@pytest.mark.parametrize("order", [("VDD.n0", "VDD.n1"), ("VDD.n1", "VDD.n0")])
-def test_nearest_node_in_either_order(order):
-    nodes = {name: {"VDD.n0": (1.0, 0.0), "VDD.n1": (2.0, 3.0)}[name] for name in order}
-    assert rails.nearest(nodes, (1.9, 2.9))[0] == "VDD.n1"
-    assert rails.nearest(nodes, (1.1, 0.0)) == ("VDD.n0", pytest.approx(0.1))
+# A rail 0.8 um wide from x = 0 to 10 um at y = 5, its end taken at x = 9.8, a neck to a landing at x = 11.0
+END = supply.RailEnd((9.8, 5.0), Box(0.0, 4.6, 10.0, 5.4), "right",
+                     (supply.Run("Metal2", Box(9.8, 4.6, 11.0, 5.4), "x"),))
+END_NODES = {"VDD.n1": (9.8, 5.0), "VDD.n2": (9.8, 5.0), "VDD.n3": (10.4, 5.0), "VDD.n4": (8.0, 5.0),
+             "VDD.n5": (2.0, 5.0), "VDD.n6": (9.8, 6.0), "VDD.n7": (11.5, 5.0)}
+
+
+def test_candidates_on_the_neck_and_behind_the_end():
+    found = rails.on_rail(END_NODES, END, supply.parse(TECH))
+    assert set(found) == {"VDD.n1", "VDD.n2", "VDD.n3", "VDD.n4"}
+    # n3 is 0.6 um along the 1.2 um neck: half of 0.088 Ohm x 1.2 / 0.8
+    assert found["VDD.n3"] == pytest.approx((0.6, 0.066))
+    assert found["VDD.n4"] == pytest.approx((1.8, 0.0))
+
+
+def test_table_takes_the_lowest_candidate():
+    res = "scale 1000 1 0.5\n" + "".join(f'rnode "{name}" 0 1.0 {round(x * 200)} {round(y * 200)} 0\n'
+                                         for name, (x, y) in dict(END_NODES, VDD=(11.5, 5.0)).items())
+    # n1 is the Metal1 side, 9 Ohm below n2 on the rail's Via1; n3 reads 0.25 + 0.066 Ohm, n2 0.27 Ohm
+    spice = ("R1 VDD VDD.n3 0.25\nR2 VDD.n3 VDD.n2 0.02\nR3 VDD.n2 VDD.n1 9\nR4 VDD.n2 VDD.n4 0.5\n"
+             "R5 VDD.n4 VDD.n5 0.3\nR6 VDD VDD.n6 1\nR7 VDD VDD.n7 1\n")
+    rows = rails.table({"ch0.VDD": END}, spice, res, supply.parse(TECH))
+    assert rows == [("ch0", "VDD", "VDD.n2", 0.0, 0.0, pytest.approx(0.27), pytest.approx(0.132))]
+
+
+def test_rail_end_with_no_node_fails():
+    res = 'scale 1000 1 0.5\nrnode "VDD" 0 1.0 0 0 0\nrnode "VDD.n1" 0 1.0 200 200 0\n'
+    with pytest.raises(rails.RailError, match="no VDD node on the neck of ch0.VDD or on its rail within 2.0 um"):
+        rails.table({"ch0.VDD": END}, "R1 VDD VDD.n1 1\n", res, supply.parse(TECH))
 
 
 # HAND SUM
@@ -195,11 +220,8 @@ def test_hand_sum_follows_drawn_metal(amux4):
                     assert cuts.inside(kdb.Region(item.box.to_dbu())).count() == count, (key, via)
 
 
-RAIL_MISS = ("lonbar:miss:rail_resistance: the supply grid measures about 10 Ohm from the ports to the channel "
-             "and control rails, against less than 1 Ohm")
-
-
-@pytest.mark.xfail(reason=RAIL_MISS, strict=False)
-def test_supply_grid_below_one_ohm(built, tmp_path):
+def test_supply_grid_below_one_ohm(root, built, tmp_path):
+    with pytest.raises(AssertionError):
+        pending_reason(root, "lonbar:miss:rail_resistance")
     built("gds/amux4.gds")
     assert rails.main(["--out", str(tmp_path)]) == 0
