@@ -44,9 +44,58 @@ The cells keep their own shapes, and amux4 is flat. Their pin labels are taken o
 Supply resistance
 ~~~~~~~~~~~~~~~~~
 
-``study/amux4_rails.py`` takes Recog.diode out of the block, extracts it with Magic's resistance extraction in the same steps as signoff, and solves the resistance from each port to the node nearest the end of every cell's rail. Run at commit 32a99b8, it gives 0.06 to 0.19 Ohm to the pads' VDD rails, 7.1 to 7.5 Ohm to their VSS rails, 10.0 to 10.4 Ohm to the channels' rails, 9.7 to 14.4 Ohm to the control row and 16.5 to 19.6 Ohm to vcm_ref, against less than 1 Ohm. Most of it sits in the stacks from the rails to the straps. Magic gives each three by three array of thin vias 9.0 Ohm, the value that the kit's Magic file gives one cut, and it puts 8.3 Ohm between a channel's rail end and the strap 7 um from it. The figures are Magic's, and the row stays on the pending list as ``lonbar:miss:rail_resistance``, with an xfail test that runs the study. A version with the thin vias filling the whole landing at the space of V2.b1 made Magic end with signal 11 as well, so it could not be measured.
+Every cell's Metal2 rail (vcm_ref's pin) ends on its own landing, 0.4 um beyond the cell, and a stack takes it from there to the top metal of its net: TopMetal1 for VSS, TopMetal2 for VDD.
 
-signoff passes amux4 in drc, lvs, pex and lef, and the own checks measure LU.b at 5.500 um and the closest wide-metal margin at +0.020 um (M2.e, inside a channel). Magic's resistance extraction ends with signal 11 on every dantenna device; a cut of the pad that holds only the Activ and Recog.diode of one diode stripe does it. amux4 is therefore extracted with coupling capacitance only, as apad is, and ``lonbar:tool:amux4_rc`` holds the place of its wire resistance on the pending list. The same extraction with Recog.diode taken out of the GDS finishes in about a minute.
+- The landing holds three by three arrays of Via2, Via3 and Via4 (0.19 um cuts at 0.22 um), 5 by 5 arrays on a 6.35 um square and 4 by 7 beside the pads. The arrays stand 0.30 um apart, because the deck merges cuts up to 0.29 um apart (Vn.b1) into one array before it checks V2.b1 to V4.b1, and only arrays further apart are checked each on its own.
+- TopVia1 fills the landing less 0.1 um (TV1.c), under TopMetal1 0.42 um wider (TV1.d). For VDD that TopMetal1 is an island whose TopVia2 (0.5 um inside, TV2.c) go up to TopMetal2, and VSS TopMetal1 keeps 1.64 um (TM1.b) from every island.
+- A channel's landings lie to its right, VDD below VSS. A pad's VDD landing lies in the gap to its right, and its VSS landing lies to its left and reaches down into the top band. nonoverlap lands at its left end, select at its right end, and vcm_ref's two pins land above them in the band over vcm_ref.
+
+VSS runs on TopMetal1 in a top band 19.4 um wide between the channels and the pads, a bottom band over vcm_ref, a lane in every space between channels and at the right edge, and a lane left of nonoverlap. VDD runs on TopMetal2 in the same bands, a column left of nonoverlap and channel 0, and a lane in every space between channels and at the right edge. The lanes above nonoverlap and select stop at the control row, and no top metal runs over a channel, a pad or a control cell. The VDD and VSS pins are 4 um squares in the middle of the top band. The top band lies over the IN jogs and the VCM and OUT buses, so the extracted block's coupling to the supplies differs from the one in the runs named under On-resistance and Isolation and leakage. Those benches have not been run on this grid.
+
+The hand sum (``lonbar.supply``) takes its values from the extract section of the kit's Magic technology file, typical variant:
+
+.. list-table:: Magic's extraction values
+   :header-rows: 1
+
+   * - layer
+     - value
+   * - Metal2 to Metal5
+     - 88 mOhm a square
+   * - TopMetal1, TopMetal2
+     - 18 mOhm, 11 mOhm a square
+   * - Via1 to Via4
+     - 9 Ohm a cut
+   * - TopVia1, TopVia2
+     - 2.2 Ohm, 1.1 Ohm a cut
+
+For each rail end the generator records the path as drawn. It starts 0.2 um inside the rail end, with the Metal2 to the landing at the rail's width. Then comes the stack, whose cuts of one layer are in parallel and whose layers are in series. Last are the top-metal runs across to a lane, along the lane to the middle line of the top band and along that line to the pin. Each run counts as the sheet value times its length over its width, over its whole box. A 5 by 5 landing has 225 cuts a layer, 0.04 Ohm a layer, and with 49 TopVia1 and 9 TopVia2 the stack is 0.165 Ohm for VSS and 0.287 Ohm for VDD. ``tests/test_rails.py`` checks that every run lies on drawn metal and that every stack's cuts are in the layout.
+
+``study/amux4_rails.py`` takes Recog.diode out of the block, extracts it with Magic's resistance extraction in the same steps as signoff and solves the resistance from each pin to every rail end. Magic keeps a node only where its network branches, so the study reads each rail end at the lowest of the nodes on its neck (adding the Metal2 from the end to the node by hand) and on its rail up to 2 um back. Where a rail has a Via1, Magic gives a Metal1 and a Metal2 node at the same place, and the lowest is the Metal2 one. vcm_ref's pins have no node of their own, because Magic merges each into one resistor from the landing down to the first device inside vcm_ref. The study's copy of the block therefore carries a small nmos on each pin's neck, whose source reaches the neck through one Via1 and which carries no current.
+
+.. list-table:: Pin to rail end by cell kind (study run at commit a0d2128)
+   :header-rows: 1
+
+   * - rail ends
+     - hand sum
+     - study
+   * - pads, 8
+     - 0.248 to 0.420 Ohm
+     - 0.274 to 0.428 Ohm
+   * - channels, 8
+     - 0.334 to 0.497 Ohm
+     - 0.407 to 0.568 Ohm
+   * - nonoverlap and select, 4
+     - 0.506 to 0.552 Ohm
+     - 0.542 to 0.792 Ohm
+   * - vcm_ref VDD and VSS
+     - 0.467 and 0.510 Ohm
+     - 0.473 and 0.455 Ohm
+
+Every rail end is below 1 Ohm both ways, so ``test_supply_grid_below_one_ohm`` is a plain test and the rail_resistance row has left the pending list. The study reads select 1.84 um back from its rail ends, where the first Via1 is, and that much 0.6 um rail adds 0.27 Ohm by hand: 0.78 Ohm and 0.82 Ohm by hand against 0.792 Ohm (VDD) and 0.768 Ohm (VSS). It reads the channels 0.6 um back along their 0.8 um rails, 0.07 Ohm by hand. Elsewhere the two differ by -0.06 to +0.03 Ohm. Magic also sees the spreading in the landings and bands, which the hand sum leaves out.
+
+The figures of the first grid (10 Ohm to the channels) were not what Magic gives for the via arrays. Its thin vias drew a 1.0 um square, which holds two by two cuts of 0.19 um at 0.22 um, 2.25 Ohm a layer, and its study read the node nearest each rail end, often a Metal1 node one 9 Ohm Via1 below the Metal2 rail. At commit d5f03dd channel 0's VDD read 10.16 Ohm at that node and 8.56 Ohm at the Metal2 node 0.6 um back, against 8.5 Ohm by hand for the same path (4 cuts of each thin via, 8 TopVia1 and 2 TopVia2). We have not tried the landing filled with cuts at 0.29 um that once ended Magic with signal 11.
+
+At commit a0d2128 signoff passes amux4 in drc, lvs and lef, and pex was not run. The own checks measure LU.b at 5.500 um and the closest wide-metal margin at +0.020 um (M2.e, inside a channel). Magic's resistance extraction ends with signal 11 on every dantenna device; a cut of the pad that holds only the Activ and Recog.diode of one diode stripe does it. amux4 is therefore extracted with coupling capacitance only, as apad is, and ``lonbar:tool:amux4_rc`` holds the place of its wire resistance on the pending list. The same extraction with Recog.diode taken out of the GDS finishes in under a minute.
 
 On-resistance
 -------------
