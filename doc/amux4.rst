@@ -9,13 +9,13 @@ Floor plan
 .. image:: amux4_floorplan.png
    :alt: amux4 layout, pads along the top, channels below them, the control row, and vcm_ref at the bottom
 
-The block is 401.1 by 295.0 um. The four pads stand in a row along the top edge at a pitch of 88 um, and each channel sits 4 um into its pad's column just below it. Below the channels lies the control channel, a set of Metal4 tracks with Metal3 risers, and below it the control row, nonoverlap and select side by side and mirrored, so that their pins face the channels. vcm_ref is at the bottom, mirrored in the same way, with its capacitors at the far edge.
+The picture is drawn from the built GDS by ``study/amux4_picture.py`` (at commit c685fcf). The block is 401.1 by 295.0 um. The four pads stand in a row along the top edge at a pitch of 88 um, and each channel sits 4 um into its pad's column just below it. Below the channels lies the control channel, a set of Metal4 tracks with Metal3 risers, and below it the control row, nonoverlap and select side by side and mirrored, so that their pins face the channels. vcm_ref is at the bottom, mirrored in the same way, with its capacitors at the far edge.
 
 - IN k leaves its pad's CORE on Metal3, crosses to the channel's input rail on a Metal4 jog 1.5 um above the channels and drops onto the rail. The pad sits straight above its channel, with the jog as the only bend.
 - OUT is one Metal5 bus 7 um above the channels, reached from every channel's output rail by a Metal3 riser, and it ends at the right edge as the port. The VCM bus runs on Metal5 at 4 um, and a Metal5 line 8 um left of the pad row takes it down to vcm_ref.
 - The control channel has one track for each net. A riser from a channel pin and a drop to a control-row pin that share an x would overlap, so the track order is found from those pairs (``amux.tracks``). Every one of the 16 channel control nets (S_k, SB_k, H_k and HB_k) is 148.43 um long along its centre line, the longest of them, and the shorter ones reach that length with a stub at the end of their track. The pair skew of the extracted block is not measured yet.
 - SEL1, SEL0, EN, CLK and the four phases leave at the left edge on their Metal4 tracks.
-- Every gap between pads, and the right edge, carries a 4 um TopMetal2 VDD strap and a 4 um TopMetal1 VSS strap from vcm_ref to the pads' rails, and the left edge a VSS strap for the first pad. Each cell's Metal2 rails reach a strap through a stack at a 3 um landing beyond their end, with a short top-metal link where the strap does not pass over the landing. The thin-metal vias of a stack keep to three by three cuts (V2.b1 to V4.b1). An 8 um trunk of each net joins the straps between the OUT bus and the pads, and the VDD and VSS ports sit in its middle.
+- VSS runs on TopMetal1 and VDD on TopMetal2, in a top band between the channels and the pads, a bottom band over vcm_ref and lanes between the channels and at the edges. Each cell's Metal2 rails reach them through stacks on landings beyond the rail ends (section Supply resistance).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -37,7 +37,7 @@ The block is 401.1 by 295.0 um. The four pads stand in a row along the top edge 
      - left edge
    * - VDD, VSS
      - TopMetal2, TopMetal1
-     - middle of the trunks
+     - 4 um squares in the middle of the top band
 
 The cells keep their own shapes, and amux4 is flat. Their pin labels are taken off, and the block names the nets that a testbench sets or probes with text on the metal's text purpose, which the extraction keeps as net names: S_k, SB_k, H_k, HB_k and CORE k on the control and IN routes, and MID k on each channel's middle-node track. Each channel's gate nets are named GO k, GOB k, GI k, GIB k, GS k and GSB k on its gate rails, and every inner net that select and nonoverlap route on a track is named with the prefix sel\_ or clk\_ (sel_l1 and sel_l1b for the latched SEL1, sel_le for the latched EN, clk_f0_q and clk_f0_qb for the divider, clk_p1 and clk_p2 for the NOR latch). The generators keep where these nets run (``Drawn.nets``) without drawing anything for it, and a layer-by-layer XOR of the eight signed-off cells against the start of this work was empty. signoff's extraction names the nets after the schematic's hierarchy (xsel_l1, xch0_go), so the benches can reach them either way.
 

@@ -3,7 +3,7 @@ Failing cases in the plan
 
 This is our record of the cases in which the lonbar-cells architecture fails as first planned. Each row gives the failing case with its numbers, how serious it is, the fix or the reason there is none, and the bench, test or issue that covers it. A case counts as closed only when that bench or test runs in CI.
 
-The first table carries the eight findings of *Design review of the architecture*. Their fixes are already part of the lonbar-cells architecture, and no requirement was eased for any of them. The second table holds four cases found on a second reading of the plan. The third table holds the cases of a third reading that the ratio arrays and the switch study settle. The fourth table holds the cases found against the T channel as the switch study proposed it, before it was signed off. The last two tables hold the fourth reading of the plan and the cases found against the repaired phase generator.
+The first table carries the eight findings of *Design review of the architecture*. Their fixes are already part of the lonbar-cells architecture, and no requirement was eased for any of them. The second table holds four cases found on a second reading of the plan. The third table holds the cases of a third reading that the ratio arrays and the switch study settle. The fourth table holds the cases found against the T channel as the switch study proposed it, before it was signed off. The next two tables hold the fourth reading of the plan and the cases found against the repaired phase generator, and the last one the fifth reading, made once amux4 was assembled and its benches were timed on the extracted block.
 
 .. list-table:: Findings on the plan
    :header-rows: 1
@@ -312,3 +312,44 @@ The fourth reading of the plan (*Design review of the architecture*, fourth roun
      - The latch output goes on the input next to the NOR's output: 102.2 mV (9.5 %) on the extracted cell at commit 677c0ec.
      - en_stop power-up step on the extracted cell (study)
      - settled on the extracted cell
+
+Fifth reading
+-------------
+
+The fifth reading of the plan (*Design review of the architecture*, fifth round) came after amux4 was assembled and extracted (1,608 MOS instances, 3.3 s to load and 0.12 s a DC point at typ on one core). It recomputed the CI budget from those costs and from the way signoff's faults check spends its time. No requirement was eased.
+
+.. list-table:: Cases from the fifth reading of the plan
+   :header-rows: 1
+   :widths: 3 36 7 28 16 10
+
+   * - \#
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - 22
+     - signoff's faults check runs last, gives each fault one core with five or more faults on 8 cores, and runs the failing row at each of its points in turn. At d5f03dd one_stage_delay's 22 phase_gap points took 637 s. deleted_dummies on the block's injection row at its 180 s ceiling would take 66 minutes, past CI's hour.
+     - blocking
+     - The lock adds two binding rows on one extracted tchannel behind its pad's rppd. halved_switch_nmos fails channel_ron (11 corners) and deleted_dummies fails channel_injection (11 corners at 1.32 V), whose runs cost 2.2 to 3.9 and 8.6 to 9.7 core-seconds. Each fault was also run once against the block's row.
+     - The channel_ron and channel_injection rows and both faults in every CI run (amux4 notes, section Channel rows); block figures 2335.4 Ohm on ron and up to 25.1 mV on decode_inj.
+     - settled
+   * - 23
+     - The yield rows on the whole block do not fit CI: a Ron sample costs at least 22.9 s and a gap sample about 46 s, about 30,400 core-seconds for 440 of each against 28,800 for the whole CI.
+     - blocking
+     - ron_yield moves to the four extracted channels behind their rppd (ron_mc), which is exact for DC Ron. gap_yield stays on the block and is measured outside CI until a whole CI run holds it.
+     - The yield issue (ron_mc, gap_mc and ``lonbar mc``); ``lonbar:miss:ci_budget`` until then.
+     - open
+   * - 24
+     - No row sees the supply grid. amux4 carries no wire resistance, and 10 Ohm to a channel's rails moves them by 100 to 156 mV at a gate edge, against the 108 mV level at which the gap bench calls a gate off.
+     - major
+     - The grid is brought below 1 Ohm by hand sum and by the rails study, and the gap and injection benches run once outside CI on the project's own resistance extraction.
+     - The rails study (amux4 notes, section Supply resistance); the runs of gap and inj on the resistance extraction come with the gap and injection issue.
+     - open
+   * - 25
+     - ngspice does not hold .ic in a DC analysis, and .nodeset let the stand-in fall into phase 2, so every ron_pass would read 0.
+     - moderate
+     - Each bistable net is tied through 1 kOhm to the rail of its held level, which carries no current in the held state.
+     - The ron row in CI at every corner: 655.9 Ohm (ff_hot) to 1634.0 Ohm (ss_cold), the four channels equal (``signoff sim`` at commit 324ea6d, amux4 notes, section On-resistance).
+     - settled
+
