@@ -232,7 +232,7 @@ signoff extracts tchannel with resistance once for both, in about 5 seconds.
 Idle channels
 ~~~~~~~~~~~~~
 
-On the block three open channels hang on OUT with their junctions and dummies. The development bench channel_inj_idle adds them, each behind its own rppd at 0.55 V with S low and H high. With KLU this deck had not finished after 13 minutes at typ, so it runs with ngspice's default solver, which gives channel_inj's figures to the printed digits (0.8624, 0.6397 and 0.5740 mV at typ, 17 core-seconds). At typ and 1.32 V the idle channels lower the step from 0.862, 0.640 and 0.574 mV to 0.756, 0.523 and 0.475 mV, by 0.10 mV to 0.12 mV (12 % to 18 %), in 102 core-seconds. The row without them therefore reads high, on the safe side.
+On the block three open channels hang on OUT with their junctions and dummies. The development bench channel_inj_idle adds them, each behind its own rppd at 0.55 V with S low and H high. With KLU this deck had not finished after 13 minutes at typ (nor after 7 minutes at the default trtol), so it runs with ngspice's default solver, which gives channel_inj's figures to the printed digits (0.8624, 0.6397 and 0.5740 mV at typ, 17 core-seconds). At typ and 1.32 V the idle channels lower the step from 0.862, 0.640 and 0.574 mV to 0.756, 0.523 and 0.475 mV, by 0.10 mV to 0.12 mV (12 % to 18 %), in 102 core-seconds. At fs_cold, the row's worst corner, they lower it from 1.285, 0.833 and 0.658 mV to 1.162, 0.698 and 0.544 mV, by 0.11 mV to 0.14 mV, in 97 core-seconds. The row without them therefore reads high, on the safe side.
 
 Faults
 ~~~~~~
