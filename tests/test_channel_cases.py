@@ -42,8 +42,9 @@ def test_injection_through_the_select_pairs(root, tmp_path):
 
 
 @pytest.mark.xfail(strict=False, reason="lonbar:miss:ci_budget: the amux4 bench shapes cost 25 to 48 times the "
-                   "4.5 core-s a yield run may take, and amux4_ron on the extracted block 98 core-s a run "
-                   "(amux4 notes, Bench cost and On-resistance)")
+                   "4.5 core-s a yield run may take, the ron bench on the extracted block 112 core-s a run against "
+                   "its 40 core-s ceiling, and ron_mc and gap_mc are not written yet (amux4 notes, Bench cost and "
+                   "On-resistance)")
 def test_ron_shape_fits_the_yield_ceiling(root, tmp_path):
     pending_reason(root, "lonbar:miss:ci_budget")
     result = subprocess.run(["signoff", "extract", "signoff/amux4.toml", "tchannel", "select", "nonoverlap"], cwd=root,
