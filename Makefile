@@ -21,7 +21,7 @@ AMUX4_BENCHES := tb_tgate_ron tb_tgate_inj tb_cap_ratio45 tb_tchannel_ron tb_tch
                  tb_tchannel_iso tb_phasegap tb_nonoverlap_en tb_nonoverlap_power tb_nonoverlap_runt tb_padcap \
                  tb_apad_esd tb_decode_inj tb_skew_sweep tb_decode_en \
                  tb_decode_skew tb_vcm_ref tb_amux4_ron tb_amux4_iso tb_amux4_leak tb_channel_ron tb_channel_inj \
-                 tb_channel_inj_idle
+                 tb_channel_inj_idle tb_amux4_gap tb_amux4_inj
 PRIMS_CELLS := cap_ratio3
 PRIMS_BENCHES := tb_cap_ratio3
 CONFIGS := signoff/amux4.toml signoff/prims.toml
@@ -63,6 +63,8 @@ $(CONTROL_BENCHES:%=xschem/%.sch): xschem/control_tb_sch.py | venv
 xschem/vcm_ref.sch xschem/vcm_ref.sym &: xschem/vcm_ref_sch.py xschem/typeout.py lonbar/blocks/vcm_ref.py | venv
 	$(PYTHON) $<
 xschem/tb_amux4_ron.sch xschem/tb_amux4_iso.sch xschem/tb_amux4_leak.sch: xschem/amux4_tb_sch.py xschem/control_tb_sch.py lonbar/blocks/amux.py lonbar/blocks/row.py | venv
+	$(PYTHON) $< $(notdir $(basename $@))
+xschem/tb_amux4_gap.sch xschem/tb_amux4_inj.sch: xschem/amux4_timing_tb_sch.py xschem/amux4_tb_sch.py xschem/control_tb_sch.py lonbar/blocks/amux.py lonbar/blocks/row.py | venv
 	$(PYTHON) $< $(notdir $(basename $@))
 CHANNEL_BENCHES := tb_channel_ron tb_channel_inj tb_channel_inj_idle
 $(CHANNEL_BENCHES:%=xschem/%.sch): xschem/channel_tb_sch.py xschem/amux4_tb_sch.py xschem/control_tb_sch.py | venv
