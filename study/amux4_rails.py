@@ -203,7 +203,8 @@ def magic(folder, drawn):
     return folder / f"{drawn.name}.spice", folder / f"{drawn.name}.res.ext"
 
 
-def extract(folder):
+def extract(folder, probes=True):
+    """Extract amux4 without Recog.diode. Without probes the copy holds exactly the block's own devices."""
     from lonbar import pdk
     from lonbar.blocks.amux import amux
 
@@ -212,9 +213,10 @@ def extract(folder):
     if index is None:
         raise RailError("amux4 has no Recog.diode layer to take out")
     drawn.cell.shapes(index).clear()
-    for end in drawn.supply.values():
-        if end.side == "top":
-            pin_probe(drawn, end)
+    if probes:
+        for end in drawn.supply.values():
+            if end.side == "top":
+                pin_probe(drawn, end)
     return (drawn.supply,) + magic(folder, drawn)
 
 

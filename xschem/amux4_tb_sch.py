@@ -18,6 +18,9 @@ OPEN = "1e12"
 LEVELS = (0.1, 1.0, 0.05)
 FINE = 0.01               # step around the coarse peak, 0.05 V to either side
 ISO_LEVELS = (0.1, 0.55, 1.0)
+# Each run writes its time into its log for the bench cost table. This ngspice reports wall time under this name,
+# which is the CPU time of a run while the machine has a core for each run.
+COST = "rusage totalcputime"
 
 
 def block(sheet):
@@ -157,7 +160,7 @@ def ron():
     picks = "".join(PICK.format(k=k) for k in range(1, amux.CHANNELS))
     each = " ".join(f"ron_ch{k}_ohm" for k in range(amux.CHANNELS))
     lets = "".join(f"let ron_ch{k}_ohm = $ron_ch{k}\nlet at_ch{k}_v = $at_ch{k}\n" for k in range(amux.CHANNELS))
-    body += [TAIL.format(lets=lets, picks=picks, limit=LIMIT_OHM, each=each), ".endc"]
+    body += [TAIL.format(lets=lets, picks=picks, limit=LIMIT_OHM, each=each), COST, ".endc"]
     sheet.code("\n".join(body))
     return sheet.text()
 
@@ -204,7 +207,7 @@ def iso():
         for level in ISO_LEVELS:
             body.append(iso_run(k, f"{level:g}"))
     body += ["let isolation_db = $isolation_db", "let channel_at_min = $channel_at_min",
-             "let vin_at_min_v = $vin_at_min_v", "print isolation_db channel_at_min vin_at_min_v", ".endc"]
+             "let vin_at_min_v = $vin_at_min_v", "print isolation_db channel_at_min vin_at_min_v", COST, ".endc"]
     sheet.code("\n".join(body))
     return sheet.text()
 
@@ -227,7 +230,7 @@ def leak():
         for vin, vout in ((1.0, 0.1), (0.1, 1.0)):
             body.append(leak_run(k, f"{vin:g}", f"{vout:g}"))
     body += ["let leak_max_na = abs($leak_max_na)", "let channel_at_max = $channel_at_max",
-             "let vout_at_max_v = $vout_at_max_v", "print leak_max_na channel_at_max vout_at_max_v", ".endc"]
+             "let vout_at_max_v = $vout_at_max_v", "print leak_max_na channel_at_max vout_at_max_v", COST, ".endc"]
     sheet.code("\n".join(body))
     return sheet.text()
 

@@ -6,7 +6,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from amux4_tb_sch import KEEPER, OPEN, amux, block, keepers  # noqa: E402
+from amux4_tb_sch import COST, KEEPER, OPEN, amux, block, keepers  # noqa: E402
 from control_tb_sch import Sheet  # noqa: E402
 
 GAP_NS = 0.3              # gap, the specification's limit that gap_pass reads
@@ -81,10 +81,11 @@ let gap_12_{n}_ns = (min(p2_on_{n}, p2b_on_{n}) - max(p1_off_{n}, p1b_off_{n})) 
 """
 
 # In the runt run phase 1 may start or not, and channel 0's series gates may move or not, so a crossing may not
-# exist and meas cannot look for it. The last moment at which each net is on inside the window is read from the
-# vectors instead: the last time point on the on side, interpolated linearly to the threshold between it and
-# the next point (the next point itself where that one is still on, as where the window ends first). A net never on reads 0, and a pair that
-# never turned on reads a gap of 1000 ns.
+# exist and meas cannot look for it. The last moment at which each net is on after the first phase 1 would have
+# begun is read from the vectors instead: the last time point on the on side, interpolated linearly to the
+# threshold between it and the next point. The window runs to the last point but one, so a net still on at the
+# end of the run reads the end, and an overlap reads at its size. A net never on reads 0, and a pair that never
+# turned on reads a gap of 1000 ns.
 LAST_ON = """
 let w_{name} = ({vec} {sense} {thr}) and win_{group}
 let m_{name} = vecmax(w_{name})
@@ -117,8 +118,8 @@ meas tran r_gsb_on find time when v(x1.xch0_gsb) = hi fall=1
 let t_p2_on = min(r_p2_on, r_p2b_on)
 let t_gs_on = min(r_gs_on, r_gsb_on)
 let idx = vector(length(time))
-let win_ph = (time gt {first}n) and (time lt t_p2_on)
-let win_gate = (time gt {first}n) and (time lt t_gs_on)
+let win_ph = (time gt {first}n) and (idx lt length(time) - 1)
+let win_gate = win_ph
 """
 
 RUNT_TAIL = """
@@ -129,6 +130,8 @@ let gap_runt_ns = 1000
 if runt_started
   let gap_runt_ns = (t_p2_on - max(t_ph1, t_ph1b)) * 1e9
 end
+let runt_p2_on_ns = t_p2_on * 1e9
+let runt_gs_on_ns = t_gs_on * 1e9
 let gap_runt_gate_ns = 1000
 if runt_gate_moved
   let gap_runt_gate_ns = (t_gs_on - max(max(t_go, t_gob), max(t_gi, t_gib))) * 1e9
@@ -197,11 +200,10 @@ def gap():
     body += ["let gap_min_ns = min(min(gate_min_ns, phase_min_ns), min(gap_runt_ns, gap_runt_gate_ns))",
              "let gap_pass = 0", f"if gap_min_ns ge {GAP_NS}", "  let gap_pass = 1", "end",
              "let t_ph1_first_ns = t_ph1_first * 1e9",
-             # One print line for the summary, so that a figure that could not be measured leaves it out
+             # Every figure in one print line. A failed let keeps the old running minimum, and a vector that
+             # could not be measured makes ngspice drop the whole line, so the pass figure goes with it.
              "print gap_min_ns gap_pass gate_min_ns phase_min_ns gap_runt_ns gap_runt_gate_ns runt_started "
-             "runt_gate_moved runt_ph1_peak t_ph1_first_ns",
-             "print " + " ".join(names[:2 * amux.CHANNELS]),
-             "print " + " ".join(names[2 * amux.CHANNELS:]), ".endc"]
+             "runt_gate_moved runt_ph1_peak t_ph1_first_ns runt_p2_on_ns runt_gs_on_ns " + " ".join(names), COST, ".endc"]
     sheet.code("\n".join(body))
     return sheet.text()
 
@@ -288,10 +290,9 @@ def inj():
                  f"  let vin_at_max_v = {level:g}", "end"]
     body += ["let step_signed_mv = step_max_mv", "let step_max_mv = abs(step_max_mv)", "let inj_pass = 0",
              f"if step_max_mv le {STEP_MV}", "  let inj_pass = 1", "end",
-             "print step_max_mv inj_pass step_signed_mv channel_at_max vin_at_max_v start_max_mv"]
-    for k in range(amux.CHANNELS):
-        body.append("print " + " ".join(names[3 * k:3 * k + 3] + skews[3 * k:3 * k + 3]))
-    body.append(".endc")
+             # One print line, as in the gap bench
+             "print step_max_mv inj_pass step_signed_mv channel_at_max vin_at_max_v start_max_mv "
+             + " ".join(names + skews), COST, ".endc"]
     sheet.code("\n".join(body))
     return sheet.text()
 

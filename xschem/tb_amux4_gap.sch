@@ -272,8 +272,8 @@ meas tran r_gsb_on find time when v(x1.xch0_gsb) = hi fall=1
 let t_p2_on = min(r_p2_on, r_p2b_on)
 let t_gs_on = min(r_gs_on, r_gsb_on)
 let idx = vector(length(time))
-let win_ph = (time gt 0.6n) and (time lt t_p2_on)
-let win_gate = (time gt 0.6n) and (time lt t_gs_on)
+let win_ph = (time gt 0.6n) and (idx lt length(time) - 1)
+let win_gate = win_ph
 
 let w_ph1 = (v(ph1) gt lo) and win_ph
 let m_ph1 = vecmax(w_ph1)
@@ -360,6 +360,8 @@ let gap_runt_ns = 1000
 if runt_started
   let gap_runt_ns = (t_p2_on - max(t_ph1, t_ph1b)) * 1e9
 end
+let runt_p2_on_ns = t_p2_on * 1e9
+let runt_gs_on_ns = t_gs_on * 1e9
 let gap_runt_gate_ns = 1000
 if runt_gate_moved
   let gap_runt_gate_ns = (t_gs_on - max(max(t_go, t_gob), max(t_gi, t_gib))) * 1e9
@@ -390,7 +392,6 @@ if gap_min_ns ge 0.3
   let gap_pass = 1
 end
 let t_ph1_first_ns = t_ph1_first * 1e9
-print gap_min_ns gap_pass gate_min_ns phase_min_ns gap_runt_ns gap_runt_gate_ns runt_started runt_gate_moved runt_ph1_peak t_ph1_first_ns
-print gap_close_0_ns gap_open_0_ns gap_close_1_ns gap_open_1_ns gap_close_2_ns gap_open_2_ns gap_close_3_ns gap_open_3_ns
-print gap_21_1_ns gap_12_1_ns gap_21_2_ns gap_12_2_ns gap_21_3_ns gap_12_3_ns gap_21_4_ns gap_12_4_ns
+print gap_min_ns gap_pass gate_min_ns phase_min_ns gap_runt_ns gap_runt_gate_ns runt_started runt_gate_moved runt_ph1_peak t_ph1_first_ns runt_p2_on_ns runt_gs_on_ns gap_close_0_ns gap_open_0_ns gap_close_1_ns gap_open_1_ns gap_close_2_ns gap_open_2_ns gap_close_3_ns gap_open_3_ns gap_21_1_ns gap_12_1_ns gap_21_2_ns gap_12_2_ns gap_21_3_ns gap_12_3_ns gap_21_4_ns gap_12_4_ns
+rusage totalcputime
 .endc"}

@@ -525,9 +525,6 @@ let inj_pass = 0
 if step_max_mv le 2
   let inj_pass = 1
 end
-print step_max_mv inj_pass step_signed_mv channel_at_max vin_at_max_v start_max_mv
-print step_0_0p1_mv step_0_0p55_mv step_0_1p0_mv skew_0_0p1_ps skew_0_0p55_ps skew_0_1p0_ps
-print step_1_0p1_mv step_1_0p55_mv step_1_1p0_mv skew_1_0p1_ps skew_1_0p55_ps skew_1_1p0_ps
-print step_2_0p1_mv step_2_0p55_mv step_2_1p0_mv skew_2_0p1_ps skew_2_0p55_ps skew_2_1p0_ps
-print step_3_0p1_mv step_3_0p55_mv step_3_1p0_mv skew_3_0p1_ps skew_3_0p55_ps skew_3_1p0_ps
+print step_max_mv inj_pass step_signed_mv channel_at_max vin_at_max_v start_max_mv step_0_0p1_mv step_0_0p55_mv step_0_1p0_mv step_1_0p1_mv step_1_0p55_mv step_1_1p0_mv step_2_0p1_mv step_2_0p55_mv step_2_1p0_mv step_3_0p1_mv step_3_0p55_mv step_3_1p0_mv skew_0_0p1_ps skew_0_0p55_ps skew_0_1p0_ps skew_1_0p1_ps skew_1_0p55_ps skew_1_1p0_ps skew_2_0p1_ps skew_2_0p55_ps skew_2_1p0_ps skew_3_0p1_ps skew_3_0p55_ps skew_3_1p0_ps
+rusage totalcputime
 .endc"}

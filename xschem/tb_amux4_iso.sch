@@ -302,4 +302,5 @@ let isolation_db = $isolation_db
 let channel_at_min = $channel_at_min
 let vin_at_min_v = $vin_at_min_v
 print isolation_db channel_at_min vin_at_min_v
+rusage totalcputime
 .endc"}

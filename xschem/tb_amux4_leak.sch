@@ -219,4 +219,5 @@ let leak_max_na = abs($leak_max_na)
 let channel_at_max = $channel_at_max
 let vout_at_max_v = $vout_at_max_v
 print leak_max_na channel_at_max vout_at_max_v
+rusage totalcputime
 .endc"}

@@ -396,4 +396,5 @@ end
 print ron_max_ohm ron_pass channel_at_max vin_at_max_v
 print ron_ch0_ohm ron_ch1_ohm ron_ch2_ohm ron_ch3_ohm
 
+rusage totalcputime
 .endc"}
