@@ -21,11 +21,11 @@ def inject(tmp_path, corner, vdd, vin, timing):
 
 
 # With 0.1 ns input edges, an input gap of 0.38 ns between the starts of the S and H edges is 0.3 ns
-# between S below 10 % and H above 10 %, the phase generator's own gap.
-@pytest.mark.xfail(strict=False, reason="lonbar:miss:channel_gap_loss: the channel's drivers take up to 0.16 ns "
-                   "of the phase gap, so 0.3 ns at its pins leaves 0.14 ns at the switch gates at ss_hot")
-def test_phase_gap_reaches_the_switch_gates(root, tmp_path):
-    pending_reason(root, "lonbar:miss:channel_gap_loss")
+# between S below 10 % and H above 10 %, the phase generator's own gap. The channel alone still loses it; on the
+# block the control gives more, and the gap row holds at every switch gate (amux4 notes, Gap).
+@pytest.mark.xfail(strict=False, reason="the channel's drivers take up to 0.16 ns of the phase gap, so 0.3 ns at "
+                   "its pins leaves 0.14 ns at the switch gates at ss_hot")
+def test_phase_gap_reaches_the_switch_gates(tmp_path):
     figures = inject(tmp_path, "ss_hot", 1.08, 0.55, switch.Timing(gap=0.38))
     assert figures["shunt_gap_ns"] >= 0.3
 
