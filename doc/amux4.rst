@@ -50,7 +50,7 @@ Every cell's Metal2 rail (vcm_ref's pin) ends on its own landing, 0.4 um beyond 
 - TopVia1 fills the landing less 0.1 um (TV1.c), under TopMetal1 0.42 um wider (TV1.d). For VDD that TopMetal1 is an island whose TopVia2 (0.5 um inside, TV2.c) go up to TopMetal2, and VSS TopMetal1 keeps 1.64 um (TM1.b) from every island.
 - A channel's landings lie to its right, VDD below VSS. A pad's VDD landing lies in the gap to its right, and its VSS landing lies to its left and reaches down into the top band. nonoverlap lands at its left end, select at its right end, and vcm_ref's two pins land above them in the band over vcm_ref.
 
-VSS runs on TopMetal1 in a top band 19.4 um wide between the channels and the pads, a bottom band over vcm_ref, a lane in every space between channels and at the right edge, and a lane left of nonoverlap. VDD runs on TopMetal2 in the same bands, a column left of nonoverlap and channel 0, and a lane in every space between channels and at the right edge. The lanes above nonoverlap and select stop at the control row, and no top metal runs over a channel, a pad or a control cell. The VDD and VSS pins are 4 um squares in the middle of the top band. The top band lies over the IN jogs and the VCM and OUT buses, so the extracted block's coupling to the supplies differs from the one in the runs named under On-resistance and Isolation and leakage. Those benches have not been run on this grid.
+VSS runs on TopMetal1 in a top band 19.4 um wide between the channels and the pads, a bottom band over vcm_ref, a lane in every space between channels and at the right edge, and a lane left of nonoverlap. VDD runs on TopMetal2 in the same bands, a column left of nonoverlap and channel 0, and a lane in every space between channels and at the right edge. The lanes above nonoverlap and select stop at the control row, and no top metal runs over a channel, a pad or a control cell. The VDD and VSS pins are 4 um squares in the middle of the top band. The top band lies over the IN jogs and the VCM and OUT buses, so the extracted block's coupling to the supplies differs from the one in the runs named under On-resistance and Isolation and leakage. The CI run at commit 6e41f32 ran them on this grid. Ron came out as in its table to the printed digits, and isolation moved by at most 0.2 dB (section Isolation and leakage).
 
 The hand sum (``lonbar.supply``) takes its values from the extract section of the kit's Magic technology file, typical variant:
 
@@ -108,7 +108,7 @@ The plan sets the latch states by .ic, but ngspice does not hold .ic in a DC ana
 
 With ngspice's default tolerances the drop read up to 4 % off at typ, because a relative tolerance of 1e-3 allows about 0.7 mV on OUT against a drop of about 9 mV, and sweeps of 10 mV and 50 mV disagreed by that much at the same inputs. The bench runs with a relative tolerance of 1e-5, which agrees within 0.01 % with 1e-6 at typ (902.57 Ohm in both). 1e-6 did not converge at ss_cold.
 
-.. list-table:: Ron of the extracted amux4 at 1.08 V (commit f059238, coupling capacitance only)
+.. list-table:: Ron of the extracted amux4 at 1.08 V (commit f059238, and the same in the CI run at commit 6e41f32, coupling capacitance only)
    :header-rows: 1
 
    * - corner
@@ -141,7 +141,7 @@ Every corner is below 2000 Ohm, and the four channels agree to the printed digit
 
 Halving the nmos widths of the channel's l = 0.35 um devices, with the finger count kept, raises Ron at ss_cold from 1662 Ohm to 2367 Ohm on the channel with its rppd. The fault halved_switch_nmos (``tests/faults/halved_switch_nmos.patch``) halves every tgate nmos in the generator and so in the typed-out schematics, and it fails the channel_ron row (section Channel rows). On the block it was run once, outside CI, against the ron bench (section Channel rows, Faults).
 
-The ron row runs in CI at 11 corners. A run costs about 100 core-seconds (ngspice alone on one thread, table below), so the row adds about 1,100 core-seconds to CI, about 2.5 minutes of wall time on 8 cores. The yield rows read their own bench, ron_mc, and stay on the pending list until it exists.
+The ron row runs in CI at 11 corners. A run took 45 to 76 core-seconds in the CI run at commit 6e41f32, 685 in all, against a ceiling of 40 (section Bench cost). The yield rows read their own bench, ron_mc, and stay on the pending list until it exists.
 
 The row in its CI form (``signoff sim`` at commit 324ea6d) gave the figures of the table above to the printed digits.
 
@@ -152,26 +152,26 @@ Both benches hold the extracted block with EN low and CLK stopped. EN low sets t
 
 The iso bench (row isolation) puts 1 pF on OUT and nothing else, drives IN k with 1 V of AC at 1 MHz on a DC level of 0.1 V, 0.55 V and 1.0 V with the other inputs at 0.55 V, and prints the smallest -20 log10 of v(OUT)/v(IN k) over channels and levels. The leak bench (stretch row off_leakage) holds OUT at 0.1 V with IN k at 1.0 V and then the other way round, the other inputs at 0.55 V, and prints the largest current out of OUT. All four channels hang on OUT, so the current is the whole block's, with channel k at the far end.
 
-.. list-table:: Isolation and leakage of the extracted amux4 (commit 653cfa7, coupling capacitance only)
+.. list-table:: Isolation and leakage of the extracted amux4 (CI run at commit 6e41f32, coupling capacitance only)
    :header-rows: 1
 
    * - figure
      - 1.08 V
      - 1.32 V
    * - isolation_db, smallest corner
-     - 72.6 (ff_hot)
-     - 71.8 (ff_hot)
+     - 72.8 (ff_hot)
+     - 72.0 (ff_hot)
    * - isolation_db, other corners
-     - 77.0 (fs_hot) to 81.9
-     - 76.4 (fs_hot) to 82.0
+     - 77.2 (fs_hot) to 82.1
+     - 76.6 (fs_hot) to 82.2
    * - leak_max_na, ff_hot
      - 128.2
-     - 168.5
+     - 168.4
    * - leak_max_na, other hot corners
      - 25.6 (ss_hot) to 77.3 (fs_hot)
      - 32.4 (ss_hot) to 100.5 (fs_hot)
 
-The isolation row holds at every corner and both supplies with at least 31.8 dB to spare, always at the 0.1 V level. The off_leakage stretch row is missed by two orders of magnitude, as the switch study foresaw for switches of this size at 125 C. The tchannel alone leaked 32 nA from OUT at ff_hot, and four of them on OUT give about four times that. The figure is printed on every run as a missed stretch row.
+The isolation row holds at every corner and both supplies with at least 32.0 dB to spare, always at the 0.1 V level. The off_leakage stretch row is missed by two orders of magnitude, as the switch study foresaw for switches of this size at 125 C. The tchannel alone leaked 32 nA from OUT at ff_hot, and four of them on OUT give about four times that. The figure is printed on every run as a missed stretch row.
 
 Channel rows
 ------------
@@ -254,12 +254,130 @@ Each design fault was checked first on the extracted netlist at every corner of 
 
 The block's injection bench does not exist yet, so deleted_dummies was run against the landed decode_inj bench, which opens an extracted channel through the extracted select cell and nonoverlap, at the corner where channel_inj is worst and at typ. halved_switch_nmos breaks channel_ron at ss_cold alone, 367 Ohm above the limit, so that fault rests on one corner of the row.
 
+Gap
+---
+
+The gap bench (``xschem/tb_amux4_gap.sch``, typed out by ``xschem/amux4_timing_tb_sch.py``) runs the extracted block with CLK running, 0.25 pF on every phase output, 1 pF on OUT and every input at 0.55 V. EN rises in phase 2 at 0.2 ns, and from 0.6 ns every CLK rising edge starts the other phase, with 2.5 ns phases and 50 ps edges. SEL steps in the middle of each phase 1 and is taken in the phase 2 after it, so channel k closes in the phase 1 of edge 2k and opens at edge 2k + 1, and each of its gates switches once each way. A gate counts as off with the nmos gate below 10 % and the pmos gate above 90 % of VDD, and as on past the other threshold.
+
+- At every channel the close gap runs from the shunt's later gate off (GS, GSB) to the earliest series gate on (GO, GOB, GI, GIB), and the open gap from the latest series gate off to the shunt's earlier gate on.
+- At the phase outputs the four transitions each way run from the later of PH2 and PH2B off to the earlier of PH1 and PH1B on, and the other way round.
+- A second run takes EN down once inside the chain delay of the first phase 1, with a 100 ps edge centred 0.13 ns before PH1 passed 10 % in the first run. The nonoverlap runt study found the smallest gap after a runt with EN 0.141 ns before that crossing (ff_cold, 1.32 V), and its other points lie 0.135 ns to 0.357 ns before it, so phase 1 starts at every one of its points. Phase 1 and channel 0's series gates may then start or not, so the run reads the last moment each net was on from the vectors, and a pair that never turned on reads 1000 ns. runt_started, runt_gate_moved and runt_ph1_peak say what happened.
+
+gap_min_ns is the smallest of all of them, and the bench prints every figure in one line, so that a figure that could not be measured fails the run.
+
+The phases are as short as the chain allows. At ss_hot and 1.08 V, the slowest point, CLK to PH1 at 10 % takes 2.34 ns and CLK to the first series gate on 2.87 ns, and the run goes on 3 ns past the last edge, where channel 3's shunt closes 2.67 ns after it. The run is 21.1 ns at a largest step of 30 ps with KLU. At ff_hot and 1.32 V, 5 ps steps read gap_min_ns 3.4 ps higher (0.5561 ns against 0.5527 ns) and no single gap more than 9.4 ps off. A relative tolerance of 2e-3 saved 4 % of the time and gear integration cost 20 % more (development runs on the deck of commit 5497cbb).
+
+.. list-table:: Gap of the extracted amux4 in ns: gap_min_ns (switch gates, phase outputs, after the runt at the phases, after the runt at channel 0's gates), CI run at commit 6e41f32
+   :header-rows: 1
+
+   * - corner
+     - 1.08 V
+     - 1.32 V
+   * - typ
+     - 0.878 (0.893, 0.884, 0.878, 0.938)
+     - 0.598 (0.606, 0.598, 0.601, not moved)
+   * - tt_cold
+     - 0.839 (0.841, 0.842, 0.839, 0.896)
+     - 0.546 (0.556, 0.546, 0.554, not moved)
+   * - tt_hot
+     - 0.931 (0.941, 0.934, 0.931, 1.009)
+     - 0.669 (0.677, 0.669, 0.672, not moved)
+   * - ss_cold
+     - 1.069 (1.081, 1.074, 1.069, 1.122)
+     - 0.658 (0.670, 0.664, 0.658, 0.730)
+   * - ss_hot
+     - 1.170 (1.189, 1.175, 1.170, 1.236)
+     - 0.799 (0.812, 0.801, 0.799, 0.871)
+   * - ff_cold
+     - 0.661 (0.661, 0.661, 0.661, 0.849)
+     - 0.445 (0.455, 0.445, 0.453, not moved)
+   * - ff_hot
+     - 0.748 (0.757, 0.748, 0.751, not moved)
+     - 0.553 (0.563, 0.553, 0.560, not moved)
+   * - sf_cold
+     - 0.797 (0.802, 0.805, 0.797, 0.855)
+     - 0.524 (0.540, 0.524, 0.533, not moved)
+   * - sf_hot
+     - 0.890 (0.899, 0.893, 0.890, 0.966)
+     - 0.644 (0.646, 0.644, 0.647, not moved)
+   * - fs_cold
+     - 0.880 (0.888, 0.880, 0.880, 0.938)
+     - 0.563 (0.575, 0.563, 0.566, not moved)
+   * - fs_hot
+     - 0.973 (0.988, 0.980, 0.973, 1.051)
+     - 0.696 (0.703, 0.696, 0.698, not moved)
+
+The row holds at all 22 points. The smallest gap is 0.445 ns at ff_cold and 1.32 V, at the phase outputs, a margin of 0.145 ns. The smallest at a switch gate is 0.455 ns at the same point, so every switch gate holds 0.3 ns and the channel's drivers no longer need a pending row of their own. The gates trail the phase outputs by 1 ps to 19 ps of gap. At 1.08 V the runt phase 1 rises to VDD and channel 0's series gates close and open again, with at least 0.849 ns before the shunt is back (ff_cold). At 1.32 V the chain is faster, so 0.13 ns before the crossing lies further into the chain delay. Phase 1 then starts at every corner, peaking at 0.58 VDD (ff_cold) to 1.0 VDD, but at ten corners the series gates do not move, and phase 2 returns at least 0.453 ns after phase 1 is off (ff_cold).
+
+``study/gap_by_hand.py`` runs the gap deck of that CI run at ff_cold and 1.32 V again with the main run's waveforms written out, and finds channel 0's close and open gaps and the first gaps each way at the phase outputs with a crossing search of its own. It read 0.49279, 0.45850, 0.45180 and 0.44714 ns, the printed figures to 0.01 ps, so the bench takes the edges, thresholds and senses that the row names. ``tests/test_gap_by_hand.py`` holds the search to hand-worked ramps.
+
+Injection
+---------
+
+The inj bench (``xschem/tb_amux4_inj.sch``, typed out by the same script) opens every channel at 0.1 V, 0.55 V and 1.0 V through its pad, with 1 pF on OUT, 0.25 pF on every phase output and the other inputs at 0.55 V. Each of the twelve openings is its own short run from an operating point in phase 1 with channel k closed, CLK stopped low and EN high. The bistable nets are held there by the 1 kOhm keepers of the ron bench, each through a switch that opens 20 ps into the run, so OUT starts at the level (the closed channel carries no current in DC), and a CLK edge at 0.1 ns ends phase 1. The step is read as the channel rows read it: OUT 5 ns after the series gates are off, less the level. The bench prints step_max_mv (the largest magnitude), step_signed_mv, the channel and level where it is found, each of the twelve steps, SB after S at half VDD on the select cell's pins for each opening, and start_max_mv, how far OUT was from its level as an opening began.
+
+Each run lasts 8 ns. The read falls at most 6.6 ns in (ss_hot, 1.08 V), where the series gates are off 1.6 ns after the start. The runs take a largest step of 200 ps with trtol=1, chosen by development runs on the deck as first committed (81af4dd). Against 10 ps steps at trtol=1 that read step_max_mv within 0.004 mV at ss_hot and 1.08 V and within 0.001 mV at fs_cold and 1.32 V, in half the time. At the default trtol 50 ps steps read 0.03 mV off, and at trtol=2 200 ps steps read 0.025 mV off.
+
+At ff_hot and 1.32 V, the row's worst point, 10 ps steps at trtol=1 read step_max_mv as 1.3309 mV against the bench's 1.3271 mV, no step more than 0.005 mV and no skew more than 0.18 ps off (development run at commit 6e41f32, 266 core-seconds).
+
+.. list-table:: Largest injection step of the extracted amux4 in mV, with the channel and level where it is found and the smallest of the twelve signed steps, CI run at commit 6e41f32
+   :header-rows: 1
+
+   * - corner
+     - 1.08 V
+     - 1.32 V
+   * - typ
+     - +0.548 (channel 3, 0.1 V); smallest +0.110
+     - +0.652 (channel 3, 0.1 V); smallest +0.250
+   * - tt_cold
+     - +0.524 (channel 3, 0.1 V); smallest +0.133
+     - +0.621 (channel 3, 0.1 V); smallest +0.247
+   * - tt_hot
+     - +0.786 (channel 3, 0.1 V); smallest +0.067
+     - +0.949 (channel 3, 0.1 V); smallest +0.256
+   * - ss_cold
+     - +0.491 (channel 3, 0.1 V); smallest +0.115
+     - +0.582 (channel 3, 0.1 V); smallest +0.201
+   * - ss_hot
+     - +0.680 (channel 3, 0.1 V); smallest +0.072
+     - +0.819 (channel 3, 0.1 V); smallest +0.245
+   * - ff_cold
+     - +0.527 (channel 3, 0.1 V); smallest +0.131
+     - +0.643 (channel 3, 0.1 V); smallest +0.277
+   * - ff_hot
+     - +1.050 (channel 3, 0.1 V); smallest -0.011
+     - +1.327 (channel 3, 0.1 V); smallest +0.199
+   * - sf_cold
+     - +0.620 (channel 3, 0.1 V); smallest +0.141
+     - +0.714 (channel 3, 0.1 V); smallest +0.273
+   * - sf_hot
+     - +0.826 (channel 3, 0.1 V); smallest +0.088
+     - +0.986 (channel 3, 0.1 V); smallest +0.297
+   * - fs_cold
+     - +0.415 (channel 3, 0.1 V); smallest +0.115
+     - +0.503 (channel 3, 0.1 V); smallest +0.222
+   * - fs_hot
+     - +0.772 (channel 3, 0.1 V); smallest +0.028
+     - +0.965 (channel 2, 0.1 V); smallest +0.191
+
+The row holds at all 22 points. The largest step is +1.327 mV at ff_hot and 1.32 V, channel 3 at 0.1 V, a margin of 0.673 mV. Every step is positive except -0.011 mV (ff_hot, 1.08 V, at 1.0 V), and the largest is always at 0.1 V. Channels 2 and 3 read up to 0.12 mV more than channels 0 and 1 (1.313 and 1.327 mV against 1.210 and 1.204 mV at ff_hot and 1.32 V), and their SB follows S by up to 7.8 ps less on the select cell's pins, and the step grows as that delay shrinks (section Skew window). SB follows S by -5.0 ps (sf_hot, 1.08 V, channel 3) to +19.8 ps (fs_cold, 1.08 V, channel 1), inside the skew window of section Skew window. OUT was at most 0.074 mV from its level as an opening began (ff_hot, 1.08 V), where the keepers let go of the latches. That offset is inside the read step, and the bench prints it without a limit.
+
+The block's figures differ from channel_inj's (section Channel rows) in both directions: +1.327 mV against +0.595 mV at ff_hot and 1.32 V, and +0.503 mV against +1.285 mV at fs_cold and 1.32 V. channel_inj drives S and H from sources without skew on the tchannel extracted with wire resistance, while the block's channels take the select cell's skew (+10 ps to +12 ps at fs_cold, +1.3 ps to +5 ps at ff_hot, both at 1.32 V) and carry no wire resistance.
+
+At typ and 1.32 V the landed decode_inj bench (section Decode injection) reads +0.076, +0.352 and +0.256 mV at 0.1 V, 0.55 V and 1.0 V, against +0.579, +0.472 and +0.267 mV on the block's channel 0. We ran decode_inj again with one thing changed at a time (development runs at commit 6e41f32):
+
+- Its step control (200 ps at trtol=1 as in inj, or 5 ps) moved the steps by at most 0.06 mV, and a 30 ns phase 1 by at most 0.008 mV.
+- The tchannel extracted with coupling capacitance only, as in the block, gave +0.371, +0.464 and +0.301 mV, and with select and nonoverlap extracted the same way +0.517, +0.463 and +0.259 mV.
+- The block's route load on S0 and SB0, added as lumped capacitance, lowered the 0.1 V step by 0.15 mV to 0.18 mV, away from the block.
+
+With the cells extracted as the block is and at the block's step control, decode_inj read +0.470, +0.462 and +0.269 mV, and its switch gate edges agreed with the block's within 1.5 ps (GO rises in 27.6 ps against 27.7 ps, where wire resistance gives 41.6 ps). Wire resistance is therefore most of the difference, and it lowers the step at 0.1 V. The remaining 0.11 mV at 0.1 V is not explained. The pad's ESD devices, the idle channels and the block's coupling onto OUT and the channel's nets were not tried in decode_inj, and the idle channels would lower its step further (section Channel rows).
+
 Channel
 -------
 
 Each channel is the cell tchannel (switch study notes). The switch study leaves these requirements on the rest of amux4.
 
-- The phase generator and the decode give S and H of a channel at least 0.3 ns apart at the cell's pins plus what the channel's drivers take, which before layout is 0.035 ns (ff_cold, 1.32 V) to 0.164 ns (ss_hot, 1.08 V) at S falling. Pending row: ``lonbar:miss:channel_gap_loss``.
+- The phase generator and the decode give S and H of a channel at least 0.3 ns apart at the cell's pins plus what the channel's drivers take, which before layout is 0.035 ns (ff_cold, 1.32 V) to 0.164 ns (ss_hot, 1.08 V) at S falling. The block gives it: the gap row holds at least 0.455 ns at every switch gate (section Gap).
 - S and SB arrive at the cell's pins inside the skew window of section Skew window below. The select cell answers this on the extracted cells (section Control).
 - S and H are never high together, including at power-up, and the shunt is closed (H high) in every state except phase 1 of the selected channel.
 - vcm_ref has a source resistance of at most 100 kOhm and at least 20 pF of decoupling. Each opening takes up to 323 fC from VCM (section VCM reference).
@@ -1270,85 +1388,108 @@ The source resistance is at most 86.7 kOhm (ss_cold, res wcs and -40 C) against 
 Bench cost
 ----------
 
-Each amux4 bench was costed before the block is assembled, by one timed run of its shape on a stand-in of four extracted tchannels behind the pad's rppd, the extracted select cell and the extracted nonoverlap with 0.25 pF on every phase output (``study/bench_cost.py``, typ at 1.08 V, CPU time of the ngspice process). The machine ran about as many other ngspice runs as it has cores while these were timed, so the figures are upper bounds. The shapes are:
+Every amux4 bench ends with ``rusage totalcputime``, which this ngspice build prints as its elapsed time, so each run's log carries its cost. signoff ran the rows with one run per core (the load average stayed near 8 on 8 cores), so the elapsed time of a run stands for its core-seconds. The figures below are from the run logs of the clean-clone CI run at commit 6e41f32.
 
-- ron: a DC sweep of IN0 from 0.1 V to 1.0 V in 10 mV steps, with 10 uA drawn from and then driven into OUT. The row takes every channel in turn, so a run costs four of these.
-- iso: EN low, one AC point at 1 MHz for each channel at 0.1 V, 0.55 V and 1.0 V (twelve operating points).
-- gap: one settling period and one period for each channel at 5 ns phases, SEL stepping in phase 1 (54 ns).
-- inj: all twelve closings in one transient, each level on channels 0 to 3 in turn with the other inputs at 0.55 V, 7 ns phases and OUT preset to the first level (170 ns).
-
-Two cuts were measured against the full form on one corner. ngspice's KLU solver gave the same step and edges as its default solver on decode_inj (0.1309 mV in both, typ, 1.08 V, 0.1 V) and the same ron and iso figures, in 6.4 times (ron), 8.4 times (iso), 2.9 times (inj, the same OUT at the end) and about 1.9 times (decode_inj) less time, though the machine was less loaded in the KLU runs of ron and iso. Steps of 20 ps in place of 5 ps read the decode_inj step 0.02 mV off (0.131 mV against 0.151 mV) and the pin skew 2.1 ps off, in 2.9 times less time, where 50 ps steps read 0.29 mV off. KLU is in every control bench except vcm_ref, whose operating point failed gmin and source stepping with it at tt_cold, and 20 ps steps are in decode_inj, decode_skew and the later skew_sweep runs. The costs below are with both.
-
-.. list-table:: Bench cost against the CI budget (core-seconds)
+.. list-table:: Cost of the amux4 benches on the extracted block (CI run at commit 6e41f32, core-seconds)
    :header-rows: 1
 
    * - bench
      - runs in CI
-     - count
-     - per run, measured
+     - per run
      - total
-     - ceiling per row or fault run
-     - ceiling per yield run
+     - ceiling per run
+     - fits
    * - ron
-     - ron 11, ron_yield 440, ron_yield_1v0 440, halved_switch_nmos 11
-     - 902
-     - 112 (4 x the shape (one channel, 91 points each way))
-     - 100,663
+     - ron 11
+     - 45.4 to 75.9 (mean 62.2)
+     - 685
      - 40
-     - 4.5
-   * - gap
-     - gap 22, gap_yield 440, gap_yield_1v0 440
-     - 902
-     - 217 (the shape)
-     - 195,373
-     - 60
-     - 4.5
+     - no, every run
    * - iso
      - isolation 22
-     - 22
-     - 58 (the shape)
-     - 1,269
+     - 22.9 to 42.3 (mean 28.2)
+     - 621
      - 60
-     - no yield runs
-   * - inj
-     - injection 22, deleted_dummies 22
-     - 44
-     - 822 (the shape)
-     - 36,190
-     - 180
-     - no yield runs
+     - yes
    * - leak
-     - off_leakage 10 (hot corners, both supplies)
-     - 10
-     - not timed (DC, about eight operating points)
-     - 
+     - off_leakage 10
+     - 14.8 to 18.0 (mean 16.3)
+     - 163
      - 30
-     - no yield runs
-   * - scres
-     - sc_resistor 11
-     - 11
-     - not timed (needs the arrays and sc_switch)
-     - 
-     - 250
-     - no yield runs
+     - yes
+   * - gap
+     - gap 22
+     - 54.0 to 72.5 (mean 63.2)
+     - 1,391
+     - 60
+     - no, 17 of 22 runs
+   * - inj
+     - injection 22
+     - 114.1 to 156.0 (mean 133.7)
+     - 2,941
+     - 180
+     - yes
+   * - channel_ron, channel_inj
+     - channel_ron 11, channel_injection 11, and the two faults
+     - 2.2 to 3.9 and 8.6 to 9.7 (section Channel rows, timed outside CI)
+     - about 150
+     - 10 and 30
+     - yes
+   * - ron_mc, gap_mc, scres
+     - ron_yield, gap_yield, sc_resistor
+     - not written
+     -
+     - 4.5, 4.5 and 250
+     -
 
-The budget of the plan gives the amux4 rows about 10,000, the faults that run a row again about 6,000 and the yield rows about 8,000 core-seconds. The ceilings above meet those shares: 11 x 40 + 22 x 60 + 22 x 60 + 22 x 180 + 10 x 30 + 11 x 250 = 10,090 for the rows, 22 x 180 + 11 x 40 = 4,400 for the two faults, and 1,760 yield runs at 4.5 each for 7,920.
+The ceilings share out the plan's budget: 11 x 40 + 22 x 60 + 22 x 60 + 22 x 180 + 10 x 30 + 11 x 250 = 10,090 core-seconds for the rows and 1,760 yield runs at 4.5 each for 7,920.
 
-The measured shapes do not fit. With KLU and 20 ps steps a Ron run costs about 112 and a gap run 217 core-seconds, 25 to 48 times the 4.5 that the yield rows allow. Of the rows only iso fits its ceiling, and the 44 injection runs alone (36,000) take more than the whole CI. The cuts that remain open to us, each structural:
+On a quiet machine the same runs are cheaper: the gap run at ff_hot and 1.32 V took 52.3 core-seconds, and at typ 54.4 and 56.9 (1.08 V and 1.32 V), the inj run 166 core-seconds at ff_hot and 1.32 V and the ron run 57.4 at typ (development runs and a ``signoff sim`` at commit 5497cbb). The ron and gap runs still do not fit.
 
-- Ron on a grid of 50 mV with 10 mV steps only around the peak (about 28 points in place of 91, by count 3.2 times less), and both directions in one sweep of the current source.
-- The gap run at the shortest phases that still outlast the chain, and its step grown where no gate switches.
-- The injection run with phase 1 only as long as the channel needs to settle from the level before it, which the table of decode_inj shows is well under 7 ns once OUT starts at the level.
-- The yield runs of Ron and gap on one channel each, if the mismatch of the other channels is shown not to move the figure (this needs a study of its own).
+The CI run took 1,936 s of wall time and 7,732 s user and 120 s system CPU time, about 32 minutes of its 60:
 
-Even with the first two the yield rows stay about ten times over. The shortfall stands as ``lonbar:miss:ci_budget`` until amux4 is assembled and its benches are timed on the real block. Corners, samples, levels and channels are not cut.
+.. list-table:: CI run at commit 6e41f32 by step
+   :header-rows: 1
 
-The stand-in's DC sweep did not hold phase 1: .nodeset on every latch net of nonoverlap and select still gave an operating point in phase 2 with every channel open (the printed 126 kOhm is the open channel), so the ron figure is the cost of the shape only. The ron bench of amux4 needs another way to hold the state with CLK stopped.
+   * - step
+     - wall (s)
+     - user CPU (s)
+   * - install and build
+     - 35
+     - 30
+   * - pytest (one core)
+     - 339
+     - 381
+   * - rings, lefread and own checks
+     - 15
+     - 15
+   * - ``signoff run signoff/amux4.toml``
+     - 1,523
+     - 7,259
+   * - of which the spec check (every row)
+     - 891
+     -
+   * - of which the faults check (six faults)
+     - 631
+     -
+   * - prims and sizes
+     - 13
+     - 37
+
+A gap run is about 3,650 Newton iterations at some 1,000 time points, and the chain and the decode switch through most of each 2.5 ns phase, so few points sit at the largest step. We tried three cuts on the gap run at ff_hot and 1.32 V, against 5 ps steps (development runs on the deck of commit 5497cbb):
+
+- a largest step of 40 ps or 50 ps saved 4 % and 5 % of the iterations and read gap_min_ns 8.4 ps and 16.6 ps low, where 30 ps reads it 3.4 ps low,
+- a relative tolerance of 2e-3 saved 13 % of the iterations and read one close gap 17.7 ps low,
+- gear integration took 38 % more iterations.
+
+Source stepping in place of gmin stepping halves the operating point at ff_hot and 1.32 V (82 against 200 iterations, about 1 s of the run), but at ss_cold and 1.08 V it ended in NaN, so the runs keep gmin stepping. The one cut taken is in the runt run, which now changes the EN source with alter where alterparam needed a reset that parses the netlist again: 46.8 against 49.6 core-seconds at ff_hot and 1.32 V with the same figures. No cut keeps the accuracy and brings every run under 60, so the gap bench keeps its 30 ps step. The structural cut is fewer, wider logic fingers: 1,244 of the block's 1,608 MOS instances are 2 um and 4 um logic fingers, and a run's cost follows the instance count. The ron run is over its ceiling by the same count. Both stand in ``lonbar:miss:ci_budget`` with these figures.
+
+Before the block existed, each bench was costed by one timed run of its shape on a stand-in of four extracted tchannels, the extracted select cell and nonoverlap (``study/bench_cost.py`` at f90ca08, typ at 1.08 V). The stand-in gave 112 core-seconds for ron, 217 for a 54 ns gap shape and 822 for an injection shape that closed all twelve openings in one 170 ns transient, and those figures set the shapes above.
 
 Supply range
 ------------
 
-The corners of the specification are at VDD 1.08 V, while the supply port allows 1.08 V to 1.32 V. The locked gap, phase_gap and injection rows also run at 1.32 V at every corner, against the same limits, so the delay chain and the dummies are sized at both ends of the range. On the tgate alone the injection step at 0.1 V grows by 17 % to 28 % from 1.08 V to 1.32 V (tgate notes, section Injection). The locked isolation and off_leakage rows now run at 1.08 V and 1.32 V as well. Their benches wait for amux4.
+The corners of the specification are at VDD 1.08 V, while the supply port allows 1.08 V to 1.32 V. The locked gap, phase_gap and injection rows also run at 1.32 V at every corner, against the same limits, so the delay chain and the dummies are sized at both ends of the range. On the tgate alone the injection step at 0.1 V grows by 17 % to 28 % from 1.08 V to 1.32 V (tgate notes, section Injection). The locked isolation and off_leakage rows run at 1.08 V and 1.32 V as well.
 
 EN
 --
@@ -1358,7 +1499,7 @@ Raw EN low sets the clock divider to its phase 2 state at once. The NOR generato
 Phase outputs
 -------------
 
-PH1, PH1B, PH2 and PH2B are each specified for 0.25 pF, the gates of a usual switched-capacitor stage of eight small tgates. The phase_gap row puts that load on all four outputs and measures PH1 and PH1B against PH2 and PH2B. It is met at every corner and both supplies, with 0.446 ns at ff_cold and 1.32 V the smallest at commit 677c0ec (nonoverlap notes). The gap row of amux4 will add the channel gates.
+PH1, PH1B, PH2 and PH2B are each specified for 0.25 pF, the gates of a usual switched-capacitor stage of eight small tgates. The phase_gap row puts that load on all four outputs and measures PH1 and PH1B against PH2 and PH2B. It is met at every corner and both supplies, with 0.446 ns at ff_cold and 1.32 V the smallest at commit 677c0ec (nonoverlap notes). The gap row of amux4 adds the channel gates and the block's routes, and its smallest phase gap is 0.445 ns at the same point (section Gap).
 
 Switched-capacitor reference
 ----------------------------

@@ -33,7 +33,7 @@ The first table carries the eight findings of *Design review of the architecture
      - Behind the pad's 350 Ohm rppd, a 10/20 um tgate with half-size dummies gave -4.5 mV at 0.1 V at typ (-5.2 mV at ff_cold) with 100 ps edges and -2.6 to -4.0 mV with 0.5 to 2 ns edges. The budget assumed an ideal source. Slower edges also cost gap, because the gap is taken at 10 % points.
      - blocking
      - Injection is budgeted with the real drivers and the rppd at every corner. Edge rate, output-side tgate size and rppd are chosen together, and the delay chain is sized for the gap plus 0.8 of the edge time.
-     - Switch study notes, section Injection: the step with the cell's own drivers and the rppd at 11 corners and both supplies, before layout and extracted, and the table of edge time, order and spacing, output-side size and rppd. The injection row itself waits for amux4.
+     - Switch study notes, section Injection: the step with the cell's own drivers and the rppd at 11 corners and both supplies, before layout and extracted, and the table of edge time, order and spacing, output-side size and rppd. The injection row on the extracted amux4 holds at every corner and both supplies, at most +1.327 mV at ff_hot and 1.32 V (CI run at commit 6e41f32, amux4 notes, section Injection).
    * - 5
      - The lock asks for 2 x 11 x 40 = 880 yield runs, about 1,075 simulations in all. A 2.5 us transient of 180 pre-layout devices took 28 core-seconds, so the planned gap and Ron benches would run for hours and CI would time out.
      - blocking
@@ -157,14 +157,14 @@ Before the channel was signed off, its proposal (the sizes in the switch study n
      - The channel's drivers take 0.035 ns (ff_cold, 1.32 V) to 0.164 ns (ss_hot, 1.08 V) out of the phase gap at S falling, so 0.3 ns at the cell's pins leaves 0.136 ns to 0.265 ns at the switch gates (simulated, 11 corners, both supplies). At S rising the gap grows by 0.02 to 0.057 ns.
      - blocking
      - The phase generator must give 0.3 ns plus the channel's share at each corner and supply, about 0.47 ns at ss_hot and 1.08 V before layout, with margin for extraction. Matching the shunt path's delay to the input side's moves the loss to the other edge, so it is not a fix by itself.
-     - ``test_phase_gap_reaches_the_switch_gates`` (xfail), the amux4 gap row
-     - open, lonbar:miss:channel_gap_loss
+     - ``test_phase_gap_reaches_the_switch_gates`` (xfail, the channel alone at 0.3 ns), the amux4 gap row at every corner and both supplies, at least 0.455 ns at every switch gate (CI run at commit 6e41f32, amux4 notes, section Gap)
+     - settled on the block
    * - T2
      - S and SB enter separate chains, so their skew reaches GO and GOB. 30 ps moves the step at 1.32 V and 0.1 V input to +3.8 mV and -2.4 mV, and 60 ps to -5.2 mV, about 0.1 mV per ps (simulated, five corners).
      - blocking
      - Not mended in the cell. Small cross-coupled inverters between the chains brought +3.8 mV only to +3.1 mV. The decode of amux4 must deliver S and SB within about -5 ps to +25 ps of each other at the cell's pins, or the cell must make its own complement from one input.
-     - ``test_injection_with_skewed_controls`` (xfail), the amux4 injection row
-     - open, lonbar:miss:control_skew
+     - ``test_injection_with_skewed_controls`` (xfail), the amux4 injection row, which holds with the select cell's skew of -5.0 ps to +19.8 ps (CI run at commit 6e41f32, amux4 notes, section Injection)
+     - settled on the block
    * - T3
      - The output side is off only 63 to 68 ps before the input side starts to open at 1.32 V (simulated). The split runs give 1.4 mV at 0.05 ns and 5.5 mV at no lead, so layout RC or skew could eat the margin.
      - major
@@ -245,20 +245,20 @@ The fourth reading of the plan (*Design review of the architecture*, fourth roun
      - The injection row closes 4 channels at 3 levels at 11 corners and 2 supplies (264 closings). At 80 core-seconds for a 14 ns transient of four extracted channels that is about 21,000 core-seconds, and the yield rows and a fault that runs the row again bring the amux4 benches to at least 89,000 core-seconds against 28,800.
      - blocking
      - Each amux4 bench is costed from its counts and a timed run on a stand-in before the block is assembled, and gets a ceiling per run. Only structural cuts are allowed.
-     - The bench cost table of the amux4 notes (section Bench cost), from one timed run of each shape on a stand-in of four extracted tchannels, the extracted select cell and nonoverlap (``study/bench_cost.py``). The measured shapes do not close the budget, and the remainder stands as ``lonbar:miss:ci_budget``.
-     - open, amux4
+     - The bench cost table of the amux4 notes (section Bench cost), now from the run logs of the CI run at commit 6e41f32 on the extracted block: inj 114 to 156, iso 23 to 42 and leak 15 to 18 core-seconds a run fit their ceilings of 180, 60 and 30, and ron (45 to 76 against 40) and gap (54 to 72.5 against 60) do not. That CI run took 32 minutes. The remainder, with the yield benches not written yet, stands as ``lonbar:miss:ci_budget``.
+     - open, ron and gap ceilings and the yield rows
    * - 19
      - EN falling early in phase 1 lets the phases overlap. On the extracted nonoverlap at typ and 1.08 V, EN falling from 0.1 ns before to 0.8 ns after PH1 passes 10 % of VDD let PH2 start 0.14 ns before phase 1 was off, and PH2 pulsed a second time, because d1 was still low when EN set the divider.
      - major
      - Each feedback delay rises fast and falls slowly (a pulse stretcher). Every delay pair is set by its own phase's latch output, so a phase of any length holds the other off for a whole chain delay (nonoverlap notes, section EN falling early in phase 1).
-     - The phase_gap row with four EN falls from 0 to one chain delay after PH1 rises, at every corner and both supplies (smallest after an EN fall 0.449 ns at ff_cold and 1.32 V at commit 677c0ec); en_stop with EN falling 0.2 ns after PH1 rises and a pulse count; ``test_early_en_fall_on_the_schematic`` and ``test_early_en_fall_fails_the_landed_generator``; the plain_delay_chain fault
+     - The phase_gap row with four EN falls from 0 to one chain delay after PH1 rises, at every corner and both supplies (smallest after an EN fall 0.449 ns at ff_cold and 1.32 V at commit 677c0ec); the gap row on the extracted amux4 with an EN fall 0.13 ns before PH1 passes 10 %, at every corner and both supplies (at least 0.453 ns after phase 1 is off at ff_cold and 1.32 V, CI run at commit 6e41f32); en_stop with EN falling 0.2 ns after PH1 rises and a pulse count; ``test_early_en_fall_on_the_schematic`` and ``test_early_en_fall_fails_the_landed_generator``; the plain_delay_chain fault
      - settled on the extracted cell
    * - 20
      - At 0.083 mV/ps, SB 5 ps early gives 1.36 + 0.42 = 1.78 mV, above the 1.5 mV injection budget, and an inverter against a tgate drifts by -18.3 ps to +11.6 ps over the corners.
      - major
      - The step is tabulated against skew at every corner, both supplies and all levels, and the skew is closed on the extracted amux4.
-     - The skew table of skew_sweep at every corner and both supplies, and decode_inj on the extracted tchannel, select cell and nonoverlap at every corner and both supplies (amux4 notes, sections Skew window and Decode injection). The select cell makes each pair from one node with a cross-coupled pair across the outputs, which leaves SB a few ps late, the cheap side of the window. The injection row on the extracted amux4 with its top-level routes follows with amux4.
-     - settled on the extracted cells; open for amux4
+     - The skew table of skew_sweep at every corner and both supplies, and decode_inj on the extracted tchannel, select cell and nonoverlap at every corner and both supplies (amux4 notes, sections Skew window and Decode injection). The select cell makes each pair from one node with a cross-coupled pair across the outputs, which leaves SB a few ps late, the cheap side of the window. The injection row on the extracted amux4 with its top-level routes holds at every corner and both supplies, at most +1.327 mV (CI run at commit 6e41f32).
+     - settled on the extracted cells and on the extracted amux4
    * - 21
      - The pad-capacitance budget predates the 60/120 um input side, which adds 90 fF to 105 fF, so the pad comes to 247 fF to 265 fF against 200 fF.
      - minor

@@ -47,6 +47,9 @@ MAX_STEP = "30p"
 # 0.13 ns phase 1 starts at every point of that study, and at ff_hot and 1.32 V just past its boundary.
 RUNT_NS = 0.13
 RUNT_RUN_NS = 2.6         # after PH1's crossing
+EN_NS = 0.2               # EN rises, in phase 2
+# The runt run changes the EN source in place with alter. alterparam needs a reset, which parses the whole
+# netlist again, about 3 s of a 50 s run.
 
 GATE_CHANNEL = """
 * CHANNEL {k}: series gates off (nmos below 10 %, pmos above 90 %, the later) to shunt gates on (the earlier), and back
@@ -104,10 +107,11 @@ end
 RUNT_HEAD = """
 * EN FALL INSIDE THE CHAIN DELAY OF THE FIRST PHASE 1
 let t_en = t_ph1_first - {runt}n - 50p
-alterparam ten = $&t_en
+let t_en_low = t_en + 100p
+let vdd_level = mean(v(vdd))
+alter @ven[pwl] = [ 0 0 {en}e-9 0 {en_top}e-9 $&vdd_level $&t_en $&vdd_level $&t_en_low 0 ]
 let t_stop = t_ph1_first + {run}n
 set t_stop = $&t_stop
-reset
 tran 10p $t_stop 0 {step}
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
@@ -144,7 +148,8 @@ RUNT_NETS = (("ph1", "v(ph1)", "gt", "lo", "ph"), ("ph1b", "v(ph1b)", "lt", "hi"
 
 
 def runt():
-    text = RUNT_HEAD.format(runt=RUNT_NS, run=RUNT_RUN_NS, step=MAX_STEP, first=f"{FIRST_NS:g}")
+    text = RUNT_HEAD.format(runt=RUNT_NS, run=RUNT_RUN_NS, step=MAX_STEP, first=f"{FIRST_NS:g}", en=f"{EN_NS:g}",
+                            en_top=f"{EN_NS + EDGE_PS / 1000:g}")
     for name, vec, sense, thr, group in RUNT_NETS:
         text += LAST_ON.format(name=name, vec=vec, sense=sense, thr=thr, group=group)
     return text + RUNT_TAIL.format(first=f"{FIRST_NS:g}")
@@ -163,7 +168,7 @@ def gap_waves():
             if bool(k & bit) != bool((k - 1) & bit):
                 new, old = ("{vdd}", "0") if k & bit else ("0", "{vdd}")
                 sel[net] += [(f"{t:g}n", old), (f"{t + EDGE_PS / 1000:g}n", new)]
-    en = [("0", "0"), ("0.2n", "0"), ("0.25n", "{vdd}"), ("{ten}", "{vdd}"), ("{ten + 100e-12}", "0")]
+    en = [("0", "0"), (f"{EN_NS:g}n", "0"), (f"{EN_NS + EDGE_PS / 1000:g}n", "{vdd}")]
     return edges, pwl(clk), pwl(sel["sel1"]), pwl(sel["sel0"]), pwl(en)
 
 
@@ -174,7 +179,7 @@ def gap():
     for k in range(amux.CHANNELS):
         sheet.source(f"Vin{k}", 120 * k - 100, 1100, f"in{k}", "0.55")
     stop = edges[-1] + TAIL_NS
-    body = [".param ten=1", ".control",
+    body = [".control",
             "* MAIN RUN: every channel closes and opens once",
             f"tran 10p {stop:g}n 0 {MAX_STEP}",
             "let lo = 0.1 * mean(v(vdd))", "let hi = 0.9 * mean(v(vdd))",

@@ -29,7 +29,7 @@ value="\{vdd\}" savecurrent=false
 C {devices/lab_pin.sym} -700 870 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} -700 930 0 0 {name=l18 lab=0}
 C {devices/vsource.sym} -580 900 0 0 {name=Ven
-value="pwl(0 0 0.2n 0 0.25n \{vdd\} \{ten\} \{vdd\} \{ten + 100e-12\} 0)" savecurrent=false
+value="pwl(0 0 0.2n 0 0.25n \{vdd\})" savecurrent=false
 }
 C {devices/lab_pin.sym} -580 870 0 0 {name=l19 sig_type=std_logic lab=en}
 C {devices/gnd.sym} -580 930 0 0 {name=l20 lab=0}
@@ -95,7 +95,6 @@ C {devices/lab_pin.sym} 260 1070 0 0 {name=l43 sig_type=std_logic lab=in3}
 C {devices/gnd.sym} 260 1130 0 0 {name=l44 lab=0}
 C {devices/code_shown.sym} 0 -1400 0 0 {name=NGSPICE only_toplevel=true
 value=".option klu
-.param ten=1
 .control
 * MAIN RUN: every channel closes and opens once
 tran 10p 21.1n 0 30p
@@ -258,10 +257,11 @@ set t_ph1_first = $&t_ph1_first
 
 * EN FALL INSIDE THE CHAIN DELAY OF THE FIRST PHASE 1
 let t_en = t_ph1_first - 0.13n - 50p
-alterparam ten = $&t_en
+let t_en_low = t_en + 100p
+let vdd_level = mean(v(vdd))
+alter @ven[pwl] = [ 0 0 0.2e-9 0 0.25e-9 $&vdd_level $&t_en $&vdd_level $&t_en_low 0 ]
 let t_stop = t_ph1_first + 2.6n
 set t_stop = $&t_stop
-reset
 tran 10p $t_stop 0 30p
 let lo = 0.1 * mean(v(vdd))
 let hi = 0.9 * mean(v(vdd))
