@@ -247,12 +247,12 @@ Each design fault was checked first on the extracted netlist at every corner of 
      - block
    * - halved_switch_nmos
      - channel_ron 2367.2 Ohm at ss_cold (0.55 V), the only corner above 2000 Ohm; 868.1 to 1472.0 Ohm elsewhere
-     - ron 2335.4 Ohm at ss_cold on every channel
+     - ron 2335.4 Ohm at ss_cold on every channel; gap and injection met at ff_cold and ff_hot, 1.32 V (section Faults on the block rows)
    * - deleted_dummies
      - channel_injection +20.8 mV (ss_cold) to +30.5 mV (ff_hot), every corner above 2 mV
-     - decode_inj at 1.32 V: -15.6, -2.4 and +22.3 mV at fs_cold, -14.7, -0.7 and +25.1 mV at typ
+     - decode_inj at 1.32 V: -15.6, -2.4 and +22.3 mV at fs_cold, -14.7, -0.7 and +25.1 mV at typ; injection +25.93 mV at ff_cold and +29.55 mV at ff_hot, 1.32 V (section Faults on the block rows)
 
-The block's injection bench does not exist yet, so deleted_dummies was run against the landed decode_inj bench, which opens an extracted channel through the extracted select cell and nonoverlap, at the corner where channel_inj is worst and at typ. halved_switch_nmos breaks channel_ron at ss_cold alone, 367 Ohm above the limit, so that fault rests on one corner of the row.
+deleted_dummies was first run against the landed decode_inj bench, which opens an extracted channel through the extracted select cell and nonoverlap, at the corner where channel_inj is worst and at typ, and later against the block's own injection row. halved_switch_nmos breaks channel_ron at ss_cold alone, 367 Ohm above the limit, so that fault rests on one corner of the row.
 
 Gap
 ---
@@ -265,7 +265,7 @@ The gap bench (``xschem/tb_amux4_gap.sch``, typed out by ``xschem/amux4_timing_t
 
 gap_min_ns is the smallest of all of them, and the bench prints every figure in one line, so that a figure that could not be measured fails the run.
 
-The phases are as short as the chain allows. At ss_hot and 1.08 V, the slowest point, CLK to PH1 at 10 % takes 2.34 ns and CLK to the first series gate on 2.87 ns, and the run goes on 3 ns past the last edge, where channel 3's shunt closes 2.67 ns after it. The run is 21.1 ns at a largest step of 30 ps with KLU. At ff_hot and 1.32 V, 5 ps steps read gap_min_ns 3.4 ps higher (0.5561 ns against 0.5527 ns) and no single gap more than 9.4 ps off. A relative tolerance of 2e-3 saved 4 % of the time and gear integration cost 20 % more (development runs on the deck of commit 5497cbb).
+The phases are as short as the chain allows. At ss_hot and 1.08 V, the slowest point, CLK to PH1 at 10 % takes 2.34 ns and CLK to the first series gate on 2.87 ns, and the run goes on 3 ns past the last edge, where channel 3's shunt closes 2.67 ns after it. The run is 21.1 ns at a largest step of 30 ps with KLU. At ff_hot and 1.32 V, 5 ps steps read gap_min_ns 3.4 ps higher (0.5561 ns against 0.5527 ns) and no single gap more than 9.4 ps off (development runs on the deck of commit 5497cbb). Other step controls are compared under Bench cost.
 
 .. list-table:: Gap of the extracted amux4 in ns: gap_min_ns (switch gates, phase outputs, after the runt at the phases, after the runt at channel 0's gates), CI run at commit 6e41f32
    :header-rows: 1
@@ -307,7 +307,7 @@ The phases are as short as the chain allows. At ss_hot and 1.08 V, the slowest p
      - 0.973 (0.988, 0.980, 0.973, 1.051)
      - 0.696 (0.703, 0.696, 0.698, not moved)
 
-The row holds at all 22 points. The smallest gap is 0.445 ns at ff_cold and 1.32 V, at the phase outputs, a margin of 0.145 ns. The smallest at a switch gate is 0.455 ns at the same point, so every switch gate holds 0.3 ns and the channel's drivers no longer need a pending row of their own. The gates trail the phase outputs by 1 ps to 19 ps of gap. At 1.08 V the runt phase 1 rises to VDD and channel 0's series gates close and open again, with at least 0.849 ns before the shunt is back (ff_cold). At 1.32 V the chain is faster, so 0.13 ns before the crossing lies further into the chain delay. Phase 1 then starts at every corner, peaking at 0.58 VDD (ff_cold) to 1.0 VDD, but at ten corners the series gates do not move, and phase 2 returns at least 0.453 ns after phase 1 is off (ff_cold).
+The row holds at all 22 points. The smallest gap is 0.445 ns at ff_cold and 1.32 V, at the phase outputs, a margin of 0.145 ns. The smallest at a switch gate is 0.455 ns at the same point, so every switch gate holds 0.3 ns and the channel's drivers no longer need a pending row of their own. At every point the smallest gate gap lies within -3 ps to +16 ps of the smallest phase gap. In the runt run phase 1 starts at every point. At twelve points (every corner at 1.08 V but ff_hot, and ss_cold and ss_hot at 1.32 V) channel 0's series gates close and open again, and the shunt is back at least 0.730 ns after them (ss_cold, 1.32 V). At the other ten, where the chain is faster, so that 0.13 ns before the crossing lies further into it, phase 1 peaks at 0.58 VDD (ff_cold, 1.32 V) to 0.98 VDD, the series gates do not move, and phase 2 returns at least 0.453 ns after phase 1 is off (ff_cold, 1.32 V).
 
 ``study/gap_by_hand.py`` runs the gap deck of that CI run at ff_cold and 1.32 V again with the main run's waveforms written out, and finds channel 0's close and open gaps and the first gaps each way at the phase outputs with a crossing search of its own. It read 0.49279, 0.45850, 0.45180 and 0.44714 ns, the printed figures to 0.01 ps, so the bench takes the edges, thresholds and senses that the row names. ``tests/test_gap_by_hand.py`` holds the search to hand-worked ramps.
 
@@ -371,6 +371,76 @@ At typ and 1.32 V the landed decode_inj bench (section Decode injection) reads +
 - The block's route load on S0 and SB0, added as lumped capacitance, lowered the 0.1 V step by 0.15 mV to 0.18 mV, away from the block.
 
 With the cells extracted as the block is and at the block's step control, decode_inj read +0.470, +0.462 and +0.269 mV, and its switch gate edges agreed with the block's within 1.5 ps (GO rises in 27.6 ps against 27.7 ps, where wire resistance gives 41.6 ps). Wire resistance is therefore most of the difference, and it lowers the step at 0.1 V. The remaining 0.11 mV at 0.1 V is not explained. The pad's ESD devices, the idle channels and the block's coupling onto OUT and the channel's nets were not tried in decode_inj, and the idle channels would lower its step further (section Channel rows).
+
+Faults on the block rows
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both design faults of the channel rows were run once against the gap and injection rows, outside CI, by ``signoff sim`` at ff_cold and ff_hot at 1.32 V on patched copies of commit 6e41f32 (the gap bench before its runt run took alter, which leaves its figures unchanged). LVS matched the patched block in every run.
+
+.. list-table:: Design faults on the block rows at 1.32 V
+   :header-rows: 1
+
+   * - fault
+     - gap_min_ns, ff_cold and ff_hot
+     - step_max_mv, ff_cold and ff_hot
+     - rows
+   * - none
+     - 0.4453, 0.5527
+     - +0.643 (channel 3, 0.1 V), +1.327 (channel 3, 0.1 V)
+     - both met
+   * - halved_switch_nmos
+     - 0.4471, 0.5531
+     - +0.926 (channel 3, 0.1 V), +1.301 (channel 3, 0.1 V)
+     - both met
+   * - deleted_dummies
+     - 0.4463, 0.5523
+     - +25.93 (channel 1, 1.0 V), +29.55 (channel 0, 1.0 V)
+     - injection missed, gap met
+
+halved_switch_nmos halves every tgate nmos with its dummies and the shunt, so the switch charge and the dummies' charge shrink together, and the step grows only at ff_cold and 0.1 V (by 0.28 mV). It moves the gaps by at most 6 ps. Only channel_ron catches it (section Channel rows). Without dummies the step is +26 mV to +30 mV at 1.0 V and -14.8 mV to -18.0 mV at 0.1 V, so deleted_dummies misses the injection row by more than ten times at both corners, and the gaps move by at most 13 ps.
+
+Wire resistance on the block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff extracts amux4 with coupling capacitance only (``lonbar:tool:amux4_rc``), so no row sees the supply grid or any other wire. ``study/amux4_rc.py`` extracts the block with Magic's resistance extraction after taking Recog.diode out, as the rails study does, and puts the pads' antenna diodes back from signoff's netlist, where they sit between ports. It swaps the result into signoff's gap and inj decks at ff_cold and fs_hot at 1.32 V and runs three netlists: signoff's (c), the resistance extraction (rc, 12,587 wire resistors) and the same with every wire resistor shorted (short). All three hold the same 1,647 devices on the same named nets.
+
+The resistance extraction does not keep signoff's capacitance. It spreads each labelled net's coupling capacitance over the net's pieces as capacitance to VSS and keeps the coupling capacitors as well (PH1 goes from 92.9 fF to 178.5 fF), and the 101 nets it renames lose theirs. The rc and short netlists therefore hold 6.04 pF against signoff's 3.07 pF. c against short is this capacitance, and short against rc is wire resistance alone, on the larger capacitance.
+
+.. list-table:: Gap and injection on the three netlists at 1.32 V (study at commit 6e41f32)
+   :header-rows: 1
+
+   * - figure
+     - c
+     - short
+     - rc
+     - rc - short
+   * - gap_min_ns, ff_cold
+     - 0.4453
+     - 0.5407
+     - 0.5271
+     - -0.0136
+   * - gap_min_ns, fs_hot
+     - 0.6956
+     - 0.8430
+     - 0.8299
+     - -0.0131
+   * - gate_min_ns, ff_cold and fs_hot
+     - 0.4550, 0.7033
+     - 0.5577, 0.8627
+     - 0.5545, 0.8573
+     - -0.0033, -0.0053
+   * - step_max_mv, ff_cold
+     - 0.6433 (channel 3, 0.1 V)
+     - 0.5239
+     - 0.6725 (channel 0, 0.1 V)
+     - +0.149
+   * - step_max_mv, fs_hot
+     - 0.9654 (channel 2, 0.1 V)
+     - 0.7932
+     - 0.9979 (channel 0, 0.1 V)
+     - +0.205
+
+Both rows hold on the rc netlist at both points, with at least 0.527 ns of gap and at most 0.998 mV of step. Wire resistance takes 2 ps to 18 ps off the gaps. It moves single steps by up to 0.33 mV either way and spreads the channels: at ff_cold and 0.1 V the rc steps are 0.67, 0.46, 0.34 and 0.20 mV on channels 0 to 3, where signoff's netlist gives 0.52 to 0.64 mV. The largest step is 0.03 mV above signoff's figure at both points, 1.0 mV inside the limit, so the grid breaks neither row there. The figures are not a bound on the real block, because the extra capacitance raises the gaps by 0.1 ns to 0.15 ns and lowers the steps. A run on the rc netlist took 81 to 87 core-seconds for gap and 202 to 215 for inj, against 50 to 56 and 121 to 133 on signoff's.
 
 Channel
 -------

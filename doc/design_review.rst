@@ -344,8 +344,8 @@ The fifth reading of the plan (*Design review of the architecture*, fifth round)
      - No row sees the supply grid. amux4 carries no wire resistance, and 10 Ohm to a channel's rails moves them by 100 to 156 mV at a gate edge, against the 108 mV level at which the gap bench calls a gate off.
      - major
      - The grid is brought below 1 Ohm by hand sum and by the rails study, and the gap and injection benches run once outside CI on the project's own resistance extraction.
-     - The rails study (amux4 notes, section Supply resistance); the runs of gap and inj on the resistance extraction come with the gap and injection issue.
-     - open
+     - The rails study (amux4 notes, section Supply resistance), and gap and inj on the project's resistance extraction at ff_cold and fs_hot, 1.32 V (``study/amux4_rc.py`` at commit 6e41f32, amux4 notes, section Wire resistance on the block): at least 0.527 ns and at most 0.998 mV, with wire resistance taking 2 ps to 18 ps off the gaps. That extraction doubles the block's capacitance, so the figures show the wiring's share but not the block's exact figures.
+     - settled at two points outside CI; lonbar:tool:amux4_rc
    * - 25
      - ngspice does not hold .ic in a DC analysis, and .nodeset let the stand-in fall into phase 2, so every ron_pass would read 0.
      - moderate

@@ -4,11 +4,12 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import time
 from collections import Counter
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,6 +26,7 @@ FIGURES = {
     "inj": ("step_max_mv",) + tuple(f"step_{k}_{level}_mv" for k in range(4) for level in LEVELS),
 }
 GAP_MIN_NS = 0.3
+UNMOVED_NS = 1000.0       # the gap bench's runt figures where nothing moved
 STEP_MAX_MV = 2.0
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rppd", "rhigh", "rsil")
@@ -33,6 +35,7 @@ PIECE = re.compile(r"\.[nt]\d+$")
 MAGIC_NET = re.compile(r"a_n?\d+_n?\d+_?")   # a net that Magic names by its place
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+TIMEOUT_S = 4 * 3600
 TROUBLE = re.compile(r"^\s*(?:error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command", re.I | re.M)
 
 
@@ -87,9 +90,11 @@ def elements(lines):
     found = []
     for line in lines:
         words = line.split()
-        if not words or words[0][0] in "*." or words[0][0].upper() not in "RCX":
+        if not words or words[0][0] in "*.":
             continue
         letter = words[0][0].upper()
+        if letter not in "RCX":
+            raise RcError(f"unexpected element in amux4: {line[:80]}")
         if letter in "RC":
             if len(words) < 4:
                 raise RcError(f"short line: {line[:80]}")
@@ -141,7 +146,9 @@ def rc_block(magic_text, plain_text):
 
     lines, devices = [], set()
     for letter, name, nodes, model, options in found:
-        if letter == "C" and (nodes[0] == nodes[1] or value(model) <= 0):
+        if letter == "C" and value(model) < 0:
+            raise RcError(f"negative capacitor {name} {' '.join(nodes)} {model}")
+        if letter == "C" and (nodes[0] == nodes[1] or value(model) == 0):
             continue
         if letter == "X":
             devices.update(nodes)
@@ -152,12 +159,33 @@ def rc_block(magic_text, plain_text):
         lines.append(" ".join([name, *nodes, model, *options]))
     lines += [" ".join([f"Xantenna{n}", *nodes, model, *options]) for n, (_, _, nodes, model, options) in enumerate(antennas)]
 
-    # Floating metal needs a DC path for ngspice, as signoff gives it.
+    # Floating metal needs a DC path for ngspice, as signoff gives it. A network of wire resistors counts as
+    # floating when none of its nodes reaches a device or a port.
     capacitors = {word for letter, _, nodes, _, _ in found if letter == "C" for word in nodes}
-    loose = sorted(capacitors - devices - wired - set(ports) - {"0"})
+    loose = floating([nodes for letter, _, nodes, _, _ in found if letter == "R"], capacitors,
+                     devices | set(ports) | {"0"})
     lines += [f"Rfloat{n} {word} 0 1e15" for n, word in enumerate(loose)]
     return "\n".join(["* amux4, Magic's resistance extraction", f".subckt amux4 {' '.join(ports)}", *lines,
                       ".ends amux4", ""])
+
+
+def floating(wires, nodes, anchored):
+    """The lowest-named node of every network of wires among nodes that holds no anchored node."""
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for a, b in wires:
+        parent[root(a)] = root(b)
+    groups = {}
+    for node in nodes | {word for wire in wires for word in wire}:
+        groups.setdefault(root(node), set()).add(node)
+    return sorted(min(group) for group in groups.values() if group & nodes and not group & anchored)
 
 
 def shorted(block_text):
@@ -223,6 +251,12 @@ def probes(deck_text):
     return sorted({name.lower() for name in re.findall(r"\bx1\.(\w+)", deck_text, re.I)})
 
 
+def node_names(block_text):
+    lines = cards(block_text)
+    first, last, ports = find_subcircuit(lines, "amux4")
+    return {word.lower() for item in elements(lines[first + 1:last]) for word in item[2]} | {port.lower() for port in ports}
+
+
 # FIGURES
 def read_figures(text, names):
     found = {}
@@ -233,6 +267,8 @@ def read_figures(text, names):
         word = match.group(2).strip()
         if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
             raise RcError(f"garbled figure line: {line.strip()!r}")
+        if match.group(1) in found:
+            raise RcError(f"figure {match.group(1)} is printed twice in the log")
         found[match.group(1)] = float(word)
     missing = [name for name in names if name not in found]
     if missing:
@@ -243,10 +279,6 @@ def read_figures(text, names):
 # RUNS
 def prepare(source, folder, block=None):
     """A copy of one of signoff's run folders, with signoff's log kept as signoff.log."""
-    for name in ("run.sp", "cells.spice", "run.log"):
-        if not (source / name).is_file():
-            raise RcError(f"{source / name} is missing; run `signoff sim signoff/amux4.toml gap inj "
-                          f"--at vdd=1.08,1.32` first")
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(source, folder)
@@ -257,21 +289,42 @@ def prepare(source, folder, block=None):
     return folder
 
 
+def check_log(text, status, log):
+    trouble = TROUBLE.search(text)
+    if status or trouble:
+        raise RcError(f"ngspice failed ({trouble.group(0).strip() if trouble else f'status {status}'}); see {log}")
+
+
 def simulate(folder):
     """Run the deck as signoff does, on one thread; returns the log and the CPU seconds of ngspice."""
-    command = ["/usr/bin/time", "-f", "%U %S", "-o", str(folder / "time.txt"),
-               "stdbuf", "-oL", "ngspice", "-b", str(folder / "run.sp")]
+    command = ["stdbuf", "-oL", "ngspice", "-b", str(folder / "run.sp")]
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(SIM / "spice"), PDK="ihp-sg13g2")
+    deadline = time.monotonic() + TIMEOUT_S
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=4 * 3600)
+        process = subprocess.Popen(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL, stdout=log,
+                                   stderr=subprocess.STDOUT)
+
+        # stdbuf execs ngspice, so wait4 on the child gives the CPU time of ngspice alone
+        try:
+            while True:
+                pid, wait_status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid:
+                    break
+                if time.monotonic() > deadline:
+                    process.send_signal(signal.SIGKILL)
+                    os.wait4(process.pid, 0)
+                    raise RcError(f"ngspice ran past {TIMEOUT_S / 3600:g} h and was stopped; see {folder / 'run.log'}")
+                time.sleep(1)
+        except BaseException:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(wait_status)
+
     text = (folder / "run.log").read_text(errors="replace")
-    trouble = TROUBLE.search(text)
-    if result.returncode or trouble:
-        raise RcError(f"ngspice failed ({trouble.group(0).strip() if trouble else f'status {result.returncode}'}); "
-                      f"see {folder / 'run.log'}")
-    user, system = (float(word) for word in (folder / "time.txt").read_text().split()[-2:])
-    return text, user + system
+    check_log(text, process.returncode, folder / "run.log")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 KINDS = ("c", "short", "rc")
@@ -280,12 +333,37 @@ KINDS = ("c", "short", "rc")
 def compare(bench, corner, runs):
     """Figures and CPU seconds of every kind of run of one case; runs holds (log, CPU seconds) by kind."""
     names = FIGURES[bench]
-    signoff = read_figures((SIM / "spec" / bench / corner / "run.log").read_text(errors="replace"), names)
-    figures = {kind: read_figures(runs[kind][0], names) for kind in KINDS}
+    try:
+        signoff = read_figures((SIM / "spec" / bench / corner / "run.log").read_text(errors="replace"), names)
+    except RcError as error:
+        raise RcError(f"signoff's log: {error}") from None
+    figures = {}
+    for kind in KINDS:
+        try:
+            figures[kind] = read_figures(runs[kind][0], names)
+        except RcError as error:
+            raise RcError(f"{kind} run: {error}") from None
     drift = [name for name in names
              if not math.isclose(figures["c"][name], signoff[name], rel_tol=1e-6, abs_tol=1e-9)]
     return {"bench": bench, "corner": corner, "figures": figures,
             "seconds": {kind: runs[kind][1] for kind in KINDS}, "drift": drift}
+
+
+def run_all(folders, jobs):
+    """(log, CPU seconds) of every run that finished, and the error of every one that did not."""
+    order = sorted(folders, key=lambda key: key[2] != "rc")   # the RC runs are the long ones
+    runs, failures = {}, {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(simulate, folders[key]): key for key in order}
+        for future in as_completed(futures):
+            key = futures[future]
+            try:
+                runs[key] = future.result()
+                print(f"amux4_rc: {' '.join(key)} done, {runs[key][1]:.1f} CPU s", file=sys.stderr, flush=True)
+            except (RcError, OSError, subprocess.SubprocessError) as error:
+                failures[key] = str(error)
+                print(f"amux4_rc: {' '.join(key)} failed: {error}", file=sys.stderr, flush=True)
+    return runs, failures
 
 
 def findings(result):
@@ -296,15 +374,44 @@ def findings(result):
         yield f"step_max_mv {rc['step_max_mv']:.4f} mV over {STEP_MAX_MV} mV"
 
 
+def notes(result):
+    figures = result["figures"]
+    if result["drift"]:
+        yield f"rerun differs from signoff's log in {', '.join(result['drift'])}"
+    if result["bench"] == "gap":
+        for name in ("gap_runt_ns", "gap_runt_gate_ns"):
+            unmoved = [kind for kind in KINDS if figures[kind][name] == UNMOVED_NS]
+            if unmoved and len(unmoved) < len(KINDS):
+                yield f"{name} reads {UNMOVED_NS:g} (nothing moved in the runt run) in {', '.join(unmoved)} alone"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="study/amux4_rc.py")
     parser.add_argument("--out", default=str(ROOT / "build" / "study" / "amux4_rc"))
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
+    cases = [(bench, corner) for bench in BENCHES for corner in CORNERS]
 
     try:
+        # SIGNOFF'S RUNS
+        plain = {}
+        for bench, corner in cases:
+            for name in ("run.sp", "cells.spice", "run.log"):
+                if not (SIM / "spec" / bench / corner / name).is_file():
+                    raise RcError(f"{SIM / 'spec' / bench / corner / name} is missing; run `signoff sim "
+                                  f"signoff/amux4.toml gap inj --corner "
+                                  f"{','.join(c.split('_vdd_')[0] for c in CORNERS)} --at vdd=1.32`")
+            lines = cards((SIM / "spec" / bench / corner / "cells.spice").read_text())
+            first, last, _ = find_subcircuit(lines, "amux4")
+            plain[bench, corner] = lines[first:last + 1]
+        if len({tuple(lines) for lines in plain.values()}) > 1:
+            raise RcError("signoff's amux4 differs between its run folders")
+        plain_text = "\n".join(plain[cases[0]]) + "\n"
+
         # EXTRACTION
         clock, before = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
         _, spice_path, _ = amux4_rails.extract(out / "extract", probes=False)
@@ -313,37 +420,49 @@ def main(argv=None):
         extract_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
         # SWAP
-        plain_text = (SIM / "spec" / BENCHES[0] / CORNERS[0] / "cells.spice").read_text()
         blocks = {"c": None, "rc": rc_block(spice_path.read_text(), plain_text)}
         blocks["short"] = shorted(blocks["rc"])
+        counts = set()
         for kind in ("rc", "short"):
             (out / f"amux4_{kind}.spice").write_text(blocks[kind])
-            count = same_devices(blocks[kind], plain_text)
-        nodes = {PIECE.sub("", word).lower() for item in elements(cards(blocks["rc"])) for word in item[2]}
-        for bench in BENCHES:
-            for corner in CORNERS:
+            counts.add(same_devices(blocks[kind], plain_text))
+            nodes = node_names(blocks[kind])
+            for bench, corner in cases:
                 lost = [net for net in probes((SIM / "spec" / bench / corner / "run.sp").read_text()) if net not in nodes]
                 if lost:
-                    raise RcError(f"{bench} {corner} probes {', '.join(lost)}, which the RC amux4 lacks")
+                    raise RcError(f"{bench} {corner} probes {', '.join(lost)}, which the {kind} amux4 lacks")
+        count = counts.pop()
 
         # SIMULATION
-        cases = [(bench, corner) for bench in BENCHES for corner in CORNERS]
         folders = {(bench, corner, kind): prepare(SIM / "spec" / bench / corner, out / bench / corner / kind, blocks[kind])
                    for bench, corner in cases for kind in KINDS}
-        order = sorted(folders, key=lambda key: key[2] != "rc")   # the RC runs are the long ones
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            runs = dict(zip(order, pool.map(simulate, [folders[key] for key in order])))
-        results = [compare(bench, corner, {kind: runs[bench, corner, kind] for kind in KINDS}) for bench, corner in cases]
+        runs, failures = run_all(folders, args.jobs)
     except (RcError, amux4_rails.RailError, OSError, subprocess.SubprocessError) as error:
         print(f"amux4_rc: {error}", file=sys.stderr)
         return 2
 
+    results = []
+    for bench, corner in cases:
+        if all((bench, corner, kind) in runs for kind in KINDS):
+            try:
+                results.append(compare(bench, corner, {kind: runs[bench, corner, kind] for kind in KINDS}))
+            except RcError as error:
+                failures[bench, corner, "figures"] = str(error)
+
     # TABLE
     print(f"extraction {extract_wall:.1f} s wall, Magic {extract_cpu:.1f} CPU s; {count} devices in every netlist")
+    farads = {}
     for kind, text in (("c", plain_text), ("short", blocks["short"]), ("rc", blocks["rc"])):
-        devices_found, resistors, capacitors, farads = census(text)
+        devices_found, resistors, capacitors, farads[kind] = census(text)
         print(f"{kind:5} {devices_found:5d} devices {resistors:6d} resistors {capacitors:6d} capacitors "
-              f"{farads * 1e12:7.3f} pF")
+              f"{farads[kind] * 1e12:7.3f} pF")
+
+    # Magic's extresist puts each net's coupling capacitance on VSS, spread over the net's pieces. A net that keeps
+    # its name keeps its coupling capacitors as well, and a net that it replaces loses them and its capacitance to
+    # substrate, so c and short differ in capacitance.
+    if not math.isclose(farads["rc"], farads["c"], rel_tol=0.05):
+        print(f"note: the RC amux4 holds {farads['rc'] * 1e12:.3f} pF of capacitance and signoff's "
+              f"{farads['c'] * 1e12:.3f} pF, so c and short differ in capacitance, short and rc in wire resistance")
     print(f"{'bench':5} {'corner':17} {'figure':17} {'c':>10} {'short':>10} {'rc':>10} {'rc - c':>10} {'rc - short':>10}"
           f" {'c cpu s':>8} {'short cpu s':>11} {'rc cpu s':>8}")
     status = 0
@@ -353,12 +472,14 @@ def main(argv=None):
             c, short, rc = (result["figures"][kind][name] for kind in KINDS)
             print(f"{result['bench']:5} {result['corner']:17} {name:17} {c:10.4f} {short:10.4f} {rc:10.4f} "
                   f"{rc - c:10.4f} {rc - short:10.4f} {seconds['c']:8.1f} {seconds['short']:11.1f} {seconds['rc']:8.1f}")
-        if result["drift"]:
-            print(f"note: {result['bench']} {result['corner']} rerun differs from signoff's log in "
-                  f"{', '.join(result['drift'])}")
+        for line in notes(result):
+            print(f"note: {result['bench']} {result['corner']}: {line}")
         for line in findings(result):
             print(f"finding: {result['bench']} {result['corner']} on the RC netlist: {line}")
             status = 1
+    for key, error in sorted(failures.items()):
+        print(f"failed: {' '.join(key)}: {error}")
+        status = 2
     return status
 
 

@@ -1,3 +1,4 @@
+import os
 import sys
 
 import pytest
@@ -141,3 +142,88 @@ def test_a_missing_figure_raises():
 def test_a_garbled_figure_line_raises(line):
     with pytest.raises(amux4_rc.RcError, match="garbled"):
         amux4_rc.read_figures(GAP_LOG.replace("gap_min_ns = 5.9758900000e-01", line), ("gap_min_ns",))
+
+
+def test_a_floating_wire_network_gets_one_path_to_ground():
+    wires = [("a.n1", "a.n2"), ("b.t1", "b")]
+    assert amux4_rc.floating(wires, {"a.n2", "b", "c"}, {"VSS", "b.t1"}) == ["a.n1", "c"]
+
+
+def test_an_unexpected_element_raises():
+    with pytest.raises(amux4_rc.RcError, match="unexpected element"):
+        amux4_rc.rc_block(MAGIC.replace("C2 CLK EN 0", "D0 IN0 VSS dantenna"), block()[1])
+
+
+def test_a_negative_capacitor_raises():
+    with pytest.raises(amux4_rc.RcError, match="negative capacitor C2"):
+        amux4_rc.rc_block(MAGIC.replace("C2 CLK EN 0", "C2 CLK EN -0.1f"), block()[1])
+
+
+def test_node_names_hold_only_whole_nodes():
+    rc, plain = block()
+    assert {"xch0_go", "mid0", "vss", "vcm"} <= amux4_rc.node_names(rc)
+    cut = amux4_rc.rc_block(MAGIC.replace("R0 GO0 GO0.t2", "R0 GO0.n1 GO0.t2"), plain)
+    assert "xch0_go" not in amux4_rc.node_names(cut)
+    assert "xch0_go" in amux4_rc.node_names(amux4_rc.shorted(cut))
+
+
+def test_a_figure_printed_twice_raises():
+    with pytest.raises(amux4_rc.RcError, match="printed twice"):
+        amux4_rc.read_figures(GAP_LOG + "gap_min_ns = 5.0e-01\n", ("gap_min_ns",))
+
+
+# RUNS
+@pytest.mark.parametrize("text, status", [("Error: no such vector go_on_0\n", 0), ("run simulation(s) aborted\n", 0),
+                                          ("doAnalyses: TRAN:  Timestep too small\n", 0), (GAP_LOG, 1)])
+def test_a_failed_run_raises(text, status):
+    with pytest.raises(amux4_rc.RcError, match="ngspice failed"):
+        amux4_rc.check_log(text, status, "run.log")
+
+
+def test_a_clean_log_passes():
+    amux4_rc.check_log(GAP_LOG + "error_max = 1.0\nWarning: singular matrix:  check node x1.xch2_n3b\n", 0, "run.log")
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that runs the shell commands in its deck."""
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake = bin_folder / "ngspice"
+    fake.write_text('#!/bin/sh\nshift\n. "$1"\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+
+    def folder(name, commands):
+        run = tmp_path / name
+        run.mkdir()
+        (run / "run.sp").write_text(commands + "\n")
+        return run
+    return folder
+
+
+def test_simulate_returns_the_log(fake_ngspice):
+    text, seconds = amux4_rc.simulate(fake_ngspice("good", "echo 'gap_min_ns = 5.0e-01'"))
+    assert amux4_rc.read_figures(text, ("gap_min_ns",)) == {"gap_min_ns": 0.5}
+    assert seconds >= 0
+
+
+def test_simulate_stops_a_run_past_its_time(fake_ngspice, monkeypatch):
+    monkeypatch.setattr(amux4_rc, "TIMEOUT_S", 0.5)
+    with pytest.raises(amux4_rc.RcError, match="was stopped"):
+        amux4_rc.simulate(fake_ngspice("slow", "exec sleep 30"))
+
+
+def test_every_run_goes_on_after_one_fails(fake_ngspice):
+    folders = {("gap", "typ", "rc"): fake_ngspice("bad", "exit 3"),
+               ("gap", "typ", "c"): fake_ngspice("good", "echo 'gap_min_ns = 5.0e-01'")}
+    runs, failures = amux4_rc.run_all(folders, 2)
+    assert list(runs) == [("gap", "typ", "c")]
+    assert "status 3" in failures["gap", "typ", "rc"]
+
+
+def test_a_runt_figure_that_moved_in_one_kind_alone_gets_a_note():
+    figures = {kind: {"gap_runt_ns": 0.5, "gap_runt_gate_ns": 1000.0} for kind in amux4_rc.KINDS}
+    figures["rc"]["gap_runt_gate_ns"] = 0.91
+    result = {"bench": "gap", "figures": figures, "drift": []}
+    assert list(amux4_rc.notes(result)) == ["gap_runt_gate_ns reads 1000 (nothing moved in the runt run) in c, short alone"]

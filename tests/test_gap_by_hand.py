@@ -108,3 +108,9 @@ def test_garbled_raw_file_is_an_error(text):
 def test_printed_figure_missing_is_an_error():
     with pytest.raises(gap_by_hand.HandError, match="gap_open_0_ns"):
         gap_by_hand.printed("gap_close_0_ns = 0.5\ngap_21_1_ns = 0.4\ngap_12_1_ns = 0.4\n")
+
+
+def test_garbled_printed_figure_is_an_error():
+    log = "gap_close_0_ns = 0.5x\ngap_open_0_ns = 0.5\ngap_21_1_ns = 0.4\ngap_12_1_ns = 0.4\n"
+    with pytest.raises(gap_by_hand.HandError, match="gap_close_0_ns"):
+        gap_by_hand.printed(log)

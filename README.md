@@ -57,7 +57,7 @@ The Makefile makes a virtual environment in `.venv` with the package and its tes
 | apad | `blocks.apad` | clean in DRC, LVS, extraction and LEF, every device in its own guard ring; pad_capacitance (a stretch row) unmet at 269 to 283 fF |
 | select | `blocks.select` | clean in DRC, LVS, extraction and LEF; latch of SEL1, SEL0 and EN, decode, and the S, SB, H and HB pairs of the four channels |
 | vcm_ref | `blocks.vcm_ref` | clean in DRC, LVS, extraction and LEF; rhigh divider with 22.8 pF of cmim at cap bcs, source resistance at most 86.7 kOhm |
-| amux4 | `blocks.amux` | clean in DRC, LVS, extraction (coupling capacitance only, see the pending list) and LEF; four pads and channels, select, nonoverlap and vcm_ref in one flat cell, with its typed-out schematic and symbol; ron and isolation met at every corner |
+| amux4 | `blocks.amux` | clean in DRC, LVS, extraction (coupling capacitance only, see the pending list) and LEF; four pads and channels, select, nonoverlap and vcm_ref in one flat cell, with its typed-out schematic and symbol; ron, isolation, gap and injection met at every corner (the last three at 1.08 V and 1.32 V) |
 
 The rows of amux4 and the other cells of the primitive set are on the pending list until they are measured or drawn. amux4's cells are signed off by `signoff/amux4.toml` and the primitives by `signoff/prims.toml`.
 
@@ -80,6 +80,8 @@ The MOS generator draws at most 100 fingers and 500 um of total width per device
 `make study-nonoverlap JOBS=N` sweeps the delay chain before layout and runs the phasegap, runt, en_stop and nonoverlap_power testbenches on the extracted nonoverlap at every corner and both supplies (`study/nonoverlap.py`, outside CI). It took about 25 minutes on eight threads at commit 677c0ec. It writes its CSV files under `build/study/nonoverlap`.
 
 `make study-control JOBS=N` runs the pair candidates before layout (`study/pairs.py`), the five control testbenches on the extracted channel, select cell, nonoverlap and vcm_ref at every corner and both supplies (`study/control.py`), and times one run of each planned amux4 bench shape on a stand-in of extracted cells (`study/bench_cost.py`), all outside CI. It writes under `build/study/`.
+
+Two amux4 studies run outside CI on the gap and inj runs that `signoff sim signoff/amux4.toml gap inj --corner ff_cold,fs_hot --at vdd=1.32` leaves in `build/signoff/amux4.sim.gap+inj`. `study/gap_by_hand.py --run FOLDER` writes one gap run's waveforms and reads channel 0's gaps and the first phase gaps again with its own crossing search. `study/amux4_rc.py --jobs N` extracts amux4 with wire resistance and without Recog.diode (as `study/amux4_rails.py` does), runs gap and inj at ff_cold and fs_hot on that netlist, on the same netlist with its wires shorted and on signoff's netlist, and prints the figures and CPU time of each. Its twelve runs took 50 to 215 CPU seconds each at commit 6e41f32.
 
 ## Guard rings
 
