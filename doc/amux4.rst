@@ -141,7 +141,7 @@ Every corner is below 2000 Ohm, and the four channels agree to the printed digit
 
 Halving the nmos widths of the channel's l = 0.35 um devices, with the finger count kept, raises Ron at ss_cold from 1662 Ohm to 2367 Ohm on the channel with its rppd. The fault halved_switch_nmos (``tests/faults/halved_switch_nmos.patch``) halves every tgate nmos in the generator and so in the typed-out schematics, and it fails the channel_ron row (section Channel rows). On the block it was run once, outside CI, against the ron bench (section Channel rows, Faults).
 
-The ron row runs in CI at 11 corners. A run took 45 to 76 core-seconds in the CI run at commit 6e41f32, 685 in all, against a ceiling of 40 (section Bench cost). The yield rows read their own bench, ron_mc, and stay on the pending list until it exists.
+The ron row runs in CI at 11 corners. A run took 45 to 78 core-seconds in the CI run at commit ddcf7d5, 692 in all, against a ceiling of 40 (section Bench cost). The yield rows read their own bench, ron_mc, and stay on the pending list until it exists.
 
 The row in its CI form (``signoff sim`` at commit 324ea6d) gave the figures of the table above to the printed digits.
 
@@ -265,9 +265,9 @@ The gap bench (``xschem/tb_amux4_gap.sch``, typed out by ``xschem/amux4_timing_t
 
 gap_min_ns is the smallest of all of them, and the bench prints every figure in one line, so that a figure that could not be measured fails the run.
 
-The phases are as short as the chain allows. At ss_hot and 1.08 V, the slowest point, CLK to PH1 at 10 % takes 2.34 ns and CLK to the first series gate on 2.87 ns, and the run goes on 3 ns past the last edge, where channel 3's shunt closes 2.67 ns after it. The run is 21.1 ns at a largest step of 30 ps with KLU. At ff_hot and 1.32 V, 5 ps steps read gap_min_ns 3.4 ps higher (0.5561 ns against 0.5527 ns) and no single gap more than 9.4 ps off (development runs on the deck of commit 5497cbb). Other step controls are compared under Bench cost.
+The phases are as short as the chain allows. At ss_hot and 1.08 V, the slowest point, CLK to PH1 at 10 % takes 2.34 ns and CLK to the first series gate on 2.87 ns, and the run goes on 3 ns past the last edge, where channel 3's shunt closes 2.67 ns after it. The run is 21.1 ns at a largest step of 30 ps with KLU. At ff_hot and 1.32 V, 5 ps steps read gap_min_ns 3.4 ps higher (0.5561 ns against 0.5527 ns) and no single gap more than 9.4 ps off (development runs on the deck of commit 5497cbb). Other step controls are compared under Bench cost. A run took 45.3 to 56.0 core-seconds in the CI run at commit ddcf7d5, against a ceiling of 60.
 
-.. list-table:: Gap of the extracted amux4 in ns: gap_min_ns (switch gates, phase outputs, after the runt at the phases, after the runt at channel 0's gates), CI run at commit 6e41f32
+.. list-table:: Gap of the extracted amux4 in ns: gap_min_ns (switch gates, phase outputs, after the runt at the phases, after the runt at channel 0's gates), CI run at commit ddcf7d5
    :header-rows: 1
 
    * - corner
@@ -284,7 +284,7 @@ The phases are as short as the chain allows. At ss_hot and 1.08 V, the slowest p
      - 0.669 (0.677, 0.669, 0.672, not moved)
    * - ss_cold
      - 1.069 (1.081, 1.074, 1.069, 1.122)
-     - 0.658 (0.670, 0.664, 0.658, 0.730)
+     - 0.658 (0.670, 0.664, 0.658, 0.731)
    * - ss_hot
      - 1.170 (1.189, 1.175, 1.170, 1.236)
      - 0.799 (0.812, 0.801, 0.799, 0.871)
@@ -307,7 +307,7 @@ The phases are as short as the chain allows. At ss_hot and 1.08 V, the slowest p
      - 0.973 (0.988, 0.980, 0.973, 1.051)
      - 0.696 (0.703, 0.696, 0.698, not moved)
 
-The row holds at all 22 points. The smallest gap is 0.445 ns at ff_cold and 1.32 V, at the phase outputs, a margin of 0.145 ns. The smallest at a switch gate is 0.455 ns at the same point, so every switch gate holds 0.3 ns and the channel's drivers no longer need a pending row of their own. At every point the smallest gate gap lies within -3 ps to +16 ps of the smallest phase gap. In the runt run phase 1 starts at every point. At twelve points (every corner at 1.08 V but ff_hot, and ss_cold and ss_hot at 1.32 V) channel 0's series gates close and open again, and the shunt is back at least 0.730 ns after them (ss_cold, 1.32 V). At the other ten, where the chain is faster, so that 0.13 ns before the crossing lies further into it, phase 1 peaks at 0.58 VDD (ff_cold, 1.32 V) to 0.98 VDD, the series gates do not move, and phase 2 returns at least 0.453 ns after phase 1 is off (ff_cold, 1.32 V).
+The row holds at all 22 points. The smallest gap is 0.445 ns at ff_cold and 1.32 V, at the phase outputs, a margin of 0.145 ns. The smallest at a switch gate is 0.455 ns at the same point, so every switch gate holds 0.3 ns and the channel's drivers no longer need a pending row of their own. At every point the smallest gate gap lies within -3 ps to +16 ps of the smallest phase gap. In the runt run phase 1 starts at every point. At twelve points (every corner at 1.08 V but ff_hot, and ss_cold and ss_hot at 1.32 V) channel 0's series gates close and open again, and the shunt is back at least 0.731 ns after them (ss_cold, 1.32 V). At the other ten, where the chain is faster, so that 0.13 ns before the crossing lies further into it, phase 1 peaks at 0.58 VDD (ff_cold, 1.32 V) to 0.98 VDD, the series gates do not move, and phase 2 returns at least 0.453 ns after phase 1 is off (ff_cold, 1.32 V).
 
 ``study/gap_by_hand.py`` runs the gap deck of that CI run at ff_cold and 1.32 V again with the main run's waveforms written out, and finds channel 0's close and open gaps and the first gaps each way at the phase outputs with a crossing search of its own. It read 0.49279, 0.45850, 0.45180 and 0.44714 ns, the printed figures to 0.01 ps, so the bench takes the edges, thresholds and senses that the row names. ``tests/test_gap_by_hand.py`` holds the search to hand-worked ramps.
 
@@ -320,7 +320,9 @@ Each run lasts 8 ns. The read falls at most 6.6 ns in (ss_hot, 1.08 V), where th
 
 At ff_hot and 1.32 V, the row's worst point, 10 ps steps at trtol=1 read step_max_mv as 1.3309 mV against the bench's 1.3271 mV, no step more than 0.005 mV and no skew more than 0.18 ps off (development run at commit 6e41f32, 266 core-seconds).
 
-.. list-table:: Largest injection step of the extracted amux4 in mV, with the channel and level where it is found and the smallest of the twelve signed steps, CI run at commit 6e41f32
+A run of the bench took 111.2 to 157.6 core-seconds in the CI run at commit ddcf7d5, against a ceiling of 180.
+
+.. list-table:: Largest injection step of the extracted amux4 in mV, with the channel and level where it is found and the smallest of the twelve signed steps, CI run at commit ddcf7d5
    :header-rows: 1
 
    * - corner
@@ -1458,9 +1460,9 @@ The source resistance is at most 86.7 kOhm (ss_cold, res wcs and -40 C) against 
 Bench cost
 ----------
 
-Every amux4 bench ends with ``rusage totalcputime``, which this ngspice build prints as its elapsed time, so each run's log carries its cost. signoff ran the rows with one run per core (the load average stayed near 8 on 8 cores), so the elapsed time of a run stands for its core-seconds. The figures below are from the run logs of the clean-clone CI run at commit 6e41f32.
+Every amux4 bench ends with ``rusage totalcputime``, which this ngspice build prints as its elapsed time, so each run's log carries its cost. signoff ran the rows with one run per core (the load average stayed near 8 on 8 cores), so the elapsed time of a run stands for its core-seconds. The figures below are from the run logs of the clean-clone CI run at commit ddcf7d5.
 
-.. list-table:: Cost of the amux4 benches on the extracted block (CI run at commit 6e41f32, core-seconds)
+.. list-table:: Cost of the amux4 benches on the extracted block (CI run at commit ddcf7d5, core-seconds)
    :header-rows: 1
 
    * - bench
@@ -1471,32 +1473,32 @@ Every amux4 bench ends with ``rusage totalcputime``, which this ngspice build pr
      - fits
    * - ron
      - ron 11
-     - 45.4 to 75.9 (mean 62.2)
-     - 685
+     - 45.0 to 77.5 (mean 62.9)
+     - 692
      - 40
      - no, every run
    * - iso
      - isolation 22
-     - 22.9 to 42.3 (mean 28.2)
-     - 621
+     - 23.4 to 44.1 (mean 28.3)
+     - 623
      - 60
      - yes
    * - leak
      - off_leakage 10
-     - 14.8 to 18.0 (mean 16.3)
-     - 163
+     - 14.6 to 18.7 (mean 16.5)
+     - 165
      - 30
      - yes
    * - gap
      - gap 22
-     - 54.0 to 72.5 (mean 63.2)
-     - 1,391
+     - 45.3 to 56.0 (mean 51.1)
+     - 1,125
      - 60
-     - no, 17 of 22 runs
+     - yes
    * - inj
      - injection 22
-     - 114.1 to 156.0 (mean 133.7)
-     - 2,941
+     - 111.2 to 157.6 (mean 130.7)
+     - 2,875
      - 180
      - yes
    * - channel_ron, channel_inj
@@ -1512,47 +1514,49 @@ Every amux4 bench ends with ``rusage totalcputime``, which this ngspice build pr
      - 4.5, 4.5 and 250
      -
 
-The ceilings share out the plan's budget: 11 x 40 + 22 x 60 + 22 x 60 + 22 x 180 + 10 x 30 + 11 x 250 = 10,090 core-seconds for the rows and 1,760 yield runs at 4.5 each for 7,920.
+The ceilings share out the plan's budget: 11 x 40 + 22 x 60 + 22 x 60 + 22 x 180 + 10 x 30 + 11 x 250 = 10,090 core-seconds for the rows and 1,760 yield runs at 4.5 each for 7,920. Only the ron bench is over its ceiling, at every corner. It stands in ``lonbar:miss:ci_budget`` with the yield benches, which are not written yet.
 
-On a quiet machine the same runs are cheaper: the gap run at ff_hot and 1.32 V took 52.3 core-seconds, and at typ 54.4 and 56.9 (1.08 V and 1.32 V), the inj run 166 core-seconds at ff_hot and 1.32 V and the ron run 57.4 at typ (development runs and a ``signoff sim`` at commit 5497cbb). The ron and gap runs still do not fit.
+The CI run took 1,884 s of wall time and 7,770 s user and 116 s system CPU time, about 31 minutes of its 60:
 
-The CI run took 1,936 s of wall time and 7,732 s user and 120 s system CPU time, about 32 minutes of its 60:
-
-.. list-table:: CI run at commit 6e41f32 by step
+.. list-table:: CI run at commit ddcf7d5 by step
    :header-rows: 1
 
    * - step
      - wall (s)
      - user CPU (s)
    * - install and build
-     - 35
-     - 30
+     - 27
+     - 23
    * - pytest (one core)
-     - 339
-     - 381
+     - 333
+     - 375
    * - rings, lefread and own checks
-     - 15
-     - 15
+     - 17
+     - 16
    * - ``signoff run signoff/amux4.toml``
-     - 1,523
-     - 7,259
+     - 1,482
+     - 7,303
    * - of which the spec check (every row)
-     - 891
+     - 852
      -
    * - of which the faults check (six faults)
-     - 631
+     - 629
      -
    * - prims and sizes
-     - 13
-     - 37
+     - 14
+     - 42
 
-A gap run is about 3,650 Newton iterations at some 1,000 time points, and the chain and the decode switch through most of each 2.5 ns phase, so few points sit at the largest step. We tried three cuts on the gap run at ff_hot and 1.32 V, against 5 ps steps (development runs on the deck of commit 5497cbb):
+A gap run is about 3,650 Newton iterations at some 1,000 time points, and the chain and the decode switch through most of each 2.5 ns phase, so few points sit at the largest step. In the CI run before it (commit 6e41f32) the gap runs took 54.0 to 72.5 core-seconds, 17 of 22 over the ceiling. We tried these cuts on the gap run at ff_hot and 1.32 V, against 5 ps steps (development runs on the deck of commit 5497cbb and, for the last, 6e41f32):
 
 - a largest step of 40 ps or 50 ps saved 4 % and 5 % of the iterations and read gap_min_ns 8.4 ps and 16.6 ps low, where 30 ps reads it 3.4 ps low,
 - a relative tolerance of 2e-3 saved 13 % of the iterations and read one close gap 17.7 ps low,
-- gear integration took 38 % more iterations.
+- gear integration took 38 % more iterations,
+- source stepping in place of gmin stepping halved the operating point (82 against 200 iterations) but ended in NaN at ss_cold and 1.08 V,
+- the runt run changing the EN source with alter, where alterparam needed a reset that parses the netlist again, took 46.8 against 49.6 core-seconds on a quiet machine with the same figures.
 
-Source stepping in place of gmin stepping halves the operating point at ff_hot and 1.32 V (82 against 200 iterations, about 1 s of the run), but at ss_cold and 1.08 V it ended in NaN, so the runs keep gmin stepping. The one cut taken is in the runt run, which now changes the EN source with alter where alterparam needed a reset that parses the netlist again: 46.8 against 49.6 core-seconds at ff_hot and 1.32 V with the same figures. No cut keeps the accuracy and brings every run under 60, so the gap bench keeps its 30 ps step. The structural cut is fewer, wider logic fingers: 1,244 of the block's 1,608 MOS instances are 2 um and 4 um logic fingers, and a run's cost follows the instance count. The ron run is over its ceiling by the same count. Both stand in ``lonbar:miss:ci_budget`` with these figures.
+Only the last keeps the accuracy, and it is the one taken. Under CI's load the gap runs took about 12 core-seconds less on average, against 2.8 on a quiet machine. We did not measure why the reset costs more under load. The gaps of the two CI runs agree to the printed digits except after the runt at ss_cold and 1.32 V (0.3 ps and 0.6 ps).
+
+On a quiet machine the runs are cheaper: the ron run took 57.4 core-seconds at typ and the inj run 166 at ff_hot and 1.32 V (a ``signoff sim`` and a development run at commit 5497cbb). The ron run's cost follows the block's instance count, 1,608 MOS instances of which 1,244 are 2 um and 4 um logic fingers, and fewer, wider fingers are the structural cut that remains.
 
 Before the block existed, each bench was costed by one timed run of its shape on a stand-in of four extracted tchannels, the extracted select cell and nonoverlap (``study/bench_cost.py`` at f90ca08, typ at 1.08 V). The stand-in gave 112 core-seconds for ron, 217 for a 54 ns gap shape and 822 for an injection shape that closed all twelve openings in one 170 ns transient, and those figures set the shapes above.
 

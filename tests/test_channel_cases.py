@@ -41,10 +41,9 @@ def test_injection_through_the_select_pairs(root, tmp_path):
     assert -4.4 <= values["skew_open_ps"] <= 29.6
 
 
-@pytest.mark.xfail(strict=False, reason="lonbar:miss:ci_budget: the ron bench took 45 to 76 core-s a run in the CI run at 6e41f32 "
-                   "against its 40 core-s ceiling and the gap bench 54 to 72.5 against 60, the amux4 bench shapes "
-                   "cost 25 to 48 times the 4.5 core-s a yield run may take, and ron_mc and gap_mc are not written "
-                   "yet (amux4 notes, Bench cost)")
+@pytest.mark.xfail(strict=False, reason="lonbar:miss:ci_budget: the ron bench took 45 to 78 core-s a run in the CI run at ddcf7d5 "
+                   "against its 40 core-s ceiling, the amux4 bench shapes cost 25 to 48 times the 4.5 core-s a "
+                   "yield run may take, and ron_mc and gap_mc are not written yet (amux4 notes, Bench cost)")
 def test_ron_shape_fits_the_yield_ceiling(root, tmp_path):
     pending_reason(root, "lonbar:miss:ci_budget")
     result = subprocess.run(["signoff", "extract", "signoff/amux4.toml", "tchannel", "select", "nonoverlap"], cwd=root,
