@@ -1004,7 +1004,7 @@ The decode_inj bench closes one extracted tchannel from the extracted select cel
      - 0.8
      - 3.0
 
-The largest step is -0.54 mV (fs_cold, 1.32 V, 0.1 V) against the 2 mV of the injection row, so ``lonbar:miss:control_skew`` is dropped. The injection row itself, on the extracted amux4 with its top-level routes, comes with amux4.
+The largest step is -0.54 mV (fs_cold, 1.32 V, 0.1 V) against the 2 mV of the injection row, so ``lonbar:miss:control_skew`` is dropped. The injection row itself, on the extracted amux4 with its top-level routes, holds at every corner and both supplies (section Injection).
 
 A skew of the bench was read again from its written waveform: at typ and 1.08 V with the input at 0.1 V, linear interpolation of S0 and SB0 at half VDD gives 15.33 ps, against 15.32 ps printed by the bench.
 

@@ -43,12 +43,12 @@ The first table carries the eight findings of *Design review of the architecture
      - With SEL fixed, three of the four gate pairs never switch, so their measures fail and every run is void.
      - major
      - One settling period, then one period per channel with SEL loaded in the phase 2 before it. Each pair is measured in its own period.
-     - open, amux4 assembly (not filed yet)
+     - The gap bench on the extracted amux4, which steps SEL in every phase 1 so that each channel closes and opens once, and prints every gate pair's figures in one line, at every corner and both supplies in CI (CI runs at commits 6e41f32 and ddcf7d5, amux4 notes, section Gap)
    * - 7
      - About 60 nA of off-channel leakage for 50 ns on 1 pF moves OUT by 3 mV before the injection bench reads it.
      - major
      - The step is read 5 ns after the closing gates reach their off levels, with the other inputs at 0.55 V.
-     - open, amux4 assembly (not filed yet)
+     - The inj bench on the extracted amux4 reads the step that way from an operating point with the channel closed, at every corner and both supplies in CI (CI runs at commits 6e41f32 and ddcf7d5, amux4 notes, section Injection)
    * - 8
      - ``lonbar spec --corners ss`` stops with "there is no corner ss", because the configuration only has ss_cold and ss_hot.
      - minor
@@ -87,7 +87,7 @@ The first table carries the eight findings of *Design review of the architecture
      - PH1, PH1B, PH2 and PH2B have no stated maximum load. The gap bench loads only PH2 and PH2B with one tgate and never measures PH1 against PH2. With four such tgates per phase the edges grow from 100 ps to about 400 ps, and 0.8 of the extra 300 ps takes 0.24 ns off a 0.30 ns gap, leaving 0.06 ns. The arithmetic is right, assuming the edge time scales with the load, and the case holds.
      - major
      - Every phase output has a stated maximum load, set for a usual switched-capacitor stage. The gap bench puts it on all four outputs, and the smallest gap includes PH1 and PH1B against PH2 and PH2B.
-     - The phase_gap row puts 0.25 pF on each of the four outputs and measures PH1 and PH1B against PH2 and PH2B. It is met at every corner and both supplies, smallest 0.446 ns at ff_cold and 1.32 V, at commit 677c0ec (nonoverlap notes). The gap at the channel gates waits for the gap row of amux4.
+     - The phase_gap row puts 0.25 pF on each of the four outputs and measures PH1 and PH1B against PH2 and PH2B. It is met at every corner and both supplies, smallest 0.446 ns at ff_cold and 1.32 V, at commit 677c0ec (nonoverlap notes). The gap row of amux4 holds at least 0.455 ns at every switch gate (CI run at commit ddcf7d5, amux4 notes, section Gap).
      - met at the phase outputs
 
 Case 1 was simulated on the tgate, and cases 2 and 4 on nonoverlap once it was drawn. Each case stays on the pending list until its part is built and the case runs as a bench or a row.
@@ -130,8 +130,8 @@ Case 1 was simulated on the tgate, and cases 2 and 4 on nonoverlap once it was d
      - The CI budget left out the switched-capacitor bench and had no timing of extracted runs.
      - minor
      - First timing on the extracted channel: a DC Ron sweep takes 2.3 core-seconds, and a 14 ns transient with four extracted channels about 80 core-seconds (switch study notes, section Run time).
-     - Switch study notes, section Run time
-     - open until the extracted amux4 is timed.
+     - Switch study notes, section Run time, and the bench cost table of the amux4 notes from the CI run at commit ddcf7d5
+     - settled; the ron bench's cost stays open under lonbar:miss:ci_budget
 
 Tgate
 -----
@@ -163,7 +163,7 @@ Before the channel was signed off, its proposal (the sizes in the switch study n
      - S and SB enter separate chains, so their skew reaches GO and GOB. 30 ps moves the step at 1.32 V and 0.1 V input to +3.8 mV and -2.4 mV, and 60 ps to -5.2 mV, about 0.1 mV per ps (simulated, five corners).
      - blocking
      - Not mended in the cell. Small cross-coupled inverters between the chains brought +3.8 mV only to +3.1 mV. The decode of amux4 must deliver S and SB within about -5 ps to +25 ps of each other at the cell's pins, or the cell must make its own complement from one input.
-     - ``test_injection_with_skewed_controls`` (xfail), the amux4 injection row, which holds with the select cell's skew of -5.0 ps to +19.8 ps (CI run at commit 6e41f32, amux4 notes, section Injection)
+     - ``test_injection_through_the_select_pairs``, decode_inj on the extracted cells (amux4 notes, section Decode injection) and the amux4 injection row, which holds with the select cell's skew of -5.0 ps to +19.8 ps (CI run at commit 6e41f32, amux4 notes, section Injection)
      - settled on the block
    * - T3
      - The output side is off only 63 to 68 ps before the input side starts to open at 1.32 V (simulated). The split runs give 1.4 mV at 0.05 ns and 5.5 mV at no lead, so layout RC or skew could eat the margin.
@@ -217,8 +217,8 @@ Before the channel was signed off, its proposal (the sizes in the switch study n
      - One channel opening draws 10 mA to 15 mA from its rails at 1.32 V; through 2 Ohm of rail the step rises from 0.34 mV to 0.59 mV (simulated).
      - minor
      - Keep the grid resistance from the channel to the supply pads below about 1 Ohm; the amux4 benches carry extracted rails.
-     - amux4 injection row with a supply model
-     - open, amux4
+     - the grid below 1 Ohm by hand sum and by the rails study (amux4 notes, section Supply resistance), and inj on the resistance extraction of the block at ff_cold and fs_hot, 1.32 V, at most 0.998 mV (section Wire resistance on the block); the injection row itself runs with an ideal supply at the VDD and VSS pins
+     - settled on the block's grid; the supply outside the pins is not modelled
    * - T12
      - On the first extracted layout, MID and OUT were 7.81 fF apart through the output-side tgate's metal. The shunt's swing of MID from the input to VCM then gave +3.02 mV at typ and 1.08 V and +3.95 mV at tt_hot and 1.32 V.
      - blocking
@@ -332,7 +332,7 @@ The fifth reading of the plan (*Design review of the architecture*, fifth round)
      - signoff's faults check runs last, gives each fault one core with five or more faults on 8 cores, and runs the failing row at each of its points in turn. At d5f03dd one_stage_delay's 22 phase_gap points took 637 s. deleted_dummies on the block's injection row at its 180 s ceiling would take 66 minutes, past CI's hour.
      - blocking
      - The lock adds two binding rows on one extracted tchannel behind its pad's rppd. halved_switch_nmos fails channel_ron (11 corners) and deleted_dummies fails channel_injection (11 corners at 1.32 V), whose runs cost 2.2 to 3.9 and 8.6 to 9.7 core-seconds. Each fault was also run once against the block's row.
-     - The channel_ron and channel_injection rows and both faults in every CI run (amux4 notes, section Channel rows); block figures 2335.4 Ohm on ron and up to 25.1 mV on decode_inj.
+     - The channel_ron and channel_injection rows and both faults in every CI run (amux4 notes, section Channel rows); block figures 2335.4 Ohm on ron, up to 25.1 mV on decode_inj and 29.5 mV on the block's injection row (amux4 notes, section Faults on the block rows).
      - settled
    * - 23
      - The yield rows on the whole block do not fit CI: a Ron sample costs at least 22.9 s and a gap sample about 46 s, about 30,400 core-seconds for 440 of each against 28,800 for the whole CI.

@@ -143,7 +143,7 @@ The nmos of the pair's inverter was sized by a sweep of its length before layout
      - 1.163 ns
      - 0
 
-At 0.5 um four pairs hold 0.430 ns at ff_cold and 1.32 V before layout, the fastest case, close to the 0.456 ns of the first generator. This leaves room for the channel's drivers, which take up to 0.164 ns of the gap at ss_hot and 0.035 ns at ff_cold (``lonbar:miss:channel_gap_loss``), and for 0.8 of the output edge time. One pair still gives a real gap at every corner, which is below 0.3 ns at typ (0.275 ns at 1.08 V), as the budget asks, so the one_stage_delay fault is caught by a measured gap and not by a stopped clock. A longer nmos slows the set as well as the release. With the NOR's inputs in the first order, 0.6 um lost the runt case at ff_hot, ff_cold and typ at 1.32 V and at ff_hot and 1.08 V (0.17 ns to 0.25 ns), where 0.5 um held, and 0.6 um was not searched again in the final order.
+At 0.5 um four pairs hold 0.430 ns at ff_cold and 1.32 V before layout, the fastest case, close to the 0.456 ns of the first generator. This leaves room for the channel's drivers, which take up to 0.164 ns of the gap at ss_hot and 0.035 ns at ff_cold (the amux4 gap row holds at least 0.455 ns at every switch gate, amux4 notes, section Gap), and for 0.8 of the output edge time. One pair still gives a real gap at every corner, which is below 0.3 ns at typ (0.275 ns at 1.08 V), as the budget asks, so the one_stage_delay fault is caught by a measured gap and not by a stopped clock. A longer nmos slows the set as well as the release. With the NOR's inputs in the first order, 0.6 um lost the runt case at ff_hot, ff_cold and typ at 1.32 V and at ff_hot and 1.08 V (0.17 ns to 0.25 ns), where 0.5 um held, and 0.6 um was not searched again in the final order.
 
 Results
 -------
