@@ -316,55 +316,58 @@ Injection
 
 The inj bench (``xschem/tb_amux4_inj.sch``, typed out by the same script) opens every channel at 0.1 V, 0.55 V and 1.0 V through its pad, with 1 pF on OUT, 0.25 pF on every phase output and the other inputs at 0.55 V. Each of the twelve openings is its own short run from an operating point in phase 1 with channel k closed, CLK stopped low and EN high. The bistable nets are held there by the 1 kOhm keepers of the ron bench, each through a switch that opens 20 ps into the run, so OUT starts at the level (the closed channel carries no current in DC), and a CLK edge at 0.1 ns ends phase 1. The step is read as the channel rows read it: OUT 5 ns after the series gates are off, less the level. The bench prints step_max_mv (the largest magnitude), step_signed_mv, the channel and level where it is found, each of the twelve steps, SB after S at half VDD on the select cell's pins for each opening, and start_max_mv, how far OUT was from its level as an opening began.
 
-Each run lasts 8 ns. The read falls at most 6.6 ns in (ss_hot, 1.08 V), where the series gates are off 1.6 ns after the start. The runs take a largest step of 200 ps with trtol=1, chosen by development runs on the deck as first committed (81af4dd). Against 10 ps steps at trtol=1 that read step_max_mv within 0.004 mV at ss_hot and 1.08 V and within 0.001 mV at fs_cold and 1.32 V, in half the time. At the default trtol 50 ps steps read 0.03 mV off, and at trtol=2 200 ps steps read 0.025 mV off.
+Each run lasts 8 ns. The read falls at most 6.6 ns in (ss_hot, 1.08 V), where the series gates are off 1.6 ns after the start. The runs take a largest step of 200 ps with trtol=2.
 
-At ff_hot and 1.32 V, the row's worst point, 10 ps steps at trtol=1 read step_max_mv as 1.3309 mV against the bench's 1.3271 mV, no step more than 0.005 mV and no skew more than 0.18 ps off (development run at commit 6e41f32, 266 core-seconds).
+- Development runs on the deck as first committed (81af4dd) chose 200 ps at trtol=1: against 10 ps steps at trtol=1 it read step_max_mv within 0.004 mV at ss_hot and 1.08 V and within 0.001 mV at fs_cold and 1.32 V, in half the time, where 50 ps at the default trtol read 0.03 mV off.
+- At ff_hot and 1.32 V, the row's worst point, 10 ps steps at trtol=1 read 1.3309 mV, against 1.3271 mV at 200 ps and trtol=1, with no step more than 0.005 mV and no skew more than 0.18 ps off (development run at commit 6e41f32, 266 core-seconds).
+- In the CI run at commit eed0dab the runs at trtol=1 took 134.9 to 189.3 core-seconds, two of them over the ceiling of 180, where the CI run at ddcf7d5 had taken 111.2 to 157.6. trtol=2 took 121 against 137 core-seconds at ff_hot and 137 against 148 at ss_cold, both at 1.32 V (development runs at commit eed0dab).
+- Over the 22 points trtol=2 moves no step more than 0.035 mV from trtol=1 (fs_cold, 1.32 V). The printed skew moves by up to 2.3 ps (ss_cold, 1.32 V), because it is read between time points. decode_inj's skew at typ and 1.32 V read 11.8 ps at 20 ps steps and 9.2 ps at 5 ps steps in the runs below.
 
-A run of the bench took 111.2 to 157.6 core-seconds in the CI run at commit ddcf7d5, against a ceiling of 180.
+The 22 runs at trtol=2 took 97.5 to 132.3 core-seconds with eight runs at a time (``signoff sim`` of the table below).
 
-.. list-table:: Largest injection step of the extracted amux4 in mV, with the channel and level where it is found and the smallest of the twelve signed steps, CI run at commit ddcf7d5
+.. list-table:: Largest injection step of the extracted amux4 in mV, with the channel and level where it is found and the smallest of the twelve signed steps, ``signoff sim`` at trtol=2, as committed with this table
    :header-rows: 1
 
    * - corner
      - 1.08 V
      - 1.32 V
    * - typ
-     - +0.548 (channel 3, 0.1 V); smallest +0.110
-     - +0.652 (channel 3, 0.1 V); smallest +0.250
+     - +0.562 (channel 3, 0.1 V); smallest +0.095
+     - +0.651 (channel 3, 0.1 V); smallest +0.233
    * - tt_cold
-     - +0.524 (channel 3, 0.1 V); smallest +0.133
-     - +0.621 (channel 3, 0.1 V); smallest +0.247
+     - +0.528 (channel 2, 0.1 V); smallest +0.129
+     - +0.619 (channel 3, 0.1 V); smallest +0.233
    * - tt_hot
-     - +0.786 (channel 3, 0.1 V); smallest +0.067
-     - +0.949 (channel 3, 0.1 V); smallest +0.256
+     - +0.776 (channel 2, 0.1 V); smallest +0.055
+     - +0.941 (channel 3, 0.1 V); smallest +0.242
    * - ss_cold
-     - +0.491 (channel 3, 0.1 V); smallest +0.115
-     - +0.582 (channel 3, 0.1 V); smallest +0.201
+     - +0.485 (channel 3, 0.1 V); smallest +0.092
+     - +0.598 (channel 3, 0.1 V); smallest +0.196
    * - ss_hot
-     - +0.680 (channel 3, 0.1 V); smallest +0.072
-     - +0.819 (channel 3, 0.1 V); smallest +0.245
+     - +0.686 (channel 3, 0.1 V); smallest +0.058
+     - +0.820 (channel 3, 0.1 V); smallest +0.236
    * - ff_cold
-     - +0.527 (channel 3, 0.1 V); smallest +0.131
-     - +0.643 (channel 3, 0.1 V); smallest +0.277
+     - +0.524 (channel 2, 0.1 V); smallest +0.142
+     - +0.664 (channel 3, 0.1 V); smallest +0.265
    * - ff_hot
-     - +1.050 (channel 3, 0.1 V); smallest -0.011
-     - +1.327 (channel 3, 0.1 V); smallest +0.199
+     - +1.038 (channel 3, 0.1 V); smallest -0.025
+     - +1.324 (channel 3, 0.1 V); smallest +0.205
    * - sf_cold
-     - +0.620 (channel 3, 0.1 V); smallest +0.141
-     - +0.714 (channel 3, 0.1 V); smallest +0.273
+     - +0.637 (channel 3, 0.1 V); smallest +0.133
+     - +0.701 (channel 3, 0.1 V); smallest +0.262
    * - sf_hot
-     - +0.826 (channel 3, 0.1 V); smallest +0.088
-     - +0.986 (channel 3, 0.1 V); smallest +0.297
+     - +0.841 (channel 3, 0.1 V); smallest +0.078
+     - +0.995 (channel 3, 0.1 V); smallest +0.285
    * - fs_cold
-     - +0.415 (channel 3, 0.1 V); smallest +0.115
-     - +0.503 (channel 3, 0.1 V); smallest +0.222
+     - +0.430 (channel 0, 0.1 V); smallest +0.089
+     - +0.479 (channel 0, 0.1 V); smallest +0.211
    * - fs_hot
-     - +0.772 (channel 3, 0.1 V); smallest +0.028
-     - +0.965 (channel 2, 0.1 V); smallest +0.191
+     - +0.785 (channel 2, 0.1 V); smallest +0.018
+     - +0.966 (channel 3, 0.1 V); smallest +0.185
 
-The row holds at all 22 points. The largest step is +1.327 mV at ff_hot and 1.32 V, channel 3 at 0.1 V, a margin of 0.673 mV. Every step is positive except -0.011 mV (ff_hot, 1.08 V, at 1.0 V), and the largest is always at 0.1 V. Channels 2 and 3 read up to 0.12 mV more than channels 0 and 1 (1.313 and 1.327 mV against 1.210 and 1.204 mV at ff_hot and 1.32 V), and their SB follows S by up to 7.8 ps less on the select cell's pins, and the step grows as that delay shrinks (section Skew window). SB follows S by -5.0 ps (sf_hot, 1.08 V, channel 3) to +19.8 ps (fs_cold, 1.08 V, channel 1), inside the skew window of section Skew window. OUT was at most 0.074 mV from its level as an opening began (ff_hot, 1.08 V), where the keepers let go of the latches. That offset is inside the read step, and the bench prints it without a limit.
+The row holds at all 22 points. The largest step is +1.324 mV at ff_hot and 1.32 V, channel 3 at 0.1 V, a margin of 0.676 mV. Every step is positive except -0.025 mV (ff_hot, 1.08 V, channel 1 at 1.0 V), and the largest is always at 0.1 V. At ff_hot and 1.32 V channels 2 and 3 read 0.10 mV to 0.12 mV more than channels 0 and 1 (1.311 and 1.324 mV against 1.209 and 1.203 mV), and their SB follows S by up to 9 ps less on the select cell's pins, and the step grows as that delay shrinks (section Skew window). SB follows S by -3.1 ps (sf_hot, 1.08 V, channel 3) to +21.0 ps (fs_cold, 1.08 V, channel 1), inside the skew window of section Skew window. OUT was at most 0.074 mV from its level as an opening began (ff_hot, 1.08 V), where the keepers let go of the latches. That offset is inside the read step, and the bench prints it without a limit.
 
-The block's figures differ from channel_inj's (section Channel rows) in both directions: +1.327 mV against +0.595 mV at ff_hot and 1.32 V, and +0.503 mV against +1.285 mV at fs_cold and 1.32 V. channel_inj drives S and H from sources without skew on the tchannel extracted with wire resistance, while the block's channels take the select cell's skew (+10 ps to +12 ps at fs_cold, +1.3 ps to +5 ps at ff_hot, both at 1.32 V) and carry no wire resistance.
+The block's figures differ from channel_inj's (section Channel rows) in both directions: +1.324 mV against +0.595 mV at ff_hot and 1.32 V, and +0.479 mV against +1.285 mV at fs_cold and 1.32 V. channel_inj drives S and H from sources without skew on the tchannel extracted with wire resistance, while the block's channels take the select cell's skew (+10.7 ps to +13.0 ps at fs_cold, +2.5 ps to +5.1 ps at ff_hot, both at 1.32 V) and carry no wire resistance.
 
 At typ and 1.32 V the landed decode_inj bench (section Decode injection) reads +0.076, +0.352 and +0.256 mV at 0.1 V, 0.55 V and 1.0 V, against +0.579, +0.472 and +0.267 mV on the block's channel 0. We ran decode_inj again with one thing changed at a time (development runs at commit 6e41f32):
 
@@ -1495,12 +1498,12 @@ Every amux4 bench ends with ``rusage totalcputime``, which this ngspice build pr
      - 1,125
      - 60
      - yes
-   * - inj
+   * - inj (trtol=1)
      - injection 22
      - 111.2 to 157.6 (mean 130.7)
      - 2,875
      - 180
-     - yes
+     - yes, but two of 22 over in the CI run at eed0dab
    * - channel_ron, channel_inj
      - channel_ron 11, channel_injection 11, and the two faults
      - 2.2 to 3.9 and 8.6 to 9.7 (section Channel rows, timed outside CI)
@@ -1514,7 +1517,7 @@ Every amux4 bench ends with ``rusage totalcputime``, which this ngspice build pr
      - 4.5, 4.5 and 250
      -
 
-The ceilings share out the plan's budget: 11 x 40 + 22 x 60 + 22 x 60 + 22 x 180 + 10 x 30 + 11 x 250 = 10,090 core-seconds for the rows and 1,760 yield runs at 4.5 each for 7,920. Only the ron bench is over its ceiling, at every corner. It stands in ``lonbar:miss:ci_budget`` with the yield benches, which are not written yet.
+The ceilings share out the plan's budget: 11 x 40 + 22 x 60 + 22 x 60 + 22 x 180 + 10 x 30 + 11 x 250 = 10,090 core-seconds for the rows and 1,760 yield runs at 4.5 each for 7,920. The same inj runs took 134.9 to 189.3 core-seconds in the CI run at eed0dab, two of them over 180, so the bench now runs at trtol=2, which took 97.5 to 132.3 in a ``signoff sim`` of all 22 points with eight runs at a time (section Injection). Only the ron bench is over its ceiling at every corner. It stands in ``lonbar:miss:ci_budget`` with the yield benches, which are not written yet.
 
 The CI run took 1,884 s of wall time and 7,770 s user and 116 s system CPU time, about 31 minutes of its 60:
 

@@ -225,9 +225,10 @@ KEEP_PS = 20
 CLK_NS = 0.1
 READ_NS = 5.0
 # The read falls at most 6.6 ns into a run (ss_hot, 1.08 V, where the series gates are off 1.6 ns in), so 8 ns
-# leaves room for a slower point. With trtol=1 a 200 ps largest step read step_max within 0.004 mV (ss_hot,
-# 1.08 V) and 0.001 mV (fs_cold, 1.32 V) of 10 ps steps at trtol=1, in half their time; at the default trtol 50 ps
-# read it 0.03 mV off, and at trtol=2 200 ps read it 0.025 mV off (development runs, amux4 notes, Injection).
+# leaves room for a slower point. A 200 ps largest step at trtol=2 reads step_max within 0.03 mV of 10 ps steps
+# and costs about 10 % less than at trtol=1, which keeps the runs under their ceiling under CI's load (amux4
+# notes, Injection).
+INJ_TRTOL = 2
 INJ_STOP_NS = 8.0
 INJ_STEP = "200p"
 
@@ -273,7 +274,7 @@ def inj():
         sheet.source(f"Vin{k}", 120 * k - 100, 1100, f"in{k}", "0.55")
     states = [amux.held_state(k) for k in range(amux.CHANNELS)]
     changing = [net for net in states[0] if len({state[net] for state in states}) > 1]
-    body = [".option trtol=1"] + keeper_switches(states[0], changing) + [".control", "set start_max_mv = 0"]
+    body = [f".option trtol={INJ_TRTOL}"] + keeper_switches(states[0], changing) + [".control", "set start_max_mv = 0"]
     names, skews = [], []
     for k in range(amux.CHANNELS):
         if k:

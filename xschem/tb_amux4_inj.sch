@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 260 1070 0 0 {name=l43 sig_type=std_logic lab=in3}
 C {devices/gnd.sym} 260 1130 0 0 {name=l44 lab=0}
 C {devices/code_shown.sym} 0 -1400 0 0 {name=NGSPICE only_toplevel=true
 value=".option klu
-.option trtol=1
+.option trtol=2
 Rk_xclk_f0_n1 x1.xclk_f0_n1 kRk_xclk_f0_n1 1k
 SRk_xclk_f0_n1 kRk_xclk_f0_n1 vdd keep 0 keeper
 Rk_xclk_f0_n2 x1.xclk_f0_n2 kRk_xclk_f0_n2 1k
