@@ -141,7 +141,7 @@ Every corner is below 2000 Ohm, and the four channels agree to the printed digit
 
 Halving the nmos widths of the channel's l = 0.35 um devices, with the finger count kept, raises Ron at ss_cold from 1662 Ohm to 2367 Ohm on the channel with its rppd. The fault halved_switch_nmos (``tests/faults/halved_switch_nmos.patch``) halves every tgate nmos in the generator and so in the typed-out schematics, and it fails the channel_ron row (section Channel rows). On the block it was run once, outside CI, against the ron bench (section Channel rows, Faults).
 
-The ron row runs in CI at 11 corners. A run took 45 to 78 core-seconds in the CI run at commit ddcf7d5, 692 in all, against a ceiling of 40 (section Bench cost). The yield rows read their own bench, ron_mc, and stay on the pending list until it exists.
+The ron row runs in CI at 11 corners. A run took 41 to 59 core-seconds in the CI run at commit 875ae10, 555 in all, and 45 to 78 at ddcf7d5, against a ceiling of 40 (section Bench cost). The yield rows read their own bench, ron_mc, and stay on the pending list until it exists.
 
 The row in its CI form (``signoff sim`` at commit 324ea6d) gave the figures of the table above to the printed digits.
 
@@ -265,7 +265,7 @@ The gap bench (``xschem/tb_amux4_gap.sch``, typed out by ``xschem/amux4_timing_t
 
 gap_min_ns is the smallest of all of them, and the bench prints every figure in one line, so that a figure that could not be measured fails the run.
 
-The phases are as short as the chain allows. At ss_hot and 1.08 V, the slowest point, CLK to PH1 at 10 % takes 2.34 ns and CLK to the first series gate on 2.87 ns, and the run goes on 3 ns past the last edge, where channel 3's shunt closes 2.67 ns after it. The run is 21.1 ns at a largest step of 30 ps with KLU. At ff_hot and 1.32 V, 5 ps steps read gap_min_ns 3.4 ps higher (0.5561 ns against 0.5527 ns) and no single gap more than 9.4 ps off (development runs on the deck of commit 5497cbb). Other step controls are compared under Bench cost. A run took 45.3 to 56.0 core-seconds in the CI run at commit ddcf7d5, against a ceiling of 60.
+The phases are as short as the chain allows. At ss_hot and 1.08 V, the slowest point, CLK to PH1 at 10 % takes 2.34 ns and CLK to the first series gate on 2.87 ns, and the run goes on 3 ns past the last edge, where channel 3's shunt closes 2.67 ns after it. The run is 21.1 ns at a largest step of 30 ps with KLU. At ff_hot and 1.32 V, 5 ps steps read gap_min_ns 3.4 ps higher (0.5561 ns against 0.5527 ns) and no single gap more than 9.4 ps off (development runs on the deck of commit 5497cbb). Other step controls are compared under Bench cost. A run took 40.8 to 52.3 core-seconds in the CI run at commit 875ae10, against a ceiling of 60.
 
 .. list-table:: Gap of the extracted amux4 in ns: gap_min_ns (switch gates, phase outputs, after the runt at the phases, after the runt at channel 0's gates), CI run at commit ddcf7d5
    :header-rows: 1
@@ -323,7 +323,7 @@ Each run lasts 8 ns. The read falls at most 6.6 ns in (ss_hot, 1.08 V), where th
 - In the CI run at commit eed0dab the runs at trtol=1 took 134.9 to 189.3 core-seconds, two of them over the ceiling of 180, where the CI run at ddcf7d5 had taken 111.2 to 157.6. trtol=2 took 121 against 137 core-seconds at ff_hot and 137 against 148 at ss_cold, both at 1.32 V (development runs at commit eed0dab).
 - Over the 22 points trtol=2 moves no step more than 0.035 mV from trtol=1 (fs_cold, 1.32 V). The printed skew moves by up to 2.3 ps (ss_cold, 1.32 V), because it is read between time points. decode_inj's skew at typ and 1.32 V read 11.8 ps at 20 ps steps and 9.2 ps at 5 ps steps in the runs below.
 
-The 22 runs at trtol=2 took 97.5 to 132.3 core-seconds with eight runs at a time (``signoff sim`` of the table below).
+The 22 runs at trtol=2 took 97.5 to 132.3 core-seconds with eight runs at a time (``signoff sim`` of the table below) and 119.5 to 147.4 in the CI run at commit 875ae10, with the same figures, against a ceiling of 180.
 
 .. list-table:: Largest injection step of the extracted amux4 in mV, with the channel and level where it is found and the smallest of the twelve signed steps, ``signoff sim`` at trtol=2, as committed with this table
    :header-rows: 1
@@ -1463,9 +1463,9 @@ The source resistance is at most 86.7 kOhm (ss_cold, res wcs and -40 C) against 
 Bench cost
 ----------
 
-Every amux4 bench ends with ``rusage totalcputime``, which this ngspice build prints as its elapsed time, so each run's log carries its cost. signoff ran the rows with one run per core (the load average stayed near 8 on 8 cores), so the elapsed time of a run stands for its core-seconds. The figures below are from the run logs of the clean-clone CI run at commit ddcf7d5.
+Every amux4 bench ends with ``rusage totalcputime``, which this ngspice build prints as its elapsed time, so each run's log carries its cost. signoff ran the rows with one run per core (the load average stayed near 8 on 8 cores), so the elapsed time of a run stands for its core-seconds. The figures below are from the run logs of the clean-clone CI run at commit 875ae10.
 
-.. list-table:: Cost of the amux4 benches on the extracted block (CI run at commit ddcf7d5, core-seconds)
+.. list-table:: Cost of the amux4 benches on the extracted block (CI run at commit 875ae10, core-seconds)
    :header-rows: 1
 
    * - bench
@@ -1476,34 +1476,34 @@ Every amux4 bench ends with ``rusage totalcputime``, which this ngspice build pr
      - fits
    * - ron
      - ron 11
-     - 45.0 to 77.5 (mean 62.9)
-     - 692
+     - 40.7 to 59.0 (mean 50.5)
+     - 555
      - 40
      - no, every run
    * - iso
      - isolation 22
-     - 23.4 to 44.1 (mean 28.3)
-     - 623
+     - 21.6 to 41.6 (mean 27.3)
+     - 600
      - 60
      - yes
    * - leak
      - off_leakage 10
-     - 14.6 to 18.7 (mean 16.5)
-     - 165
+     - 17.1 to 21.3 (mean 18.9)
+     - 189
      - 30
      - yes
    * - gap
      - gap 22
-     - 45.3 to 56.0 (mean 51.1)
-     - 1,125
+     - 40.8 to 52.3 (mean 45.4)
+     - 999
      - 60
      - yes
-   * - inj (trtol=1)
+   * - inj
      - injection 22
-     - 111.2 to 157.6 (mean 130.7)
-     - 2,875
+     - 119.5 to 147.4 (mean 132.9)
+     - 2,924
      - 180
-     - yes, but two of 22 over in the CI run at eed0dab
+     - yes
    * - channel_ron, channel_inj
      - channel_ron 11, channel_injection 11, and the two faults
      - 2.2 to 3.9 and 8.6 to 9.7 (section Channel rows, timed outside CI)
@@ -1517,39 +1517,39 @@ Every amux4 bench ends with ``rusage totalcputime``, which this ngspice build pr
      - 4.5, 4.5 and 250
      -
 
-The ceilings share out the plan's budget: 11 x 40 + 22 x 60 + 22 x 60 + 22 x 180 + 10 x 30 + 11 x 250 = 10,090 core-seconds for the rows and 1,760 yield runs at 4.5 each for 7,920. The same inj runs took 134.9 to 189.3 core-seconds in the CI run at eed0dab, two of them over 180, so the bench now runs at trtol=2, which took 97.5 to 132.3 in a ``signoff sim`` of all 22 points with eight runs at a time (section Injection). Only the ron bench is over its ceiling at every corner. It stands in ``lonbar:miss:ci_budget`` with the yield benches, which are not written yet.
+The ceilings share out the plan's budget: 11 x 40 + 22 x 60 + 22 x 60 + 22 x 180 + 10 x 30 + 11 x 250 = 10,090 core-seconds for the rows and 1,760 yield runs at 4.5 each for 7,920. Only the ron bench is over its ceiling, at every corner. The same run differs by up to about 20 % between CI runs on this machine: at trtol=1 the inj runs took 111.2 to 157.6 core-seconds in the CI run at ddcf7d5 and 134.9 to 189.3 at eed0dab, two of them over 180, so the bench now runs at trtol=2 (section Injection), and ron took 45.0 to 77.5 at ddcf7d5. It stands in ``lonbar:miss:ci_budget`` with the yield benches, which are not written yet.
 
-The CI run took 1,884 s of wall time and 7,770 s user and 116 s system CPU time, about 31 minutes of its 60:
+The CI run took 1,875 s of wall time and 7,517 s user and 117 s system CPU time, about 31 minutes of its 60:
 
-.. list-table:: CI run at commit ddcf7d5 by step
+.. list-table:: CI run at commit 875ae10 by step
    :header-rows: 1
 
    * - step
      - wall (s)
      - user CPU (s)
    * - install and build
-     - 27
-     - 23
+     - 30
+     - 26
    * - pytest (one core)
-     - 333
-     - 375
+     - 329
+     - 365
    * - rings, lefread and own checks
-     - 17
      - 16
+     - 15
    * - ``signoff run signoff/amux4.toml``
-     - 1,482
-     - 7,303
+     - 1,477
+     - 7,064
    * - of which the spec check (every row)
-     - 852
+     - 806
      -
    * - of which the faults check (six faults)
-     - 629
+     - 670
      -
    * - prims and sizes
-     - 14
-     - 42
+     - 13
+     - 37
 
-A gap run is about 3,650 Newton iterations at some 1,000 time points, and the chain and the decode switch through most of each 2.5 ns phase, so few points sit at the largest step. In the CI run before it (commit 6e41f32) the gap runs took 54.0 to 72.5 core-seconds, 17 of 22 over the ceiling. We tried these cuts on the gap run at ff_hot and 1.32 V, against 5 ps steps (development runs on the deck of commit 5497cbb and, for the last, 6e41f32):
+A gap run is about 3,650 Newton iterations at some 1,000 time points, and the chain and the decode switch through most of each 2.5 ns phase, so few points sit at the largest step. In the CI run at commit 6e41f32 the gap runs took 54.0 to 72.5 core-seconds, 17 of 22 over the ceiling. We tried these cuts on the gap run at ff_hot and 1.32 V, against 5 ps steps (development runs on the deck of commit 5497cbb and, for the last, 6e41f32):
 
 - a largest step of 40 ps or 50 ps saved 4 % and 5 % of the iterations and read gap_min_ns 8.4 ps and 16.6 ps low, where 30 ps reads it 3.4 ps low,
 - a relative tolerance of 2e-3 saved 13 % of the iterations and read one close gap 17.7 ps low,
@@ -1557,7 +1557,7 @@ A gap run is about 3,650 Newton iterations at some 1,000 time points, and the ch
 - source stepping in place of gmin stepping halved the operating point (82 against 200 iterations) but ended in NaN at ss_cold and 1.08 V,
 - the runt run changing the EN source with alter, where alterparam needed a reset that parses the netlist again, took 46.8 against 49.6 core-seconds on a quiet machine with the same figures.
 
-Only the last keeps the accuracy, and it is the one taken. Under CI's load the gap runs took about 12 core-seconds less on average, against 2.8 on a quiet machine. We did not measure why the reset costs more under load. The gaps of the two CI runs agree to the printed digits except after the runt at ss_cold and 1.32 V (0.3 ps and 0.6 ps).
+Only the last keeps the accuracy, and it is the one taken. Under CI's load the gap runs took about 12 core-seconds less on average (45.3 to 56.0 at ddcf7d5), against 2.8 on a quiet machine. We did not measure why the reset costs more under load. The gaps of the two CI runs agree to the printed digits except after the runt at ss_cold and 1.32 V (0.3 ps and 0.6 ps).
 
 On a quiet machine the runs are cheaper: the ron run took 57.4 core-seconds at typ and the inj run 166 at ff_hot and 1.32 V (a ``signoff sim`` and a development run at commit 5497cbb). The ron run's cost follows the block's instance count, 1,608 MOS instances of which 1,244 are 2 um and 4 um logic fingers, and fewer, wider fingers are the structural cut that remains.
 

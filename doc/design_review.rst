@@ -245,7 +245,7 @@ The fourth reading of the plan (*Design review of the architecture*, fourth roun
      - The injection row closes 4 channels at 3 levels at 11 corners and 2 supplies (264 closings). At 80 core-seconds for a 14 ns transient of four extracted channels that is about 21,000 core-seconds, and the yield rows and a fault that runs the row again bring the amux4 benches to at least 89,000 core-seconds against 28,800.
      - blocking
      - Each amux4 bench is costed from its counts and a timed run on a stand-in before the block is assembled, and gets a ceiling per run. Only structural cuts are allowed.
-     - The bench cost table of the amux4 notes (section Bench cost), now from the run logs of the CI run at commit ddcf7d5 on the extracted block: gap 45 to 56, inj 111 to 158, iso 23 to 44 and leak 15 to 19 core-seconds a run fit their ceilings of 60, 180, 60 and 30, and ron (45 to 78 against 40) does not. The next CI run read inj up to 189, and inj now runs at trtol=2, 98 to 132 core-seconds in a run of all 22 points (amux4 notes, section Injection). That CI run took 31 minutes. The remainder, with the yield benches not written yet, stands as ``lonbar:miss:ci_budget``.
+     - The bench cost table of the amux4 notes (section Bench cost), now from the run logs of the CI run at commit ddcf7d5 on the extracted block: gap 45 to 56, inj 111 to 158, iso 23 to 44 and leak 15 to 19 core-seconds a run fit their ceilings of 60, 180, 60 and 30, and ron (45 to 78 against 40) does not. The next CI run read inj up to 189, and inj now runs at trtol=2, 120 to 147 core-seconds in the CI run at commit 875ae10, which took 31 minutes (amux4 notes, section Injection). That CI run took 31 minutes. The remainder, with the yield benches not written yet, stands as ``lonbar:miss:ci_budget``.
      - open, the ron ceiling and the yield rows
    * - 19
      - EN falling early in phase 1 lets the phases overlap. On the extracted nonoverlap at typ and 1.08 V, EN falling from 0.1 ns before to 0.8 ns after PH1 passes 10 % of VDD let PH2 start 0.14 ns before phase 1 was off, and PH2 pulsed a second time, because d1 was still low when EN set the divider.
