@@ -79,8 +79,8 @@ def swap(cells_text, block_text, name="amux4"):
 
 
 def value(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?\w*", word.lower())
-    if not match:
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?([a-z]*)", word.lower())
+    if not match or match.group(3) and not match.group(2):   # a unit name (1.5fF) only after a scale
         raise RcError(f"cannot read the value {word!r}")
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 

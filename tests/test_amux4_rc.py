@@ -227,3 +227,14 @@ def test_a_runt_figure_that_moved_in_one_kind_alone_gets_a_note():
     figures["rc"]["gap_runt_gate_ns"] = 0.91
     result = {"bench": "gap", "figures": figures, "drift": []}
     assert list(amux4_rc.notes(result)) == ["gap_runt_gate_ns reads 1000 (nothing moved in the runt run) in c, short alone"]
+
+
+@pytest.mark.parametrize("word, farads", [("1.5f", 1.5e-15), ("1.5fF", 1.5e-15), ("2e-15", 2e-15), ("3meg", 3e6)])
+def test_values_with_a_scale_are_read(word, farads):
+    assert amux4_rc.value(word) == pytest.approx(farads)
+
+
+@pytest.mark.parametrize("word", ["1.5x", "1.5F2", "f1", ""])
+def test_garbled_value_raises(word):
+    with pytest.raises(amux4_rc.RcError, match="cannot read"):
+        amux4_rc.value(word)
